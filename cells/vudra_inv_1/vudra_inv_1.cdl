@@ -1,0 +1,8 @@
+* ----------------------------------------------------------------------------
+* vudra_inv_1.cdl    schematic of the inverter
+* ----------------------------------------------------------------------------
+.SUBCKT vudra_inv_1 A VGND VNB VPB VPWR Y
+*.PININFO A:I VGND:I VNB:I VPB:I VPWR:I Y:O
+XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
+XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.10 l=0.15
+.ENDS vudra_inv_1

@@ -1,0 +1,19 @@
+// ----------------------------------------------------------------------------
+// vudra_inv_1.v    behavioural model of the inverter
+// ----------------------------------------------------------------------------
+`timescale 1ns / 1ps
+`celldefine
+module vudra_inv_1 (
+    output Y,
+    input  A
+`ifdef USE_POWER_PINS
+    ,
+    inout  VPWR,
+    inout  VGND,
+    inout  VPB,
+    inout  VNB
+`endif
+);
+    not (Y, A);
+endmodule
+`endcelldefine

@@ -1,0 +1,155 @@
+=========================
+VUDRA Plan Design Review
+=========================
+
+1 Findings on the plan
+======================
+
+Findings 1 to 11 were raised against the library plan before any cell was
+drawn, and the plan was changed for each except finding 10. Template numbers
+and limits are those of specification.rst, cited by section. A part marked not
+built yet will carry its test when it is built. The findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At ss_100C_1v60 a keeper nfet of W 0.42 / L 0.5 um sinks 38 to 41 uA against 6 uA from a
+       stack of four 0.42 um pfet_01v8_hvt, so NZ stops at 0.063 V (trip point 0.69 V) and the
+       gate never returns to spacer. vudra_c2r_1 stops at 0.14 V, and RESET_B cannot clear it
+       because its foot cut only the pull-down stack. An 8-bit probe that powered up with both
+       rails high stayed there.
+     - serious
+     - The hold-valid keeper conducts only through nfets gated by the input rails, so it is
+       off while the spacer pull-up is on. The keeper pull-down of vudra_c2r_1 runs through
+       nfets gated by A and B and through the RESET_B foot. Each evaluating network must carry
+       at least twice the current of the keeper branch that opposes it at ss.
+     - The keeper test at ss, sf and fs, signoff logic at ss_100C_1v60, and a reset run from
+       Y high with A high, carried by vudra_c2r_1 and the dual-rail cells, not built yet.
+   * - 2
+     - A pfet_01v8_hvt of W 0.42 / L 0.5 um stops ngspice at ss with a negative Dsub, and so do
+       W 0.42 and 0.45 um with L from 0.45 to 0.6 um, while tt runs. Each ss run of a cell with
+       such a keeper would abort, and a check that cannot run fails.
+     - serious
+     - Long keepers (specification section 3.1), and a device table of each size that the
+       generators may emit.
+     - tests/test_devices.py runs an operating point of every device-table entry at
+       tt_025C_1v80 and ss_100C_1v60, and a case shows that W 0.42 / L 0.5 um pfet_01v8_hvt
+       aborts at ss.
+   * - 3
+     - With the ngspice default gmin every off device read about 1.8 pA (a lone off nfet
+       1.84 pA, a two-stack 1.83 pA), so stacking did not show. The fa_1 reference of 33.6 to
+       41.4 pW at tt was mostly gmin, and is 5.6 to 12.9 pW at the lower gmin.
+     - serious
+     - The gmin of specification section 3.2 in all simulations. The plan's reference figures
+       were taken again.
+     - gmin is set in the [spice] options of the locked limits and in tests/test_devices.py.
+       The comparison of one vudra_inv_1 leakage state with a plain .op is carried by the
+       characteriser, not built yet.
+   * - 4
+     - The bench costs were missing from the CI budget. A 10 ms hold sample at a 1 ns step took
+       551 s, one 80 ns four-phase cycle of an 8-bit chain took 5.2 CPU-s, and the first bench
+       plan came to about 2,440 CPU-s before any signoff check.
+     - serious
+     - An explicit time step in each deck, with the hold bench step growing while the inputs
+       are static, targeted operand pairs for the rca8 benches, the 30 hold samples at ss in
+       the central configuration only, and a budget for each stage.
+     - .ci/run prints the time of each stage.
+   * - 5
+     - An hvt-to-svt exchange of any one pull-up of vudra_drprop_1 moved its spacer leakage at
+       ss by 1.4 % at most (19.24 to 19.51 pA), because each short pfet is on or stacked. No
+       honest limit catches that.
+     - moderate
+     - The fault is planted on the pull-up of vudra_inv_1, a lone off device with A high (an
+       off pfet_01v8 of W 1.0 um leaks 279 pA at tt, an hvt device 4.6 fA).
+     - Two [[fault]] entries with one patch of the vudra_inv_1 generator, one failing lvs and
+       one failing the cell_leakage row of vudra_inv_1 with A high. That row comes with the
+       characteriser, not built yet.
+   * - 6
+     - If only A[1:0] is cycled, S[7:2] never becomes valid and DONE never rises, so EN stays
+       high, the latches keep the first word, and S[1:0] makes 2 transitions instead of 8.
+     - moderate
+     - All operand bits run the four-phase handshake, the bits other than A[1:0] carrying 0.
+     - The bus2_transitions bench on the extracted vudra_rca8, not built yet.
+   * - 7
+     - With set_disable_timing on the EN inverter no OpenSTA path holds DONE to EN, so the
+       reported cycle time lacks twice the inverter and buffer delay.
+     - moderate
+     - The cut arc is timed separately by the same timer, and the cycle time is twice the sum
+       of the forward latency and the cut arc.
+     - The cut arc recomputed from the Liberty tables at one load against the timer's figure,
+       in the timing run of vudra_rca8, not built yet.
+   * - 8
+     - vudra_chain8 is routed before vudra_fill_1 is drawn. A one-site gap between two n-wells
+       breaks nwell.2a and leaves a well without a tap, so the routed block fails DRC.
+     - serious
+     - vudra_tapvpwrvgnd_1 fills gaps until vudra_fill_1 exists.
+     - signoff's routed check on the first routed block (vudra_chain8), not built yet.
+   * - 9
+     - The area goal of twice the kit cell cannot be met. vudra_drprop_1 has 14 pfets and needs
+       14 to 16 sites (22 to 26 um2) against 17.5 um2, and a 72-transistor adder bit needs 36
+       to 46 sites against 25.
+     - moderate
+     - Area is reported as a ratio to the kit counterpart, and the goal is an adder bit within
+       three times sky130_fd_sc_hd__fa_1.
+     - The comparison with the kit cells of vudra_drprop_1, vudra_drcarry_1 and
+       vudra_drsum_1, not built yet.
+   * - 10
+     - A schematic vudra_drprop_1 in spacer leaks about 4.7 pA at tt, above the 3.2 pA of one
+       fa_1 in state 000, and the datapath holds about 550 transistors against 224, so the
+       leakage goal below the fa_1 chain is not expected to be met.
+     - moderate
+     - None to the limit, because it is the user's figure. It stays a stretch row that prints
+       the miss without failing, and the levers are diffusion area, shared diffusion and fewer
+       devices per rail.
+     - The chain_leak bench on the extracted vudra_rca8 at both corners, not built yet.
+   * - 11
+     - With a very weak keeper (L about 8 um, which finding 1 would otherwise have needed) the
+       fall of B lifted the internal node of vudra_c2r_1 to 0.43 V and pulled Y down to
+       1.41 V, below the hold limit.
+     - moderate
+     - The conditioned keeper of finding 1 can be strong enough to hold NY through the charge
+       sharing.
+     - The c2r_hold bench of vudra_c2r_1 over the whole hold window, input edges included,
+       not built yet.
+
+2 Findings of the second reading
+================================
+
+Findings 12 and 13 come from a second reading of the plan, without simulation.
+Both fixes are planned. The findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Planned fix
+     - Covered by
+   * - 12
+     - No row checks the sum of the adder. With A_T and A_F exchanged at the vudra_drcarry_1 of
+       bit 3 in the vudra_rca8 netlist the carry is wrong, yet LVS passes because the layout
+       follows that netlist, rca8_exclusive stays 0, rca8_order passes, bus2_transitions
+       reads only S[1:0], and the cell logic checks pass.
+     - serious
+     - A row with a maximum of 0 that counts, at each rise of DONE over the operand set and
+       skews, the cases in which S and CO are not a valid word equal to A + B.
+     - That row on the extracted vudra_rca8, not built yet and listed in signoff/pending.
+   * - 13
+     - The cell_leakage limit is the datasheet maximum, and the datasheet comes from the
+       Liberty file characterised on the same netlist. A layout change that raises leakage
+       tenfold raises the limit with it.
+     - serious
+     - A fixed maximum for each cell, state and corner, chosen from the specification and not
+       from the Liberty file, which the datasheet then quotes. The locked limits hold no such
+       row yet, so the maxima will be stated in specification.rst when the characteriser
+       exists.
+     - The cell_leakage rows, not built yet and listed in signoff/pending.

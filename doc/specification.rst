@@ -1,0 +1,259 @@
+==========================================
+VUDRA Standard-Cell Library Specification
+==========================================
+
+1 Library
+=========
+
+VUDRA is a library of four-phase dual-rail (return-to-spacer) arithmetic cells
+for SKY130 at 1.8 V. Each data bit travels on a pair of rails (X_T, X_F), and a
+block returns each pair to the spacer between two data words. The cells are
+drawn by the project's C++17 generators on the row of section 2, and they are
+signed off by the ``signoff`` command.
+
+Both rails low is the spacer, one rail high is a valid bit (X_T for true, X_F
+for false), and both rails high never occurs. Dual-rail pins carry the suffixes
+_T and _F (A_T, A_F). The supply pins are VPWR, VGND, VPB and VNB, as in the
+kit.
+
+2 Row template
+==============
+
+The values of this section hold for all cells. The kit's rule values are kept
+in the rule table template/sky130.rules.
+
+2.1 Site, rails and tracks
+--------------------------
+
+The site, the supply rails and the routing grid are listed below.
+
+=================  ===========================================================
+Item               Value
+=================  ===========================================================
+Site               vudra_unit, CLASS CORE, 0.48 x 3.33 um, SYMMETRY Y
+Cell width         a whole number of sites
+Origin             lower left corner, VGND rail centred on y = 0, VPWR rail
+                   centred on y = 3.33 um
+met1 rails         0.48 um wide, centred on the row edges, full cell width
+li1 rails          0.17 um wide, centred on the row edges, full cell width
+Rail straps        mcon at 0.48 um pitch, centred on x = 0.24 + 0.48 k um
+Horizontal tracks  met1, y = 0.185 + 0.37 j um for j = 0 to 8 (tracks 0 and 8
+                   lie under the rails)
+Vertical tracks    li1 and met2, x = 0.24 + 0.48 k um
+Signal pins        li1, centred on a vertical track, covering at least two of
+                   the met1 tracks j = 1 to 7
+=================  ===========================================================
+
+li1 carries no routing. A pin is reached from met1 through an mcon.
+
+2.2 Wells, implants and markers
+-------------------------------
+
+The layers that span a logic cell are listed below.
+
+==================  ==========================================================
+Layer               Extent
+==================  ==========================================================
+nwell               y = 1.53 to 3.52 um, and 0.19 um past each side of the
+                    cell
+nsdm                below y = 1.53 um, down to y = -0.19 um
+psdm                above y = 1.53 um, up to y = 3.52 um
+hvtp                full cell width, y = 1.53 to 3.33 um, in cells with pfets
+npc                 full-width band, y = 1.26 to 1.63 um, in cells whose poly
+                    contacts lie there (other npc shapes, section 2.3)
+areaid.sc (81/4)    the whole cell
+prBoundary (235/4)  the whole cell
+==================  ==========================================================
+
+The n-well overhang lets the wells of abutting cells and of a flipped row merge,
+and it gives a lone one-site cell a well that meets nwell.1 (0.84 um).
+
+The tap cell holds its taps in separate implant strips, which are listed below
+from the bottom of the cell. Its n-well is that of a logic cell.
+
+==========  =====================  ===========================================
+Layer       Extent                 Purpose
+==========  =====================  ===========================================
+nsdm        y = -0.19 to 0.19 um   carries the row's implant at the lower edge
+psdm        y = 0.19 to 1.15 um    ptap
+nsdm        y = 1.91 to 3.14 um    ntap
+psdm        y = 3.14 to 3.52 um    carries the row's implant at the upper edge
+==========  =====================  ===========================================
+
+With these strips, a tap implant that meets the same implant of a neighbouring
+logic cell across a cell side either merges with it or has its corner 0.38 um
+away, which meets nsd.2 and psd.2.
+
+2.3 Cell sides
+--------------
+
+Any two cells must abut in either orientation. Apart from the rails and the
+npc band, all shapes of the layers below keeps half of the kit's spacing from
+the cell sides.
+
+================  =====================  =====================================
+Layer             Kit spacing            Distance kept from a cell side
+================  =====================  =====================================
+diff and tap      difftap.3 (0.27 um)    0.135 um
+poly              poly.2 (0.21 um)       0.105 um
+li1               li.3 (0.17 um)         0.085 um
+npc off the band  npc.2                  0.135 um
+================  =====================  =====================================
+
+2.4 Taps
+--------
+
+Separate vudra_tapvpwrvgnd_1 cells are placed no more than 26.88 um (56 sites)
+apart in a row. This keeps every diffusion within 13.5 um of a tap, inside the
+15 um allowed by the kit's latch-up rules LU.2 and LU.3.
+
+3 Devices
+=========
+
+3.1 Models and sizes
+--------------------
+
+Only the devices below are used. Each is drawn under areaid.sc, and the
+schematic names the model that Magic extracts.
+
+======================  ================================  ========  ========
+Use                     Model                             W (um)    L (um)
+======================  ================================  ========  ========
+Pull-up                 sky130_fd_pr__pfet_01v8_hvt       >= 0.42   0.15
+Pull-down               sky130_fd_pr__nfet_01v8           >= 0.42   0.15
+Pull-down at minimum    sky130_fd_pr__special_nfet_01v8   0.36      0.15
+Keeper                  pfet_01v8_hvt or nfet_01v8        >= 0.42   >= 1.0
+======================  ================================  ========  ========
+
+The kit allows this narrow nfet diffusion only under areaid.sc, and it
+netlists such a device as sky130_fd_pr__special_nfet_01v8. The nfet_01v8 model
+has no bin at that width (ngspice stops with "could not find a valid
+modelname"), so the minimum pull-down carries the special_nfet_01v8 name in the
+schematic, in the extracted netlist and in the benches.
+
+Keepers are long because a pfet_01v8_hvt of W = 0.42 or 0.45 um with L from
+0.45 to 0.6 um, inside the model bins, stops ngspice at ss with "Fatal: Dsub =
+-0.139631 is negative" (phighvt_model.46), although it runs at tt.
+
+The device table template/sky130.devices lists every (model, W, L) that the
+generators may emit, and a generator emits no other size. tests/test_devices.py
+runs an operating point of each entry at both corners of section 4, so that a
+size that aborts ngspice is found before a cell uses it.
+
+3.2 Leakage and simulation
+--------------------------
+
+A dual-rail block idles in the spacer. There all input rails are low, so the
+pull-ups gated by inputs are on and the pull-downs gated by inputs are off.
+Every path from a supply rail to a node that the spacer holds at the opposite
+rail must pass through at least two off devices in series, or through one
+keeper device of section 3.1. The output pull-up of each dual-rail gate is
+therefore a stack of two pfet_01v8_hvt.
+
+Every simulation runs with gmin = 1e-15 S. The ngspice default of 1e-12 S adds
+1.8 pA at 1.8 V to each reverse-biased junction node, which is more than the
+cells leak.
+
+4 Corners
+=========
+
+The library is characterised and signed off at the corners below, with the
+device models of libs.tech/combined. They are fixed in
+signoff/vudra_central.limits.toml.
+
+==============  =======  ========  ==========
+Corner          Process  vdd (V)   Temp (C)
+==============  =======  ========  ==========
+tt_025C_1v80    tt       1.80      25
+ss_100C_1v60    ss       1.60      100
+==============  =======  ========  ==========
+
+5 Cells
+=======
+
+5.1 Built cells
+---------------
+
+The cells built so far are listed below. Device sizes are W / L in um.
+
+===================  ===================  =====  ===========  ==================
+Cell                 Function             Sites  Size (um)    Devices
+===================  ===================  =====  ===========  ==================
+vudra_inv_1          Y = !A               3      1.44 x 3.33  nfet_01v8
+                                                              0.55 / 0.15,
+                                                              pfet_01v8_hvt
+                                                              1.10 / 0.15
+vudra_tapvpwrvgnd_1  ntap in the n-well   1      0.48 x 3.33  none
+                     to VPWR, ptap to
+                     VGND
+===================  ===================  =====  ===========  ==================
+
+Their ports are given below. VPB is the n-well and VNB the p-substrate under
+the cell, and both are tied to the rails by the tap cells.
+
+===================  ==========================  ==============================
+Cell                 Ports                       Signal pin tracks
+===================  ==========================  ==============================
+vudra_inv_1          A, Y, VPWR, VGND, VPB, VNB  A on k = 0, Y on k = 1
+vudra_tapvpwrvgnd_1  VPWR, VGND                  none
+===================  ==========================  ==============================
+
+5.2 Planned cells
+-----------------
+
+The cells below are planned and not yet built.
+
+===================  ========================================================
+Cell                 Function
+===================  ========================================================
+vudra_c2r_1          Y = C(A, B), Y = 0 while RESET_B = 0
+vudra_drprop_1       P = A xor B, dual-rail
+vudra_drcarry_1      CO = P ? CI : A, dual-rail
+vudra_drsum_1        S = P xor CI, dual-rail
+vudra_cd2_1          D = C(valid(A), valid(B)) for two dual-rail bits
+vudra_drha_1         S = A xor CI, CO = A and CI, dual-rail
+vudra_buf_4          X = A, drive 4
+vudra_conb_1         HI = 1, LO = 0
+vudra_fill_1         rails, wells and implants only
+===================  ========================================================
+
+6 Views
+=======
+
+Each cell has the views below. A committed view that is generated says so in
+its first line.
+
+=================  ==================================================  =========
+View               Source                                              Committed
+=================  ==================================================  =========
+GDS and .mag       the cell's C++ generator, written into build/       no
+CDL schematic      written apart from the layout                       yes
+Verilog            behavioural model                                   yes
+LEF                the geometry core, from the same shapes as the GDS  yes
+=================  ==================================================  =========
+
+On each run the committed LEF is compared with the one just rebuilt.
+
+7 Sign-off
+==========
+
+The ``signoff`` command is the sign-off. ``signoff run`` holds each cell to the
+kit's DRC, abutment in all pairs and flips, LVS against the CDL, the LEF,
+originality, and function in ngspice at both corners, and it holds the routed
+blocks to DRC and LVS. A design is signed off only when the last line of a run
+is SIGNOFF PASS.
+
+The limits that signoff/vudra_central.limits.toml holds now are given below.
+Each concerns Y of vudra_c2r_1 over 10 ms with A and B disagreeing.
+
+======================  ==============  ===========  ============  =========
+Row                     Y held          Limit        Corners       Samples
+======================  ==============  ===========  ============  =========
+c2r_hold_high           high            >= 0.9 vdd   both          nominal
+c2r_hold_low            low             <= 0.1 vdd   both          nominal
+c2r_hold_high_weakest   high            >= 0.9 vdd   ss_100C_1v60  30
+c2r_hold_low_weakest    low             <= 0.1 vdd   ss_100C_1v60  30
+======================  ==============  ===========  ============  =========
+
+The cell leakage maxima for each cell, state and corner will be stated in this
+section when the characteriser exists.

@@ -57,9 +57,9 @@ built yet will carry its test when it is built. The findings are listed below.
        551 s, one 80 ns four-phase cycle of an 8-bit chain took 5.2 CPU-s, and the first bench
        plan came to about 2,440 CPU-s before any signoff check.
      - serious
-     - An explicit time step in each deck, with the hold bench step growing while the inputs
-       are static, targeted operand pairs for the rca8 benches, the 30 hold samples at ss in
-       the central configuration only, and a budget for each stage.
+     - An explicit time step in each deck (growing in the hold bench while the inputs are
+       static), targeted rca8 operand pairs, the 30 hold samples at ss in the central
+       configuration only, and a budget for each stage.
      - .ci/run prints the time of each stage.
    * - 5
      - An hvt-to-svt exchange of any one pull-up of vudra_drprop_1 moved its spacer leakage at
@@ -68,9 +68,9 @@ built yet will carry its test when it is built. The findings are listed below.
      - moderate
      - The fault is planted on the pull-up of vudra_inv_1, a lone off device with A high (an
        off pfet_01v8 of W 1.0 um leaks 279 pA at tt, an hvt device 4.6 fA).
-     - Two [[fault]] entries with one patch of the vudra_inv_1 generator, one failing lvs and
-       one failing the cell_leakage row of vudra_inv_1 with A high. That row comes with the
-       characteriser, not built yet.
+     - Two [[fault]] entries with one patch of the vudra_inv_1 generator. inv_svt_pullup_lvs
+       must fail lvs now. The second must fail the cell_leakage row of vudra_inv_1 with A high,
+       which comes with the characteriser, not built yet.
    * - 6
      - If only A[1:0] is cycled, S[7:2] never becomes valid and DONE never rises, so EN stays
        high, the latches keep the first word, and S[1:0] makes 2 transitions instead of 8.
@@ -98,24 +98,21 @@ built yet will carry its test when it is built. The findings are listed below.
      - moderate
      - Area is reported as a ratio to the kit counterpart, and the goal is an adder bit within
        three times sky130_fd_sc_hd__fa_1.
-     - The comparison with the kit cells of vudra_drprop_1, vudra_drcarry_1 and
-       vudra_drsum_1, not built yet.
+     - The kit comparison of the adder-bit cells, not built yet.
    * - 10
      - A schematic vudra_drprop_1 in spacer leaks about 4.7 pA at tt, above the 3.2 pA of one
        fa_1 in state 000, and the datapath holds about 550 transistors against 224, so the
        leakage goal below the fa_1 chain is not expected to be met.
      - moderate
-     - None to the limit, because it is the user's figure. It stays a stretch row that prints
-       the miss without failing, and the levers are diffusion area, shared diffusion and fewer
-       devices per rail.
+     - None, because the limit is the user's figure. It stays a stretch row that prints the
+       miss. The levers are diffusion area, shared diffusion and fewer devices per rail.
      - The chain_leak bench on the extracted vudra_rca8 at both corners, not built yet.
    * - 11
      - With a very weak keeper (L about 8 um, which finding 1 would otherwise have needed) the
        fall of B lifted the internal node of vudra_c2r_1 to 0.43 V and pulled Y down to
        1.41 V, below the hold limit.
      - moderate
-     - The conditioned keeper of finding 1 can be strong enough to hold NY through the charge
-       sharing.
+     - The conditioned keeper of finding 1 is strong enough to hold NY through it.
      - The c2r_hold bench of vudra_c2r_1 over the whole hold window, input edges included,
        not built yet.
 
@@ -142,7 +139,8 @@ Both fixes are planned. The findings are listed below.
      - serious
      - A row with a maximum of 0 that counts, at each rise of DONE over the operand set and
        skews, the cases in which S and CO are not a valid word equal to A + B.
-     - That row on the extracted vudra_rca8, not built yet and listed in signoff/pending.
+     - That row on the extracted vudra_rca8, not built yet and listed in signoff/pending
+       (rca8_sum).
    * - 13
      - The cell_leakage limit is the datasheet maximum, and the datasheet comes from the
        Liberty file characterised on the same netlist. A layout change that raises leakage

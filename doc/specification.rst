@@ -88,8 +88,9 @@ away, which meets nsd.2 and psd.2.
 --------------
 
 Any two cells must abut in either orientation. Apart from the rails and the
-npc band, all shapes of the layers below keeps half of the kit's spacing from
-the cell sides.
+npc band, all shapes of the layers below keep half of the kit's spacing from
+the cell sides. An npc shape off the band keeps the whole of npc.2, because the
+band of a neighbour reaches the side.
 
 ================  =====================  =====================================
 Layer             Kit spacing            Distance kept from a cell side
@@ -97,7 +98,7 @@ Layer             Kit spacing            Distance kept from a cell side
 diff and tap      difftap.3 (0.27 um)    0.135 um
 poly              poly.2 (0.21 um)       0.105 um
 li1               li.3 (0.17 um)         0.085 um
-npc off the band  npc.2                  0.135 um
+npc off the band  npc.2 (0.27 um)        0.27 um
 ================  =====================  =====================================
 
 2.4 Taps
@@ -216,6 +217,25 @@ vudra_buf_4          X = A, drive 4
 vudra_conb_1         HI = 1, LO = 0
 vudra_fill_1         rails, wells and implants only
 ===================  ========================================================
+
+5.3 Planned blocks
+------------------
+
+The proof blocks below are planned and not yet built.
+
+=============  ===============================================================
+Block          Contents
+=============  ===============================================================
+vudra_chain8   8-bit dual-rail carry chain with input C-element latches
+vudra_rca8     8-bit dual-rail ripple-carry adder with completion detection
+               and an acknowledge loop
+=============  ===============================================================
+
+Besides the dual-rail discipline rows of the locked limits, vudra_rca8 must
+hold a row with a maximum of 0 that counts, at each rise of DONE over the
+operand set and the input skews, every result whose S and CO are not valid or
+not equal to A + B. A rail pair exchanged inside the datapath keeps both rails
+exclusive and the handshake in order, so only such a row shows a wrong sum.
 
 6 Views
 =======

@@ -54,14 +54,19 @@ static Cell read_listing(const std::string& path)
         }
         if (!cell)
             throw Error(where + ": the listing must begin with a cell line");
-        if (word[0] == "rect" && (word.size() == 6 || word.size() == 7))
-            cell->add(word[1], rect(2), word.size() == 7 ? word[6] : "");
-        else if (word[0] == "label" && word.size() == 7)
-            cell->label(word[1], word[2], rect(3));
-        else if (word[0] == "pin" && (word.size() == 4 || word.size() == 5))
-            cell->pin(Pin{word[1], word[2], word[3], word.size() == 5 && word[4] == "abutment"});
-        else
-            throw Error(where + ": cannot read '" + line + "'");
+        try {
+            if (word[0] == "rect" && (word.size() == 6 || word.size() == 7))
+                cell->add(word[1], rect(2), word.size() == 7 ? word[6] : "");
+            else if (word[0] == "label" && word.size() == 7)
+                cell->label(word[1], word[2], rect(3));
+            else if (word[0] == "pin" && (word.size() == 4 || word.size() == 5))
+                cell->pin(Pin{word[1], word[2], word[3], word.size() == 5 && word[4] == "abutment"});
+            else
+                throw Error("cannot read '" + line + "'");
+        } catch (const Error& error) {
+            std::string text = error.what();
+            throw Error(text.rfind(where, 0) == 0 ? text : where + ": " + text);
+        }
     }
     if (!cell)
         throw Error(path + " holds no cell");

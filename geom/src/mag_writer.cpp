@@ -28,6 +28,12 @@ std::vector<MagicLayer> magic_layers(const Cell& cell)
     Region li = of("li1"), mcon = of("mcon"), met1 = of("met1"), nwell = of("nwell");
     Region pwell = of("pwell");
 
+    Region implanted = nsdm | psdm;
+    if (!((diff | tap) - implanted).empty())
+        throw Error("diffusion or tap of " + cell.name() + " lies outside nsdm and psdm");
+    if (!(licon - diff - tap - poly).empty())
+        throw Error("a licon of " + cell.name() + " lands on neither diffusion, tap nor poly");
+
     Region ndiff_all = diff & nsdm;
     Region pdiff_all = (diff & psdm) - nsdm;
     Region gate = diff & poly;

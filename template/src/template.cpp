@@ -249,7 +249,7 @@ int generate(int argc, char** argv, const std::function<Cell(const Context&)>& b
         geom::write_mag(cell, out + "/mag/" + cell.name() + ".mag");
         geom::write_lef(cell, out + "/lef/" + cell.name() + ".lef");
     } catch (const std::exception& error) {
-        std::cerr << argv[0] << ": error: " << error.what() << "\n";
+        std::cerr << std::filesystem::path(argv[0]).filename().string() << ": error: " << error.what() << "\n";
         return 1;
     }
     return 0;

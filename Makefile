@@ -1,0 +1,56 @@
+# ----------------------------------------------------------------------------
+# Makefile    builds, extracts and tests the VUDRA library
+# ----------------------------------------------------------------------------
+BUILD   := build
+CMAKE   := $(BUILD)/cmake
+VENV    := $(BUILD)/venv
+PYTHON  := $(VENV)/bin/python
+CELLS   := $(notdir $(wildcard cells/*))
+JOBS    ?= $(shell nproc)
+CONFIG  := signoff/vudra_central.toml
+
+.PHONY: all generators cells extract test pytest signoff views clean
+
+all: extract
+
+# ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+
+# a build tree configured for another checkout is set up again
+generators:
+	mkdir -p $(BUILD)
+	grep -qx 'CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)' $(CMAKE)/CMakeCache.txt 2>/dev/null || rm -rf $(CMAKE)
+	cmake -S . -B $(CMAKE) -DCMAKE_BUILD_TYPE=Release > $(BUILD)/cmake.log 2>&1 || { cat $(BUILD)/cmake.log; exit 1; }
+	cmake --build $(CMAKE) -j $(JOBS)
+
+cells: generators
+	@for cell in $(CELLS); do echo "write $$cell"; $(CMAKE)/$$cell --out $(BUILD) || exit 1; done
+	$(CMAKE)/template/vudra_site --out $(BUILD)
+
+extract: cells
+	signoff extract $(CONFIG)
+
+# committed views are refreshed only on request
+views: cells
+	cp $(BUILD)/lef/*.lef lef/
+
+# ----------------------------------------------------------------------------
+# Tests
+# ----------------------------------------------------------------------------
+
+$(PYTHON): requirements.txt
+	python3 -m venv --system-site-packages $(VENV)
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	touch $(PYTHON)
+
+test: pytest signoff
+
+pytest: $(PYTHON)
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,52 @@
+# VUDRA
+
+VUDRA is a standard-cell library of four-phase dual-rail (return-to-spacer) arithmetic cells for
+SKY130 at 1.8 V. Each data bit is a pair of rails (X_T, X_F), and the cells are drawn by the
+project's C++17 generators on a row template of its own. The template, devices, corners and
+cells are given in [doc/specification.rst](doc/specification.rst).
+
+## 1 Build and test
+
+```
+make          # builds the geometry core and generators, writes every cell into build/, extracts
+make test     # runs pytest and then signoff run on signoff/vudra_central.toml
+```
+
+`.ci/run` does the same from a clean clone, and installs cmake, g++, libboost-dev and pytest
+first if they are missing.
+
+## 2 Tools
+
+The project needs the tools below.
+
+| Tool                           | Used for                                              |
+|--------------------------------|-------------------------------------------------------|
+| `signoff`                      | sign-off, and `signoff extract` for the cell netlists |
+| Magic                          | extraction and DRC                                    |
+| Netgen                         | LVS                                                   |
+| KLayout with its Python module | GDS reading and merging                               |
+| ngspice                        | simulation                                            |
+| CMake                          | build of the geometry core and generators             |
+| C++17 compiler                 | geometry core and generators                          |
+| Boost.Polygon                  | Boolean operations of the geometry core               |
+| Python 3.11 with pytest        | tests                                                 |
+
+`PDK_ROOT` must name the folder that holds `sky130A`.
+
+Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+every failing item is listed in signoff/pending.
+
+## 3 Folders
+
+The repository is laid out as below.
+
+| Folder      | Contents                                                    |
+|-------------|-------------------------------------------------------------|
+| geom/       | C++17 geometry core with the GDS, .mag and LEF writers      |
+| template/   | row template, device builders, kit rule and device tables   |
+| cells/CELL/ | generator, CDL schematic and Verilog model of one cell      |
+| lef/        | vudra_site.lef and the committed cell LEF                   |
+| signoff/    | signoff configurations, locked limits and the pending list  |
+| tests/      | pytest tests                                                |
+| doc/        | specification and design review                             |
+| build/      | built GDS, .mag and LEF, extracted netlists (not committed) |

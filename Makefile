@@ -9,9 +9,9 @@ CELLS   := $(notdir $(wildcard cells/*))
 JOBS    ?= $(shell nproc)
 CONFIG  := signoff/vudra_central.toml
 
-.PHONY: all generators cells extract test pytest signoff views clean
+.PHONY: all generators cells extract lib verilog test pytest signoff views clean
 
-all: extract
+all: verilog
 
 # ----------------------------------------------------------------------------
 # Layout
@@ -31,9 +31,21 @@ cells: generators
 extract: cells
 	signoff extract $(CONFIG)
 
+# ----------------------------------------------------------------------------
+# Characterisation and models
+# ----------------------------------------------------------------------------
+
+lib: extract
+	python3 -m char.characterise --cells $(CELLS) --out $(BUILD)/lib --runs $(BUILD)/char
+
+verilog: lib
+	python3 -m char.verilog --lib $(BUILD)/lib/vudra__tt_025C_1v80.lib --cells $(CELLS) --out $(BUILD)/verilog
+
 # committed views are refreshed only on request
-views: cells
+views: verilog
 	cp $(BUILD)/lef/*.lef lef/
+	cp $(BUILD)/lib/*.lib lib/
+	for cell in $(CELLS); do cp $(BUILD)/verilog/$$cell.v cells/$$cell/; done
 
 # ----------------------------------------------------------------------------
 # Tests

@@ -237,7 +237,61 @@ operand set and the input skews, every result whose S and CO are not valid or
 not equal to A + B. A rail pair exchanged inside the datapath keeps both rails
 exclusive and the handshake in order, so only such a row shows a wrong sum.
 
-6 Views
+6 Characterisation
+=================
+
+Each cell is characterised by char/ on the netlist that ``signoff extract``
+writes (build/extracted/CELL.spice), with the device models of
+libs.tech/combined at both corners of section 4 and gmin = 1e-15 S. One ngspice
+process runs every point of one cell at one corner, and the input edges and
+loads are changed with alter between the transients.
+
+Delays are measured at 50 % of vdd and slews from 20 % to 80 %, with a
+straight input ramp whose full swing takes the slew divided by 0.6. Each
+transient sets its maximum time step to the ramp time divided by 25, and never
+above 2 ps. A delay of an arc with side inputs is that of the slowest side
+state that its when condition allows.
+
+Every delay, slew and energy table is indexed by the grid below, which suits
+the drive of vudra_inv_1. A point outside the grid is refused.
+
+=========================  ============================================
+Index                      Values
+=========================  ============================================
+Input slew, 20-80 % (ns)   0.01, 0.04, 0.12, 0.35, 1.0
+Output load (pF)           0.0005, 0.002, 0.006, 0.016, 0.04
+=========================  ============================================
+
+The other figures are defined as follows.
+
+==================  ==========================================================
+Figure              Definition
+==================  ==========================================================
+Pin capacitance     charge drawn from the input source over one edge, divided
+                    by vdd, at slew 0.12 ns and load 0.006 pF
+Internal energy     energy from the supplies at vdd over one edge, less the
+                    leakage over the same window and, where the output rises,
+                    less the load's C vdd^2
+Leakage power       vdd times the current drawn from VPWR and VPB in each input
+                    state, written with its when condition
+==================  ==========================================================
+
+The specify delays of the Verilog models are taken by char/verilog.py from the
+tt_025C_1v80 Liberty file at input slew 0.04 ns and load 0.002 pF.
+
+vudra_tapvpwrvgnd_1 has no logic, so the bench tap_rails stands in for the
+logic and arcs checks. It holds the row below at both corners. The extracted
+tap holds no device and no resistor, so the row shows only that the tap adds
+no DC path between the rails. Its ties to the wells are judged in a routed
+block, where each transistor's body is compared.
+
+=================  =========================================  =======
+Row                Figure                                     Limit
+=================  =========================================  =======
+tap_rail_current   DC current from VPWR to VGND at vdd        <= 1 pA
+=================  =========================================  =======
+
+7 Views
 =======
 
 Each cell has the views below. A committed view that is generated says so in
@@ -248,13 +302,16 @@ View               Source                                              Committed
 =================  ==================================================  =========
 GDS and .mag       the cell's C++ generator, written into build/       no
 CDL schematic      written apart from the layout                       yes
-Verilog            behavioural model                                   yes
+Liberty            char/characterise.py, both corners                  yes
+Verilog            char/verilog.py, from the cell description and the  yes
+                   tt Liberty file
 LEF                the geometry core, from the same shapes as the GDS  yes
 =================  ==================================================  =========
 
-On each run the committed LEF is compared with the one just rebuilt.
+On each run the committed LEF, Liberty and Verilog are compared with the ones
+just rebuilt.
 
-7 Sign-off
+8 Sign-off
 ==========
 
 The ``signoff`` command is the sign-off. ``signoff run`` holds each cell to the

@@ -1,6 +1,4 @@
-// ----------------------------------------------------------------------------
-// vudra_tapvpwrvgnd_1.v    model of the well tap, which has no logic
-// ----------------------------------------------------------------------------
+// Written by char/verilog.py from vudra__tt_025C_1v80.lib; do not edit.
 `timescale 1ns / 1ps
 `celldefine
 module vudra_tapvpwrvgnd_1 (

@@ -1,0 +1,71 @@
+# ----------------------------------------------------------------------------
+# cells.py    cell descriptions for characterisation
+# ----------------------------------------------------------------------------
+import itertools
+import re
+import tomllib
+from pathlib import Path
+
+from .spice import CharError
+
+SUPPLIES = {"VPWR": "vdd", "VGND": "0", "VPB": "vdd", "VNB": "0"}
+
+
+def evaluate(function, state):
+    expression = re.sub(r"[A-Za-z_]\w*", lambda m: f"_{m.group(0)}", function)
+    expression = expression.replace("!", " not ").replace("&", " and ").replace("|", " or ").replace("^", " != ")
+    try:
+        return bool(eval(expression, {"__builtins__": {}}, {f"_{k}": bool(v) for k, v in state.items()}))
+    except Exception as error:
+        raise CharError(f"cannot evaluate function '{function}': {error}")
+
+
+class Cell:
+    def __init__(self, root, name):
+        path = Path(root) / "cells" / name / f"{name}.char.toml"
+        if not path.is_file():
+            raise CharError(f"no description {path}")
+        with open(path, "rb") as file:
+            data = tomllib.load(file)
+        self.name = name
+        self.inputs = [pin["name"] for pin in data.get("input", [])]
+        self.outputs = {pin["name"]: pin["function"] for pin in data.get("output", [])}
+        self.arcs = data.get("arc", [])
+        self.physical = bool(data.get("physical", False))
+        if not self.physical and not (self.inputs and self.outputs and self.arcs):
+            raise CharError(f"{path}: a logic cell needs inputs, outputs and arcs")
+        self.ports = None
+        for arc in self.arcs:
+            if arc["from"] not in self.inputs or arc["to"] not in self.outputs:
+                raise CharError(f"{path}: arc {arc['from']} -> {arc['to']} names an unknown pin")
+
+    def states(self):
+        for values in itertools.product((0, 1), repeat=len(self.inputs)):
+            yield dict(zip(self.inputs, values))
+
+    def output(self, pin, state):
+        return evaluate(self.outputs[pin], state)
+
+    def side_states(self, arc):
+        """Side-input states under which the arc's input toggles its output."""
+        found = []
+        for state in self.states():
+            if state[arc["from"]]:
+                continue
+            high = dict(state, **{arc["from"]: 1})
+            if self.output(arc["to"], state) != self.output(arc["to"], high):
+                found.append({k: v for k, v in state.items() if k != arc["from"]})
+        if not found:
+            raise CharError(f"{self.name}: input {arc['from']} never moves {arc['to']}")
+        return found
+
+
+def when(state):
+    return " & ".join(name if value else f"!{name}" for name, value in state.items())
+
+
+def slowest(delays):
+    """Pick the side state with the largest delay; delays maps a state key to a value."""
+    if not delays:
+        raise CharError("no side state to pick from")
+    return max(delays.items(), key=lambda item: item[1])[0]

@@ -1,0 +1,70 @@
+# ----------------------------------------------------------------------------
+# spice.py    ngspice runs and extracted netlists
+# ----------------------------------------------------------------------------
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+
+class CharError(RuntimeError):
+    pass
+
+
+def models_path():
+    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    kit = os.environ.get("PDK", "sky130A")
+    path = root / kit / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not path.is_file():
+        raise CharError(f"no SPICE models for PDK {kit} at {path}")
+    return path
+
+
+def read_subckt(netlist, cell):
+    path = Path(netlist)
+    if not path.is_file():
+        raise CharError(f"extracted netlist {path} is missing; run signoff extract first")
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            return words[2:]
+    raise CharError(f"{path} holds no subcircuit {cell}")
+
+
+# ngspice prints 'name = value' for each echo line of the decks
+VALUE = re.compile(r"^@(\w+)\s*=\s*(\S+)\s*$")
+FAILURES = ("fatal", "error", "could not find a valid modelname", "failed", "no such vector")
+
+
+def run(deck_text, folder, name):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
+                            text=True, env=environment)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.out").write_text(log)
+    for line in log.splitlines():
+        lower = line.lower()
+        if any(word in lower for word in FAILURES) and not lower.startswith("@"):
+            raise CharError(f"ngspice run {deck}: {line.strip()}")
+    if result.returncode != 0:
+        raise CharError(f"ngspice run {deck} exited with {result.returncode}")
+
+    values = {}
+    for line in log.splitlines():
+        match = VALUE.match(line.strip())
+        if not match:
+            continue
+        try:
+            number = float(match.group(2))
+        except ValueError:
+            raise CharError(f"ngspice run {deck}: {match.group(1)} = {match.group(2)} is no number")
+        if not math.isfinite(number):
+            raise CharError(f"ngspice run {deck}: {match.group(1)} is not finite")
+        values[match.group(1)] = number
+    return values

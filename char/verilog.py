@@ -1,0 +1,359 @@
+# ----------------------------------------------------------------------------
+# verilog.py    Verilog cell models with delays from Liberty
+# ----------------------------------------------------------------------------
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+from .cells import SUPPLIES, Cell
+from .spice import CharError
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# (slew, load) positions in the delay tables: input slew 0.04 ns, load 0.002 pF
+TABLE_POINT = (1, 1)
+
+SLEW_VARIABLE = "input_net_transition"
+LOAD_VARIABLE = "total_output_net_capacitance"
+SENSES        = ("positive_unate", "negative_unate", "non_unate")
+TOKEN         = re.compile(r'\s+|\\\n|/\*.*?\*/|"[^"]*"|[(){}:;,]|[^\s(){}:;,"]+', re.DOTALL)
+
+
+# ----------------------------------------------------------------------------
+# Liberty reader
+# ----------------------------------------------------------------------------
+
+class Group:
+    def __init__(self, kind, arguments):
+        self.kind = kind
+        self.arguments = arguments
+        self.attributes = {}
+        self.groups = []
+
+    def name(self):
+        return self.arguments[0] if self.arguments else ""
+
+    def children(self, kind, name=None):
+        return [g for g in self.groups if g.kind == kind and (name is None or g.name() == name)]
+
+    def attribute(self, name):
+        return self.attributes.get(name)
+
+
+def tokens(text, path):
+    found = []
+    position = 0
+    while position < len(text):
+        match = TOKEN.match(text, position)
+        if not match:
+            raise CharError(f"{path}: cannot read text at offset {position}")
+        token = match.group(0)
+        if token.startswith('"'):
+            found.append(token[1:-1].replace("\\\n", ""))
+        elif not (token.isspace() or token == "\\\n" or token.startswith("/*")):
+            found.append(token)
+        position = match.end()
+    return found
+
+
+def parse(text, path):
+    words = tokens(text, path)
+    position = 0
+
+    def take(expected=None):
+        nonlocal position
+        if position >= len(words):
+            raise CharError(f"{path}: file ends inside a group")
+        word = words[position]
+        if expected is not None and word != expected:
+            raise CharError(f"{path}: expected '{expected}' but found '{word}'")
+        position += 1
+        return word
+
+    def body(group, top=False):
+        while (position < len(words)) if top else words[position:position + 1] != ["}"]:
+            name = take()
+            separator = take()
+            if separator == ":":
+                group.attributes[name] = take()
+                take(";")
+                continue
+            if separator != "(":
+                raise CharError(f"{path}: expected ':' or '(' after '{name}' but found '{separator}'")
+            arguments = []
+            while words[position:position + 1] != [")"]:
+                arguments.append(take())
+                if words[position:position + 1] == [","]:
+                    take()
+            take(")")
+            if words[position:position + 1] == ["{"]:
+                take()
+                child = Group(name, arguments)
+                body(child)
+                take("}")
+                group.groups.append(child)
+            else:
+                take(";")
+                group.attributes[name] = arguments
+
+    top = Group("", [])
+    body(top, top=True)
+    libraries = top.children("library")
+    if len(libraries) != 1:
+        raise CharError(f"{path}: expected one library group, found {len(libraries)}")
+    return libraries[0]
+
+
+def numbers(text, what):
+    values = []
+    for word in text.split(","):
+        try:
+            value = float(word)
+        except ValueError:
+            raise CharError(f"{what}: '{word.strip()}' is not a number")
+        if not math.isfinite(value):
+            raise CharError(f"{what}: {value} is not a finite number")
+        values.append(value)
+    return values
+
+
+def single(arguments, what):
+    if not isinstance(arguments, list) or len(arguments) != 1:
+        raise CharError(f"{what} must be one quoted list")
+    return numbers(arguments[0], what)
+
+
+def read_library(path):
+    path = Path(path)
+    if not path.is_file():
+        raise CharError(f"no Liberty file {path}")
+    library = parse(path.read_text(), path)
+
+    # units and templates
+    if (library.attribute("time_unit") or "").strip() != "1ns":
+        raise CharError(f"{path}: time_unit must be 1ns, found {library.attribute('time_unit')}")
+    load_unit = library.attribute("capacitive_load_unit")
+    if not isinstance(load_unit, list) or [word.lower() for word in load_unit] != ["1", "pf"]:
+        raise CharError(f"{path}: capacitive_load_unit must be (1, pf), found {load_unit}")
+    templates = {}
+    for template in library.children("lu_table_template"):
+        variables = (template.attribute("variable_1"), template.attribute("variable_2"))
+        templates[template.name()] = {
+            "variables": variables,
+            "index_1": single(template.attribute("index_1"), f"{path}: {template.name()} index_1"),
+            "index_2": single(template.attribute("index_2"), f"{path}: {template.name()} index_2"),
+        }
+    return library, templates
+
+
+def delay_table(timing, kind, templates, what):
+    tables = timing.children(kind)
+    if len(tables) != 1:
+        raise CharError(f"{what}: expected one {kind} table, found {len(tables)}")
+    table = tables[0]
+    template = templates.get(table.name())
+    if template is None:
+        raise CharError(f"{what}: {kind} names no known lu_table_template '{table.name()}'")
+    if template["variables"] != (SLEW_VARIABLE, LOAD_VARIABLE):
+        raise CharError(f"{what}: template {table.name()} must index {SLEW_VARIABLE} then {LOAD_VARIABLE}")
+
+    slews = single(table.attribute("index_1"), f"{what} {kind} index_1") if table.attribute("index_1") else template["index_1"]
+    loads = single(table.attribute("index_2"), f"{what} {kind} index_2") if table.attribute("index_2") else template["index_2"]
+    rows = table.attribute("values")
+    if not isinstance(rows, list) or len(rows) != len(slews):
+        raise CharError(f"{what}: {kind} needs {len(slews)} rows of values")
+    values = [numbers(row, f"{what} {kind}") for row in rows]
+    if any(len(row) != len(loads) for row in values):
+        raise CharError(f"{what}: {kind} needs {len(loads)} values in every row")
+
+    i, j = TABLE_POINT
+    if i >= len(slews) or j >= len(loads):
+        raise CharError(f"{what}: {kind} has no entry at position {TABLE_POINT}")
+    if values[i][j] < 0:
+        raise CharError(f"{what}: {kind} holds {values[i][j]} at {TABLE_POINT}; a path delay cannot be negative")
+    return values[i][j], slews[i], loads[j]
+
+
+# ----------------------------------------------------------------------------
+# Functions
+# ----------------------------------------------------------------------------
+
+def translate(function, inputs, what):
+    words = re.findall(r"[A-Za-z_]\w*|[!&|^()]|\S", function)
+    out = []
+    depth = 0
+    operators = [set()]
+    expect_operand = True
+    for word in words:
+        if word == "(":
+            if not expect_operand:
+                raise CharError(f"{what}: misplaced '(' in '{function}'")
+            depth += 1
+            operators.append(set())
+            out.append("(")
+        elif word == ")":
+            if expect_operand or depth == 0:
+                raise CharError(f"{what}: misplaced ')' in '{function}'")
+            depth -= 1
+            operators.pop()
+            out.append(")")
+        elif word == "!":
+            if not expect_operand:
+                raise CharError(f"{what}: misplaced '!' in '{function}'")
+            out.append("~")
+        elif word in "&|^":
+            if expect_operand:
+                raise CharError(f"{what}: misplaced '{word}' in '{function}'")
+            operators[-1].add(word)
+            # Tools disagree on where Liberty ^ binds, so it must be parenthesised when mixed.
+            if "^" in operators[-1] and len(operators[-1]) > 1:
+                raise CharError(f"{what}: '{function}' mixes ^ with & or | without parentheses")
+            out.append(f" {word} ")
+            expect_operand = True
+            continue
+        elif re.fullmatch(r"[A-Za-z_]\w*", word):
+            if word not in inputs:
+                raise CharError(f"{what}: '{function}' names {word}, which is no input")
+            if not expect_operand:
+                raise CharError(f"{what}: missing operator before {word} in '{function}'")
+            out.append(word)
+        else:
+            raise CharError(f"{what}: cannot translate '{word}' in '{function}'")
+        expect_operand = word in "(!"
+    if expect_operand or depth != 0:
+        raise CharError(f"{what}: '{function}' is incomplete")
+    return "".join(out)
+
+
+# ----------------------------------------------------------------------------
+# Cell model
+# ----------------------------------------------------------------------------
+
+def arcs_of(cell_group, what):
+    found = {}
+    for pin in cell_group.children("pin"):
+        for timing in pin.children("timing"):
+            kind = timing.attribute("timing_type") or "combinational"
+            if kind != "combinational":
+                raise CharError(f"{what}: pin {pin.name()} has a {kind} arc, which no model is written for")
+            for source in (timing.attribute("related_pin") or "").split():
+                key = (source, pin.name())
+                if key in found:
+                    raise CharError(f"{what}: more than one arc {source} -> {pin.name()}")
+                found[key] = timing
+    return found
+
+
+def model(library, templates, cell, lib_path):
+    what = f"{lib_path}: cell {cell.name}"
+    groups = library.children("cell", cell.name)
+    if len(groups) != 1:
+        raise CharError(f"{lib_path}: expected one cell {cell.name}, found {len(groups)}")
+    group = groups[0]
+
+    # ports
+    supplies = {pin.name() for pin in group.children("pg_pin")}
+    if supplies - set(SUPPLIES):
+        raise CharError(f"{what}: unknown pg_pin {', '.join(sorted(supplies - set(SUPPLIES)))}")
+    pins = {pin.name(): pin for pin in group.children("pin")}
+    if cell.physical and pins:
+        raise CharError(f"{what}: a physical cell has logic pins {', '.join(sorted(pins))}")
+    for direction, names in (("input", cell.inputs), ("output", cell.outputs)):
+        for name in names:
+            if name not in pins:
+                raise CharError(f"{what}: no pin {name}")
+            if pins[name].attribute("direction") != direction:
+                raise CharError(f"{what}: pin {name} is not an {direction}")
+    if set(pins) - set(cell.inputs) - set(cell.outputs):
+        raise CharError(f"{what}: pins {', '.join(sorted(set(pins) - set(cell.inputs) - set(cell.outputs)))} are not in the description")
+
+    ports = [("output", name) for name in cell.outputs] + [("input", name) for name in cell.inputs]
+    power = [("inout", name) for name in SUPPLIES if name in supplies]
+    width = max(len(direction) for direction, _ in ports + power) if ports + power else 0
+    logic = [f"    {direction:<{width}} {name}" for direction, name in ports]
+    supply = [f"    {direction:<{width}} {name}" for direction, name in power]
+
+    lines = [f"module {cell.name} ("]
+    if logic:
+        lines.append(",\n".join(logic))
+    if supply:
+        lines += ["`ifdef USE_POWER_PINS", *(["    ,"] if logic else []), ",\n".join(supply), "`endif"]
+    lines.append(");")
+
+    # logic
+    for name, function in cell.outputs.items():
+        written = (pins[name].attribute("function") or "").replace(" ", "")
+        if written != function.replace(" ", ""):
+            raise CharError(f"{what}: pin {name} has function '{written}' but the description gives '{function}'")
+        lines.append(f"    assign {name} = {translate(function, cell.inputs, f'{what} pin {name}')};")
+
+    # path delays
+    arcs = arcs_of(group, what)
+    described = {(arc["from"], arc["to"]): arc for arc in cell.arcs}
+    for source, sink in sorted(set(described) - set(arcs)):
+        raise CharError(f"{what}: no timing arc {source} -> {sink}")
+    for source, sink in sorted(set(arcs) - set(described)):
+        raise CharError(f"{what}: timing arc {source} -> {sink} is not in the description")
+    paths = []
+    point = None
+    for source, sink in described:
+        timing = arcs[(source, sink)]
+        arc_name = f"{what} arc {source} -> {sink}"
+        sense = timing.attribute("timing_sense")
+        if sense not in SENSES:
+            raise CharError(f"{arc_name}: timing_sense '{sense}' is not one of {', '.join(SENSES)}")
+        if sense != described[(source, sink)]["sense"]:
+            raise CharError(f"{arc_name}: timing_sense {sense} differs from the description")
+        rise, *rise_point = delay_table(timing, "cell_rise", templates, arc_name)
+        fall, *fall_point = delay_table(timing, "cell_fall", templates, arc_name)
+        if rise_point != fall_point or point not in (None, rise_point):
+            raise CharError(f"{arc_name}: the tables are indexed differently, so one comment cannot name the point")
+        point = rise_point
+        paths.append(f"        ({source} => {sink}) = ({rise:.4f}, {fall:.4f});")
+
+    if paths:
+        lines += ["", f"    // cell_rise and cell_fall at input slew {point[0]:g} ns, load {point[1]:g} pF",
+                  "    specify", *paths, "    endspecify"]
+    lines.append("endmodule")
+    return lines
+
+
+def write_text(source_name, lines):
+    head = [f"// Written by char/verilog.py from {source_name}; do not edit.", "`timescale 1ns / 1ps", "`celldefine"]
+    return "\n".join(head + lines + ["`endcelldefine", ""])
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m char.verilog")
+    parser.add_argument("--lib", required=True)
+    parser.add_argument("--cells", nargs="+", required=True)
+    parser.add_argument("--out", default="build/verilog")
+    options = parser.parse_args(argv)
+
+    # Only the base name goes into the file, so committed and rebuilt models compare equal.
+    source_name = Path(options.lib).name
+    try:
+        library, templates = read_library(options.lib)
+        texts = {}
+        for name in options.cells:
+            texts[name] = write_text(source_name, model(library, templates, Cell(ROOT, name), options.lib))
+    except CharError as error:
+        print(f"char.verilog: error: {error}", file=sys.stderr)
+        return 1
+
+    Path(options.out).mkdir(parents=True, exist_ok=True)
+    for name, text in texts.items():
+        path = Path(options.out) / f"{name}.v"
+        path.write_text(text)
+        print(f"wrote {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -12,12 +12,55 @@ SUPPLIES = {"VPWR": "vdd", "VGND": "0", "VPB": "vdd", "VNB": "0"}
 
 
 def evaluate(function, state):
-    expression = re.sub(r"[A-Za-z_]\w*", lambda m: f"_{m.group(0)}", function)
-    expression = expression.replace("!", " not ").replace("&", " and ").replace("|", " or ").replace("^", " != ")
-    try:
-        return bool(eval(expression, {"__builtins__": {}}, {f"_{k}": bool(v) for k, v in state.items()}))
-    except Exception as error:
-        raise CharError(f"cannot evaluate function '{function}': {error}")
+    """Liberty function: ! binds tightest, then ^, then &, then |."""
+    tokens = re.findall(r"[A-Za-z_]\w*|[!^&|()01]|\S", function)
+    position = 0
+
+    def peek():
+        return tokens[position] if position < len(tokens) else None
+
+    def take(expected=None):
+        nonlocal position
+        token = peek()
+        if token is None or (expected and token != expected):
+            raise CharError(f"cannot evaluate function '{function}'")
+        position += 1
+        return token
+
+    def operand():
+        token = take()
+        if token == "!":
+            return not operand()
+        if token == "(":
+            value = either()
+            take(")")
+            return value
+        if token in ("0", "1"):
+            return token == "1"
+        if token not in state:
+            raise CharError(f"function '{function}' names {token}, which is no input")
+        return bool(state[token])
+
+    def chain(operator, inner, combine):
+        value = inner()
+        while peek() == operator:
+            take()
+            value = combine(value, inner())
+        return value
+
+    def exclusive():
+        return chain("^", operand, lambda a, b: a != b)
+
+    def both():
+        return chain("&", exclusive, lambda a, b: a and b)
+
+    def either():
+        return chain("|", both, lambda a, b: a or b)
+
+    value = either()
+    if peek() is not None:
+        raise CharError(f"cannot evaluate function '{function}'")
+    return value
 
 
 class Cell:

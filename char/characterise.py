@@ -129,6 +129,12 @@ def positive(value, what):
     return value
 
 
+def nonzero(value, what):
+    if value == 0:
+        raise CharError(f"{what} is exactly zero")
+    return value
+
+
 def characterise(cell_name, corner_name, netlist, folder, root=ROOT):
     cell = Cell(root, cell_name)
     corner = corners()[corner_name]
@@ -157,7 +163,9 @@ def characterise(cell_name, corner_name, netlist, folder, root=ROOT):
                 for j, _ in enumerate(grid.LOADS):
                     per_side = {s: values[f"{key}_a{a}_s{s}_{i}_{j}"] for s in range(len(sides))}
                     pick = slowest(per_side)
-                    row.append(positive(per_side[pick] * 1e9, f"{key} of {cell_name} {source}->{sink}"))
+                    value = per_side[pick] * 1e9
+                    what = f"{key} of {cell_name} {source}->{sink}"
+                    row.append(positive(value, what) if key.startswith("t") else nonzero(value, what))
                 table.append(row)
             tables[key] = table
 

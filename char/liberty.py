@@ -114,7 +114,7 @@ def cell_text(result, area, ports):
             out += ["      timing () {", f'        related_pin : "{arc["from"]}";',
                     f"        timing_sense : {arc['sense']};", "        timing_type : combinational;"]
             for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                out.append(table(name, "vudra_delay", arc[name], 8).rstrip("\n"))
+                out.append(table(name, "vudra_delay", arc[name], 8, signed=name.startswith("cell")).rstrip("\n"))
             out.append("      }")
             out += ["      internal_power () {", f'        related_pin : "{arc["from"]}";']
             for edge in ("rise", "fall"):

@@ -49,9 +49,10 @@ built yet will carry its test when it is built. The findings are listed below.
      - serious
      - The gmin of specification section 3.2 in all simulations. The plan's reference figures
        were taken again.
-     - gmin is set in the [spice] options of the locked limits and in tests/test_devices.py.
-       The comparison of one vudra_inv_1 leakage state with a plain .op is carried by the
-       characteriser, not built yet.
+     - gmin is set in the [spice] options of the locked limits, in tests/test_devices.py and
+       in the characteriser. tests/test_char.py::test_leakage_a_high compares the Liberty
+       leakage of vudra_inv_1 with A high against a plain .op at 1e-15 S within 2 %; the
+       fa_1 chain reference waits for the chain_leak bench, not built yet.
    * - 4
      - The bench costs were missing from the CI budget. A 10 ms hold sample at a 1 ns step took
        551 s, one 80 ns four-phase cycle of an 8-bit chain took 5.2 CPU-s, and the first bench
@@ -69,8 +70,9 @@ built yet will carry its test when it is built. The findings are listed below.
      - The fault is planted on the pull-up of vudra_inv_1, a lone off device with A high (an
        off pfet_01v8 of W 1.0 um leaks 279 pA at tt, an hvt device 4.6 fA).
      - Two [[fault]] entries with one patch of the vudra_inv_1 generator. inv_svt_pullup_lvs
-       must fail lvs now. The second must fail the cell_leakage row of vudra_inv_1 with A high,
-       which comes with the characteriser, not built yet.
+       fails lvs (signoff faults check). The second must fail the cell_leakage row of
+       vudra_inv_1 with A high, which waits for the fixed maxima of finding 13 and is listed in
+       signoff/pending.
    * - 6
      - If only A[1:0] is cycled, S[7:2] never becomes valid and DONE never rises, so EN stays
        high, the latches keep the first word, and S[1:0] makes 2 transitions instead of 8.
@@ -148,6 +150,5 @@ Both fixes are planned. The findings are listed below.
      - serious
      - A fixed maximum for each cell, state and corner, chosen from the specification and not
        from the Liberty file, which the datasheet then quotes. The locked limits hold no such
-       row yet, so the maxima will be stated in specification.rst when the characteriser
-       exists.
+       row yet, and no maximum has been chosen, so the rows wait in signoff/pending.
      - The cell_leakage rows, not built yet and listed in signoff/pending.

@@ -332,5 +332,7 @@ c2r_hold_high_weakest   high            >= 0.9 vdd   ss_100C_1v60  30
 c2r_hold_low_weakest    low             <= 0.1 vdd   ss_100C_1v60  30
 ======================  ==============  ===========  ============  =========
 
-The cell leakage maxima for each cell, state and corner will be stated in this
-section when the characteriser exists.
+Fixed leakage maxima for each cell, state and corner are not chosen yet. The
+Liberty leakage is compared with ngspice by signoff, which is no limit, and the
+cell_leakage rows stay open in signoff/pending until the maxima are stated
+here.

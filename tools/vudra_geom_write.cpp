@@ -10,20 +10,6 @@
 
 using namespace geom;
 
-static double number(const std::string& text, const std::string& where)
-{
-    std::size_t used = 0;
-    double value = 0;
-    try {
-        value = std::stod(text, &used);
-    } catch (const std::exception&) {
-        used = 0;
-    }
-    if (used != text.size())
-        throw Error(where + ": '" + text + "' is not a number");
-    return value;
-}
-
 static Cell read_listing(const std::string& path)
 {
     std::ifstream file(path);
@@ -44,11 +30,11 @@ static Cell read_listing(const std::string& path)
         auto rect = [&](std::size_t first) {
             if (word.size() < first + 4)
                 throw Error(where + ": a rectangle needs four coordinates");
-            return Rect{um(number(word[first], where)), um(number(word[first + 1], where)),
-                        um(number(word[first + 2], where)), um(number(word[first + 3], where))};
+            return Rect{um(parse_number(word[first], where)), um(parse_number(word[first + 1], where)),
+                        um(parse_number(word[first + 2], where)), um(parse_number(word[first + 3], where))};
         };
         if (word[0] == "cell" && word.size() == 4) {
-            cell = std::make_unique<Cell>(word[1], Rect{0, 0, um(number(word[2], where)), um(number(word[3], where))});
+            cell = std::make_unique<Cell>(word[1], Rect{0, 0, um(parse_number(word[2], where)), um(parse_number(word[3], where))});
             cell->generator = "tools/vudra_geom_write.cpp from " + path;
             continue;
         }

@@ -9,6 +9,20 @@
 
 namespace geom {
 
+double parse_number(const std::string& text, const std::string& where)
+{
+    std::size_t used = 0;
+    double value = 0;
+    try {
+        value = std::stod(text, &used);
+    } catch (const std::exception&) {
+        used = 0;
+    }
+    if (used != text.size() || !std::isfinite(value))
+        throw Error(where + ": '" + text + "' is not a number");
+    return value;
+}
+
 namespace {
 
 std::vector<std::vector<std::string>> read_rows(const std::string& path, std::vector<int>& numbers)
@@ -40,15 +54,9 @@ std::vector<std::vector<std::string>> read_rows(const std::string& path, std::ve
 
 double number_of(const std::string& text, const std::string& where)
 {
-    std::size_t used = 0;
-    double value = 0;
-    try {
-        value = std::stod(text, &used);
-    } catch (const std::exception&) {
-        used = 0;
-    }
-    if (used != text.size() || !std::isfinite(value) || value < 0)
-        throw Error(where + ": '" + text + "' is not a number");
+    double value = parse_number(text, where);
+    if (value < 0)
+        throw Error(where + ": '" + text + "' is negative");
     return value;
 }
 

@@ -161,6 +161,8 @@ void write_site_lef(const std::string& site, Coord width, Coord height,
 // Rule and device tables
 // ----------------------------------------------------------------------------
 
+double parse_number(const std::string& text, const std::string& where);
+
 class RuleTable {
 public:
     static RuleTable read(const std::string& path);

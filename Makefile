@@ -8,10 +8,12 @@ PYTHON  := $(VENV)/bin/python
 CELLS   := $(notdir $(wildcard cells/*))
 JOBS    ?= $(shell nproc)
 CONFIG  := signoff/vudra_central.toml
+BLOCK   := vudra_invchain
+STEPS   := floorplan tapcell pdn place route final
 
-.PHONY: all generators cells extract lib verilog test pytest signoff views clean
+.PHONY: all generators cells extract lib verilog block test pytest signoff views clean
 
-all: verilog
+all: verilog block
 
 # ----------------------------------------------------------------------------
 # Layout
@@ -46,6 +48,21 @@ views: verilog
 	cp $(BUILD)/lef/*.lef lef/
 	cp $(BUILD)/lib/*.lib lib/
 	for cell in $(CELLS); do cp $(BUILD)/verilog/$$cell.v cells/$$cell/; done
+
+# ----------------------------------------------------------------------------
+# Routed block
+# ----------------------------------------------------------------------------
+
+block: cells
+	mkdir -p $(BUILD)/$(BLOCK)
+	@for step in $(STEPS); do \
+	    echo "$$step $(BLOCK)"; \
+	    BLOCK=$(BLOCK) openroad -no_init -exit flow/$$step.tcl > $(BUILD)/$(BLOCK)/$$step.log 2>&1 \
+	        || { tail -20 $(BUILD)/$(BLOCK)/$$step.log; exit 1; }; \
+	done
+	python3 flow/merge_gds.py --def $(BUILD)/$(BLOCK)/6_final.def \
+	    --lef $(BUILD)/$(BLOCK)/sky130hs_wells.tlef lef/vudra_site.lef $(filter-out lef/vudra_site.lef,$(wildcard lef/*.lef)) \
+	    --gds-dir $(BUILD)/gds --out $(BUILD)/$(BLOCK)/$(BLOCK).gds
 
 # ----------------------------------------------------------------------------
 # Tests

@@ -92,7 +92,8 @@ built yet will carry its test when it is built. The findings are listed below.
        breaks nwell.2a and leaves a well without a tap, so the routed block fails DRC.
      - serious
      - vudra_tapvpwrvgnd_1 fills gaps until vudra_fill_1 exists.
-     - signoff's routed check on the first routed block (vudra_chain8), not built yet.
+     - signoff's routed check on vudra_invchain, whose empty sites flow/place.tcl fills with
+       vudra_tapvpwrvgnd_1, and later on vudra_chain8.
    * - 9
      - The area goal of twice the kit cell cannot be met. vudra_drprop_1 has 14 pfets and needs
        14 to 16 sites (22 to 26 um2) against 17.5 um2, and a 72-transistor adder bit needs 36

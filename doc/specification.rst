@@ -58,7 +58,7 @@ nwell               y = 1.53 to 3.52 um, and 0.19 um past each side of the
                     cell
 nsdm                below y = 1.53 um, down to y = -0.19 um
 psdm                above y = 1.53 um, up to y = 3.52 um
-hvtp                full cell width, y = 1.53 to 3.33 um, in cells with pfets
+hvtp                full cell width, y = 1.53 to 3.52 um, in cells with pfets
 npc                 full-width band, y = 1.26 to 1.63 um, in cells whose poly
                     contacts lie there (other npc shapes, section 2.3)
 areaid.sc (81/4)    the whole cell
@@ -66,7 +66,10 @@ prBoundary (235/4)  the whole cell
 ==================  ==========================================================
 
 The n-well overhang lets the wells of abutting cells and of a flipped row merge,
-and it gives a lone one-site cell a well that meets nwell.1 (0.84 um).
+and it gives a lone one-site cell a well that meets nwell.1 (0.84 um). hvtp
+runs past the top edge for the same reason, so that the hvtp of two cells that
+meet corner to corner across a shared rail overlaps instead of touching at a
+point (hvtp.1, hvtp.2).
 
 The tap cell holds its taps in separate implant strips, which are listed below
 from the bottom of the cell. Its n-well is that of a logic cell.
@@ -291,7 +294,26 @@ Row                Figure                                     Limit
 tap_rail_current   DC current from VPWR to VGND at vdd        <= 1 pA
 =================  =========================================  =======
 
-7 Views
+7 Routing
+=========
+
+Blocks are placed and routed by the OpenROAD scripts in flow/. They read the
+layer, via and pitch definitions of the technology LEF of the flow's sky130hs
+platform at run time, with the nwell and pwell layers added in a copy written
+into build/, because the cell LEF places VPB and VNB on those layers. The
+tracks are those of section 2.1, and signals are routed on met1 to met4 only,
+reaching the li1 pins through mcon.
+
+Taps are placed by tapcell 26.88 um apart in each row, with alternate rows
+staggered by half that distance, and every empty site is then filled with
+vudra_tapvpwrvgnd_1 until vudra_fill_1 exists. The supply grid is the met1
+rails with met4 straps, and VPB and VNB are joined to VPWR and VGND. The
+detailed router runs with a fixed seed, and placement has no seed of its own.
+
+The first block, vudra_invchain, holds 64 vudra_inv_1 in eight chains of
+eight, with ports on all four sides, in six rows.
+
+8 Views
 =======
 
 Each cell has the views below. A committed view that is generated says so in
@@ -311,7 +333,7 @@ LEF                the geometry core, from the same shapes as the GDS  yes
 On each run the committed LEF, Liberty and Verilog are compared with the ones
 just rebuilt.
 
-8 Sign-off
+9 Sign-off
 ==========
 
 The ``signoff`` command is the sign-off. ``signoff run`` holds each cell to the

@@ -1,0 +1,97 @@
+// ----------------------------------------------------------------------------
+// vudra_invchain.v    eight chains of eight inverters
+// ----------------------------------------------------------------------------
+module vudra_invchain (A, Y);
+    input  [7:0] A;
+    output [7:0] Y;
+
+    wire   [7:1] chain0;
+    wire   [7:1] chain1;
+    wire   [7:1] chain2;
+    wire   [7:1] chain3;
+    wire   [7:1] chain4;
+    wire   [7:1] chain5;
+    wire   [7:1] chain6;
+    wire   [7:1] chain7;
+
+    // chain 0
+    vudra_inv_1 inv0_0 (.A(A[0]), .Y(chain0[1]));
+    vudra_inv_1 inv0_1 (.A(chain0[1]), .Y(chain0[2]));
+    vudra_inv_1 inv0_2 (.A(chain0[2]), .Y(chain0[3]));
+    vudra_inv_1 inv0_3 (.A(chain0[3]), .Y(chain0[4]));
+    vudra_inv_1 inv0_4 (.A(chain0[4]), .Y(chain0[5]));
+    vudra_inv_1 inv0_5 (.A(chain0[5]), .Y(chain0[6]));
+    vudra_inv_1 inv0_6 (.A(chain0[6]), .Y(chain0[7]));
+    vudra_inv_1 inv0_7 (.A(chain0[7]), .Y(Y[0]));
+
+    // chain 1
+    vudra_inv_1 inv1_0 (.A(A[1]), .Y(chain1[1]));
+    vudra_inv_1 inv1_1 (.A(chain1[1]), .Y(chain1[2]));
+    vudra_inv_1 inv1_2 (.A(chain1[2]), .Y(chain1[3]));
+    vudra_inv_1 inv1_3 (.A(chain1[3]), .Y(chain1[4]));
+    vudra_inv_1 inv1_4 (.A(chain1[4]), .Y(chain1[5]));
+    vudra_inv_1 inv1_5 (.A(chain1[5]), .Y(chain1[6]));
+    vudra_inv_1 inv1_6 (.A(chain1[6]), .Y(chain1[7]));
+    vudra_inv_1 inv1_7 (.A(chain1[7]), .Y(Y[1]));
+
+    // chain 2
+    vudra_inv_1 inv2_0 (.A(A[2]), .Y(chain2[1]));
+    vudra_inv_1 inv2_1 (.A(chain2[1]), .Y(chain2[2]));
+    vudra_inv_1 inv2_2 (.A(chain2[2]), .Y(chain2[3]));
+    vudra_inv_1 inv2_3 (.A(chain2[3]), .Y(chain2[4]));
+    vudra_inv_1 inv2_4 (.A(chain2[4]), .Y(chain2[5]));
+    vudra_inv_1 inv2_5 (.A(chain2[5]), .Y(chain2[6]));
+    vudra_inv_1 inv2_6 (.A(chain2[6]), .Y(chain2[7]));
+    vudra_inv_1 inv2_7 (.A(chain2[7]), .Y(Y[2]));
+
+    // chain 3
+    vudra_inv_1 inv3_0 (.A(A[3]), .Y(chain3[1]));
+    vudra_inv_1 inv3_1 (.A(chain3[1]), .Y(chain3[2]));
+    vudra_inv_1 inv3_2 (.A(chain3[2]), .Y(chain3[3]));
+    vudra_inv_1 inv3_3 (.A(chain3[3]), .Y(chain3[4]));
+    vudra_inv_1 inv3_4 (.A(chain3[4]), .Y(chain3[5]));
+    vudra_inv_1 inv3_5 (.A(chain3[5]), .Y(chain3[6]));
+    vudra_inv_1 inv3_6 (.A(chain3[6]), .Y(chain3[7]));
+    vudra_inv_1 inv3_7 (.A(chain3[7]), .Y(Y[3]));
+
+    // chain 4
+    vudra_inv_1 inv4_0 (.A(A[4]), .Y(chain4[1]));
+    vudra_inv_1 inv4_1 (.A(chain4[1]), .Y(chain4[2]));
+    vudra_inv_1 inv4_2 (.A(chain4[2]), .Y(chain4[3]));
+    vudra_inv_1 inv4_3 (.A(chain4[3]), .Y(chain4[4]));
+    vudra_inv_1 inv4_4 (.A(chain4[4]), .Y(chain4[5]));
+    vudra_inv_1 inv4_5 (.A(chain4[5]), .Y(chain4[6]));
+    vudra_inv_1 inv4_6 (.A(chain4[6]), .Y(chain4[7]));
+    vudra_inv_1 inv4_7 (.A(chain4[7]), .Y(Y[4]));
+
+    // chain 5
+    vudra_inv_1 inv5_0 (.A(A[5]), .Y(chain5[1]));
+    vudra_inv_1 inv5_1 (.A(chain5[1]), .Y(chain5[2]));
+    vudra_inv_1 inv5_2 (.A(chain5[2]), .Y(chain5[3]));
+    vudra_inv_1 inv5_3 (.A(chain5[3]), .Y(chain5[4]));
+    vudra_inv_1 inv5_4 (.A(chain5[4]), .Y(chain5[5]));
+    vudra_inv_1 inv5_5 (.A(chain5[5]), .Y(chain5[6]));
+    vudra_inv_1 inv5_6 (.A(chain5[6]), .Y(chain5[7]));
+    vudra_inv_1 inv5_7 (.A(chain5[7]), .Y(Y[5]));
+
+    // chain 6
+    vudra_inv_1 inv6_0 (.A(A[6]), .Y(chain6[1]));
+    vudra_inv_1 inv6_1 (.A(chain6[1]), .Y(chain6[2]));
+    vudra_inv_1 inv6_2 (.A(chain6[2]), .Y(chain6[3]));
+    vudra_inv_1 inv6_3 (.A(chain6[3]), .Y(chain6[4]));
+    vudra_inv_1 inv6_4 (.A(chain6[4]), .Y(chain6[5]));
+    vudra_inv_1 inv6_5 (.A(chain6[5]), .Y(chain6[6]));
+    vudra_inv_1 inv6_6 (.A(chain6[6]), .Y(chain6[7]));
+    vudra_inv_1 inv6_7 (.A(chain6[7]), .Y(Y[6]));
+
+    // chain 7
+    vudra_inv_1 inv7_0 (.A(A[7]), .Y(chain7[1]));
+    vudra_inv_1 inv7_1 (.A(chain7[1]), .Y(chain7[2]));
+    vudra_inv_1 inv7_2 (.A(chain7[2]), .Y(chain7[3]));
+    vudra_inv_1 inv7_3 (.A(chain7[3]), .Y(chain7[4]));
+    vudra_inv_1 inv7_4 (.A(chain7[4]), .Y(chain7[5]));
+    vudra_inv_1 inv7_5 (.A(chain7[5]), .Y(chain7[6]));
+    vudra_inv_1 inv7_6 (.A(chain7[6]), .Y(chain7[7]));
+    vudra_inv_1 inv7_7 (.A(chain7[7]), .Y(Y[7]));
+
+endmodule

@@ -1,0 +1,14 @@
+# ----------------------------------------------------------------------------
+# final.tcl    database, DEF and netlist of a routed block
+# ----------------------------------------------------------------------------
+source [file join [file dirname [info script]] common.tcl]
+load_step 5_route
+
+# Reports
+report_design_area
+check_placement
+
+# Views
+save_step 6_final
+write_def [file join $out_dir 6_final.def]
+write_verilog [file join $out_dir 6_final.v]

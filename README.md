@@ -8,9 +8,15 @@ cells are given in [doc/specification.rst](doc/specification.rst).
 ## 1 Build and test
 
 ```
-make          # builds the geometry core and generators, writes every cell into build/, extracts
+make          # builds the geometry core and generators, writes every cell into build/, extracts,
+              # characterises and places and routes the blocks
 make test     # runs pytest and then signoff run on signoff/vudra_central.toml
 ```
+
+`make block` places and routes the first block, vudra_invchain, with the OpenROAD scripts in
+flow/ and writes its database, DEF, netlist and merged GDS into build/vudra_invchain/. It reads
+the technology LEF of the flow's sky130hs platform from `$FLOW_HOME` at run time. `make views`
+copies the rebuilt LEF, Liberty and Verilog over the committed ones after a change to a cell.
 
 `.ci/run` does the same from a clean clone, and installs cmake, g++, libboost-dev and pytest
 first if they are missing.
@@ -29,7 +35,8 @@ The project needs the tools below.
 | CMake                          | build of the geometry core and generators             |
 | C++17 compiler                 | geometry core and generators                          |
 | Boost.Polygon                  | Boolean operations of the geometry core               |
-| Python 3.11 with pytest        | tests                                                 |
+| Python 3.11 with pytest        | characteriser and tests                               |
+| OpenROAD                       | placement and routing of the blocks                   |
 
 `PDK_ROOT` must name the folder that holds `sky130A`.
 
@@ -46,7 +53,12 @@ The repository is laid out as below.
 | template/   | row template, device builders, kit rule and device tables   |
 | cells/CELL/ | generator, CDL schematic and Verilog model of one cell      |
 | lef/        | vudra_site.lef and the committed cell LEF                   |
+| lib/        | committed Liberty files of both corners                     |
 | signoff/    | signoff configurations, locked limits and the pending list  |
+| char/       | characteriser, Liberty and Verilog writers                  |
+| flow/       | OpenROAD scripts and the GDS merge script                   |
+| blocks/     | netlists and floorplans of the routed blocks                |
+| benches/    | ngspice benches of the specification rows                   |
 | tests/      | pytest tests                                                |
 | doc/        | specification and design review                             |
 | build/      | built GDS, .mag and LEF, extracted netlists (not committed) |

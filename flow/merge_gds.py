@@ -85,6 +85,8 @@ def main():
     parser.add_argument("--out", type=pathlib.Path, required=True)
     args = parser.parse_args()
 
+    if not args.def_path.is_file():
+        raise SystemExit(f"merge_gds: no DEF at {args.def_path}")
     text = args.def_path.read_text()
     design, masters = re.search(r"^\s*DESIGN (\S+)", text, re.M), components(text)
     if not design or not masters:

@@ -11,8 +11,8 @@ from .spice import CharError
 SUPPLIES = {"VPWR": "vdd", "VGND": "0", "VPB": "vdd", "VNB": "0"}
 
 
-def evaluate(function, state):
-    """Liberty function: ! binds tightest, then ^, then &, then |."""
+def parse(function, inputs):
+    """Liberty function as a tree: ! binds tightest, then ^, then &, then |."""
     tokens = re.findall(r"[A-Za-z_]\w*|[!^&|()01]|\S", function)
     position = 0
 
@@ -23,44 +23,64 @@ def evaluate(function, state):
         nonlocal position
         token = peek()
         if token is None or (expected and token != expected):
-            raise CharError(f"cannot evaluate function '{function}'")
+            raise CharError(f"cannot read function '{function}'")
         position += 1
         return token
 
     def operand():
         token = take()
         if token == "!":
-            return not operand()
+            return ("!", operand())
         if token == "(":
-            value = either()
+            tree = either()
             take(")")
-            return value
+            return tree
         if token in ("0", "1"):
-            return token == "1"
-        if token not in state:
+            return token
+        if token not in inputs:
             raise CharError(f"function '{function}' names {token}, which is no input")
-        return bool(state[token])
+        return token
 
-    def chain(operator, inner, combine):
-        value = inner()
+    def chain(operator, inner):
+        tree = inner()
         while peek() == operator:
             take()
-            value = combine(value, inner())
-        return value
-
-    def exclusive():
-        return chain("^", operand, lambda a, b: a != b)
-
-    def both():
-        return chain("&", exclusive, lambda a, b: a and b)
+            tree = (operator, tree, inner())
+        return tree
 
     def either():
-        return chain("|", both, lambda a, b: a or b)
+        return chain("|", lambda: chain("&", lambda: chain("^", operand)))
 
-    value = either()
+    tree = either()
     if peek() is not None:
-        raise CharError(f"cannot evaluate function '{function}'")
-    return value
+        raise CharError(f"cannot read function '{function}'")
+    return tree
+
+
+def evaluate(function, state):
+    def value(tree):
+        if isinstance(tree, str):
+            return tree == "1" if tree in ("0", "1") else bool(state[tree])
+        if tree[0] == "!":
+            return not value(tree[1])
+        left, right = value(tree[1]), value(tree[2])
+        return {"^": left != right, "&": left and right, "|": left or right}[tree[0]]
+
+    return value(parse(function, state))
+
+
+def verilog(function, inputs):
+    """The same function in Verilog, every operation in parentheses."""
+    def text(tree):
+        if isinstance(tree, str):
+            return f"1'b{tree}" if tree in ("0", "1") else tree
+        if tree[0] == "!":
+            return f"~{text(tree[1])}"
+        return f"({text(tree[1])} {tree[0]} {text(tree[2])})"
+
+    tree = parse(function, inputs)
+    written = text(tree)
+    return written[1:-1] if isinstance(tree, tuple) and tree[0] != "!" else written
 
 
 class Cell:
@@ -77,7 +97,6 @@ class Cell:
         self.physical = bool(data.get("physical", False))
         if not self.physical and not (self.inputs and self.outputs and self.arcs):
             raise CharError(f"{path}: a logic cell needs inputs, outputs and arcs")
-        self.ports = None
         for arc in self.arcs:
             if arc["from"] not in self.inputs or arc["to"] not in self.outputs:
                 raise CharError(f"{path}: arc {arc['from']} -> {arc['to']} names an unknown pin")

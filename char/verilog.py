@@ -7,6 +7,7 @@ import re
 import sys
 from pathlib import Path
 
+from . import cells
 from .cells import SUPPLIES, Cell
 from .spice import CharError
 
@@ -180,53 +181,6 @@ def delay_table(timing, kind, templates, what):
 # Functions
 # ----------------------------------------------------------------------------
 
-def translate(function, inputs, what):
-    words = re.findall(r"[A-Za-z_]\w*|[!&|^()]|\S", function)
-    out = []
-    depth = 0
-    operators = [set()]
-    expect_operand = True
-    for word in words:
-        if word == "(":
-            if not expect_operand:
-                raise CharError(f"{what}: misplaced '(' in '{function}'")
-            depth += 1
-            operators.append(set())
-            out.append("(")
-        elif word == ")":
-            if expect_operand or depth == 0:
-                raise CharError(f"{what}: misplaced ')' in '{function}'")
-            depth -= 1
-            operators.pop()
-            out.append(")")
-        elif word == "!":
-            if not expect_operand:
-                raise CharError(f"{what}: misplaced '!' in '{function}'")
-            out.append("~")
-        elif word in "&|^":
-            if expect_operand:
-                raise CharError(f"{what}: misplaced '{word}' in '{function}'")
-            operators[-1].add(word)
-            # Tools disagree on where Liberty ^ binds, so it must be parenthesised when mixed.
-            if "^" in operators[-1] and len(operators[-1]) > 1:
-                raise CharError(f"{what}: '{function}' mixes ^ with & or | without parentheses")
-            out.append(f" {word} ")
-            expect_operand = True
-            continue
-        elif re.fullmatch(r"[A-Za-z_]\w*", word):
-            if word not in inputs:
-                raise CharError(f"{what}: '{function}' names {word}, which is no input")
-            if not expect_operand:
-                raise CharError(f"{what}: missing operator before {word} in '{function}'")
-            out.append(word)
-        else:
-            raise CharError(f"{what}: cannot translate '{word}' in '{function}'")
-        expect_operand = word in "(!"
-    if expect_operand or depth != 0:
-        raise CharError(f"{what}: '{function}' is incomplete")
-    return "".join(out)
-
-
 # ----------------------------------------------------------------------------
 # Cell model
 # ----------------------------------------------------------------------------
@@ -287,7 +241,10 @@ def model(library, templates, cell, lib_path):
         written = (pins[name].attribute("function") or "").replace(" ", "")
         if written != function.replace(" ", ""):
             raise CharError(f"{what}: pin {name} has function '{written}' but the description gives '{function}'")
-        lines.append(f"    assign {name} = {translate(function, cell.inputs, f'{what} pin {name}')};")
+        try:
+            lines.append(f"    assign {name} = {cells.verilog(function, cell.inputs)};")
+        except CharError as error:
+            raise CharError(f"{what} pin {name}: {error}")
 
     # path delays
     arcs = arcs_of(group, what)

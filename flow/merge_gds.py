@@ -74,7 +74,6 @@ def fill_cells(layout, masters, gds_dir):
         target.clear()
         target.ghost_cell = False
         target.copy_tree(source.cell(name))
-    return masters
 
 
 def main():

@@ -11,7 +11,7 @@ from pathlib import Path
 import pytest
 
 from char import characterise, grid, liberty
-from char.cells import evaluate, slowest
+from char.cells import evaluate, slowest, verilog
 from char.spice import CharError
 
 ROOT    = Path(__file__).resolve().parents[1]
@@ -214,3 +214,10 @@ def test_function(function, state, expected):
 def test_function_garbled(function):
     with pytest.raises(CharError):
         evaluate(function, {"A": 1, "B": 0})
+
+
+def test_function_in_verilog():
+    # Verilog binds & tighter than ^, so every operation is bracketed
+    assert verilog("A & B ^ C", ["A", "B", "C"]) == "A & (B ^ C)"
+    assert verilog("!(A | B)", ["A", "B"]) == "~(A | B)"
+    assert verilog("1", []) == "1'b1"

@@ -4,6 +4,7 @@
 #include "geom/geom.hpp"
 
 #include <fstream>
+#include <set>
 #include <sstream>
 
 namespace geom {
@@ -78,9 +79,17 @@ void write_lef(const Cell& cell, const std::string& path)
             << "  END " << pin.name << "\n";
     }
 
+    // every shape of a net that is no pin is an obstruction
+    std::set<std::string> pin_nets;
+    for (const Pin& pin : cell.pins())
+        pin_nets.insert(pin.name);
     std::ostringstream obstruction;
     for (const std::string& layer_name : obstruction_layers) {
-        std::vector<Rect> rects = Region::of(cell, layer_name, "").rects();
+        Region region;
+        for (const Shape& shape : cell.shapes())
+            if (shape.layer == layer_name && !pin_nets.count(shape.net))
+                region.insert(shape.polygon);
+        std::vector<Rect> rects = region.rects();
         if (rects.empty())
             continue;
         obstruction << "    LAYER " << layer_name << " ;\n";

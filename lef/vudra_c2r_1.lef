@@ -1,0 +1,116 @@
+# Written by cells/vudra_c2r_1/vudra_c2r_1.cpp; do not edit.
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO vudra_c2r_1
+  CLASS CORE ;
+  FOREIGN vudra_c2r_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 5.760 BY 3.330 ;
+  SYMMETRY X Y ;
+  SITE vudra_unit ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 3.035 1.210 3.205 1.750 ;
+        RECT 4.725 1.280 4.895 1.750 ;
+      LAYER met1 ;
+        RECT 2.975 1.550 4.955 1.780 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 2.555 1.210 2.725 1.750 ;
+        RECT 5.205 1.210 5.375 1.610 ;
+      LAYER met1 ;
+        RECT 2.495 1.180 5.435 1.410 ;
+    END
+  END B
+  PIN RESET_B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.595 1.210 1.765 1.750 ;
+    END
+  END RESET_B
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 -0.085 0.970 0.085 ;
+        RECT 0.970 -0.085 1.140 1.040 ;
+        RECT 1.140 -0.085 5.760 0.085 ;
+      LAYER met1 ;
+        RECT 0.000 -0.240 5.760 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.155 -0.085 0.325 0.085 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.530 5.950 3.520 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 3.245 0.970 3.415 ;
+        RECT 0.970 1.765 1.140 3.415 ;
+        RECT 1.140 3.245 3.190 3.415 ;
+        RECT 3.190 2.025 3.360 3.415 ;
+        RECT 3.360 3.245 5.760 3.415 ;
+      LAYER met1 ;
+        RECT 0.000 3.090 5.760 3.570 ;
+    END
+  END VPWR
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.155 0.710 0.350 2.860 ;
+        RECT 3.880 1.280 4.050 2.860 ;
+      LAYER met1 ;
+        RECT 0.120 2.660 4.110 2.890 ;
+    END
+  END Y
+  OBS
+    LAYER li1 ;
+      RECT 0.575 0.470 0.745 2.490 ;
+      RECT 2.310 0.710 2.480 1.040 ;
+      RECT 2.310 2.025 2.480 2.490 ;
+      RECT 3.190 0.470 3.360 1.040 ;
+      RECT 4.520 0.300 4.690 1.040 ;
+      RECT 4.520 2.025 4.690 2.490 ;
+      RECT 4.950 0.710 5.120 1.040 ;
+      RECT 4.690 0.300 5.380 0.470 ;
+      RECT 5.380 0.300 5.550 1.040 ;
+    LAYER met1 ;
+      RECT 0.515 0.440 3.420 0.670 ;
+      RECT 0.515 2.290 4.750 2.520 ;
+      RECT 2.250 0.810 5.180 1.040 ;
+  END
+END vudra_c2r_1
+
+END LIBRARY

@@ -142,99 +142,87 @@ static Cell build(const Context& context)
     const Coord end = context.rules("licon.5c");
     const Coord side = context.rules("licon.5a");
     const Coord endcap = context.rules("poly.8");
-    const Coord poly_edge = context.rules("poly.4");
-
-    // ------------------------------------------------------------------------
-    // Diffusion
-    // ------------------------------------------------------------------------
-
-    b.rect("diff", y_contact - half - side, ndiff_bottom, k_contact + half + end, ndiff_top);
-    b.rect("diff", y_contact - half - side, pdiff_bottom, gate_reset_p - poly_edge, pdiff_wide);
-    b.rect("diff", rail_contact - half - side, pdiff_bottom, ny_k_contact + half + end, pdiff_narrow);
-
-    // ------------------------------------------------------------------------
-    // Gates
-    // ------------------------------------------------------------------------
-
+    const Coord li_width = context.rules("li.1");
     const Coord n_low = ndiff_bottom - endcap;
     const Coord wide_high = pdiff_wide + endcap;
     const Coord narrow_high = pdiff_narrow + endcap;
     const Coord pad_top = gate_licon + b.licon() + context.rules("licon.8a");
     const Coord pad_bottom = gate_licon - context.rules("licon.8a");
+    const Coord p_li_bottom = plicon_bottom - b.li_end();
+    const Coord n_li_top = nlicon_bottom + b.licon() + b.li_end();
 
+    // ------------------------------------------------------------------------
+    // Output stage
+    // ------------------------------------------------------------------------
+
+    b.rect("diff", y_contact - half - side, ndiff_bottom, vpwr_ny + half + end, ndiff_top);
+    b.rect("diff", y_contact - half - side, pdiff_bottom, gate_reset_p - context.rules("poly.4"), pdiff_wide);
     b.rect("poly", gate_out2, n_low, gate_out2 + gate, wide_high);
     b.rect("poly", gate_out1, pad_bottom, gate_out1 + gate, wide_high);
-    b.rect("poly", gate_reset_p, pdiff_bottom - endcap, gate_reset_p + long_gate, narrow_high);
-    b.rect("poly", gate_reset_n, n_low, gate_reset_n + gate, pdiff_bottom - endcap);
-    b.rect("poly", gate_b, n_low, gate_b + gate, narrow_high);
-    b.rect("poly", gate_a, n_low, gate_a + gate, narrow_high);
-    b.rect("poly", gate_y, n_low, gate_y + long_gate, narrow_high);
-    b.rect("poly", gate_keep_a, n_low, gate_keep_a + gate, pad_top);
-    b.rect("poly", gate_keep_b, n_low, gate_keep_b + gate, pad_top);
-
-    // ------------------------------------------------------------------------
-    // Gate contacts and pins
-    // ------------------------------------------------------------------------
 
     // NY pad joins pO2, nO and pO1, and its li1 runs to tracks 1 and 6
     b.gate_contact(660, row::track_y(1) - half, row::track_y(6) + half, "NY");
-    b.mcon(660, 1);
-    b.mcon(660, 6);
 
-    b.gate_contact(row::track_x(3), zone_bottom, zone_top, "RESET_B");
-    b.rect("poly", row::track_x(3) - half - context.rules("licon.8"), pad_top, row::track_x(3) + half + context.rules("licon.8"),
-           pdiff_bottom - endcap);
-    b.gate_contact(row::track_x(5), zone_bottom, zone_top, "B");
-    b.gate_contact(row::track_x(6), zone_bottom, zone_top, "A");
-    b.gate_contact(gate_y + long_gate / 2, gate_licon, row::track_y(7) + half, "Y", false);
-    b.gate_contact(4810, gate_licon, zone_top, "A");
-    b.gate_contact(5290, zone_bottom, gate_licon, "B");
-
-    const Coord li_width = context.rules("li.1");
-    for (auto [name, x] : {std::pair<const char*, Coord>{"RESET_B", row::track_x(3)},
-                           {"B", row::track_x(5)}, {"A", row::track_x(6)}})
-        signal_pin(cell, name, "INPUT", Rect{x - li_width / 2, zone_bottom, x + li_width / 2, zone_top});
-
-    // ------------------------------------------------------------------------
-    // n row contacts
-    // ------------------------------------------------------------------------
-
-    const Coord n_li_top = nlicon_bottom + b.licon() + b.li_end();
     b.diff_contact(y_contact, nlicon_bottom + (end - side), nlicon_bottom, 0, "Y");
-    b.diff_contact(rail_contact, nlicon_bottom, nlicon_bottom, 0, "VGND");
-    strap_to_rail(cell, Rect{rail_contact - half, 0, rail_contact + half, n_li_top}, false, "VGND");
-    b.diff_contact(ny_f_contact, nlicon_bottom, nlicon_bottom, 0, "F");
-    b.diff_contact(vpwr_ny, nlicon_bottom, row::track_y(1) - half, 0, "NY");
-    b.diff_contact(ny_k_contact, nlicon_bottom, channel_bottom, 0, "K");
-    b.diff_contact(f_contact, nlicon_bottom, nlicon_bottom, 0, "F");
-    b.diff_contact(k_contact, nlicon_bottom, channel_bottom, 0, "K");
-    b.rect("li1", ny_k_contact - half, channel_bottom, k_contact + half, channel_top, "K");
-
-    // ------------------------------------------------------------------------
-    // p row contacts
-    // ------------------------------------------------------------------------
-
     b.wide_contact(y_contact, "Y", row::track_y(7) + half);
-    b.wide_contact(rail_contact, "VPWR", 0);
-    strap_to_rail(cell, Rect{rail_contact - half, pdiff_bottom, rail_contact + half, row::height}, true, "VPWR");
-    const Coord p_li_bottom = plicon_bottom - b.li_end();
-    b.diff_contact(ny_f_contact, plicon_bottom, p_li_bottom, row::track_y(6) + half, "NY");
-    b.diff_contact(vpwr_ny, plicon_bottom, plicon_bottom, 0, "VPWR");
-    strap_to_rail(cell, Rect{vpwr_ny - half, p_li_bottom, vpwr_ny + half, row::height}, true, "VPWR");
-    b.diff_contact(ny_k_contact, plicon_bottom, p_li_bottom, row::track_y(6) + half, "NY");
-
-    // Y column: both Y contacts, the pin and the mcon to track 7
     signal_pin(cell, "Y", "OUTPUT",
                Rect{row::track_x(0) - li_width / 2, nlicon_bottom - b.li_end(), y_contact + half,
                     row::track_y(7) + half});
 
+    b.diff_contact(rail_contact, nlicon_bottom, nlicon_bottom, 0, "VGND");
+    strap_to_rail(cell, Rect{rail_contact - half, 0, rail_contact + half, n_li_top}, false, "VGND");
+    b.wide_contact(rail_contact, "VPWR", 0);
+    strap_to_rail(cell, Rect{rail_contact - half, pdiff_bottom, rail_contact + half, row::height}, true, "VPWR");
+
     // ------------------------------------------------------------------------
-    // met1
+    // Pull-up, pull-down and reset
     // ------------------------------------------------------------------------
 
+    b.rect("diff", rail_contact - half - side, pdiff_bottom, vpwr_ny + half + end, pdiff_narrow);
+    b.rect("poly", gate_reset_p, pdiff_bottom - endcap, gate_reset_p + long_gate, narrow_high);
+    b.rect("poly", gate_reset_n, n_low, gate_reset_n + gate, pdiff_bottom - endcap);
+    b.rect("poly", gate_b, n_low, gate_b + gate, narrow_high);
+    b.rect("poly", gate_a, n_low, gate_a + gate, narrow_high);
+
+    b.gate_contact(row::track_x(3), zone_bottom, zone_top, "RESET_B");
+    b.rect("poly", row::track_x(3) - half - context.rules("licon.8"), pad_top,
+           row::track_x(3) + half + context.rules("licon.8"), pdiff_bottom - endcap);
+    b.gate_contact(row::track_x(5), zone_bottom, zone_top, "B");
+    b.gate_contact(row::track_x(6), zone_bottom, zone_top, "A");
+    for (auto [name, x] : {std::pair<const char*, Coord>{"RESET_B", row::track_x(3)},
+                           {"B", row::track_x(5)}, {"A", row::track_x(6)}})
+        signal_pin(cell, name, "INPUT", Rect{x - li_width / 2, zone_bottom, x + li_width / 2, zone_top});
+
+    b.diff_contact(ny_f_contact, nlicon_bottom, nlicon_bottom, 0, "F");
+    b.diff_contact(ny_f_contact, plicon_bottom, p_li_bottom, row::track_y(6) + half, "NY");
+    b.diff_contact(vpwr_ny, nlicon_bottom, row::track_y(1) - half, 0, "NY");
+    b.diff_contact(vpwr_ny, plicon_bottom, plicon_bottom, 0, "VPWR");
+    strap_to_rail(cell, Rect{vpwr_ny - half, p_li_bottom, vpwr_ny + half, row::height}, true, "VPWR");
+
     b.wire(1, 660, vpwr_ny, "NY");
-    b.wire(6, 660, ny_k_contact, "NY");
-    b.mcon(ny_f_contact, 6);
+    b.wire(6, 660, ny_f_contact, "NY");
+
+    // ------------------------------------------------------------------------
+    // Keeper
+    // ------------------------------------------------------------------------
+
+    b.rect("diff", vpwr_ny, ndiff_bottom, k_contact + half + end, ndiff_top);
+    b.rect("diff", vpwr_ny, pdiff_bottom, ny_k_contact + half + end, pdiff_narrow);
+    b.rect("poly", gate_y, n_low, gate_y + long_gate, narrow_high);
+    b.rect("poly", gate_keep_a, n_low, gate_keep_a + gate, pad_top);
+    b.rect("poly", gate_keep_b, n_low, gate_keep_b + gate, pad_top);
+
+    b.gate_contact(gate_y + long_gate / 2, gate_licon, row::track_y(7) + half, "Y", false);
+    b.gate_contact(4810, gate_licon, zone_top, "A");
+    b.gate_contact(5290, zone_bottom, gate_licon, "B");
+
+    b.diff_contact(ny_k_contact, nlicon_bottom, channel_bottom, 0, "K");
+    b.diff_contact(ny_k_contact, plicon_bottom, p_li_bottom, row::track_y(6) + half, "NY");
+    b.diff_contact(f_contact, nlicon_bottom, nlicon_bottom, 0, "F");
+    b.diff_contact(k_contact, nlicon_bottom, channel_bottom, 0, "K");
+    b.rect("li1", ny_k_contact - half, channel_bottom, k_contact + half, channel_top, "K");
+
+    b.wire(6, ny_f_contact, ny_k_contact, "NY");
     b.wire(7, y_contact, gate_y + long_gate / 2, "Y");
     b.wire(2, ny_f_contact, f_contact, "F");
     b.wire(4, row::track_x(6), 4810, "A");

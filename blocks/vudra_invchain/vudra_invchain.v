@@ -1,9 +1,11 @@
 // ----------------------------------------------------------------------------
-// vudra_invchain.v    eight chains of eight inverters
+// vudra_invchain.v    inverter chains joined by C-elements
 // ----------------------------------------------------------------------------
-module vudra_invchain (A, Y);
+module vudra_invchain (A, RESET_B, Y, C);
     input  [7:0] A;
+    input        RESET_B;
     output [7:0] Y;
+    output [7:0] C;
 
     wire   [7:1] chain0;
     wire   [7:1] chain1;
@@ -93,5 +95,15 @@ module vudra_invchain (A, Y);
     vudra_inv_1 inv7_5 (.A(chain7[5]), .Y(chain7[6]));
     vudra_inv_1 inv7_6 (.A(chain7[6]), .Y(chain7[7]));
     vudra_inv_1 inv7_7 (.A(chain7[7]), .Y(Y[7]));
+
+    // C-elements on the outputs of neighbouring chains
+    vudra_c2r_1 join0 (.A(Y[0]), .B(Y[1]), .RESET_B(RESET_B), .Y(C[0]));
+    vudra_c2r_1 join1 (.A(Y[1]), .B(Y[2]), .RESET_B(RESET_B), .Y(C[1]));
+    vudra_c2r_1 join2 (.A(Y[2]), .B(Y[3]), .RESET_B(RESET_B), .Y(C[2]));
+    vudra_c2r_1 join3 (.A(Y[3]), .B(Y[4]), .RESET_B(RESET_B), .Y(C[3]));
+    vudra_c2r_1 join4 (.A(Y[4]), .B(Y[5]), .RESET_B(RESET_B), .Y(C[4]));
+    vudra_c2r_1 join5 (.A(Y[5]), .B(Y[6]), .RESET_B(RESET_B), .Y(C[5]));
+    vudra_c2r_1 join6 (.A(Y[6]), .B(Y[7]), .RESET_B(RESET_B), .Y(C[6]));
+    vudra_c2r_1 join7 (.A(Y[7]), .B(Y[0]), .RESET_B(RESET_B), .Y(C[7]));
 
 endmodule

@@ -1,0 +1,7 @@
+# a network cut short
+node   = "NY"
+output = "Y"
+
+[[network]]
+name   = "pull-up"
+device = "XMPB

@@ -1,0 +1,3 @@
+# no networks
+node   = "NY"
+output = "Y"

@@ -1,0 +1,9 @@
+# vudra_c2r_1 of the central configuration left out
+[[cell]]
+name   = "vudra_inv_1"
+states = [{A = 0, Y = 1}, {A = 1, Y = 0}]
+
+[[cell]]
+name   = "vudra_tapvpwrvgnd_1"
+reason = "no devices"
+states = []

@@ -1,0 +1,2 @@
+# a configuration with no [library]
+include = "signoff/vudra_central.limits.toml"

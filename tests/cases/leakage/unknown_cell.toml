@@ -1,0 +1,17 @@
+# a cell with no schematic
+[[cell]]
+name   = "vudra_inv_1"
+states = [{A = 0, Y = 1}, {A = 1, Y = 0}]
+
+[[cell]]
+name   = "vudra_c2r_1"
+states = [{A = 0, B = 0, RESET_B = 1, Y = 0}]
+
+[[cell]]
+name   = "vudra_tapvpwrvgnd_1"
+reason = "no devices"
+states = []
+
+[[cell]]
+name   = "vudra_nand9_1"
+states = [{A = 0, Y = 1}]

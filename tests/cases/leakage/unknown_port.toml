@@ -1,0 +1,13 @@
+# a port the cell does not have
+[[cell]]
+name   = "vudra_inv_1"
+states = [{A = 0, C = 1, Y = 1}]
+
+[[cell]]
+name   = "vudra_c2r_1"
+states = [{A = 0, B = 0, RESET_B = 1, Y = 0}]
+
+[[cell]]
+name   = "vudra_tapvpwrvgnd_1"
+reason = "no devices"
+states = []

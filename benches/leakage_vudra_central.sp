@@ -21,16 +21,20 @@ vpwr_c2r_1_2 pwr_c2r_1_2 0 {vdd}
 xc2r_1_2 vhigh vhigh vhigh vgnd vgnd pwr_c2r_1_2 pwr_c2r_1_2 c2r_1_2_y vudra_c2r_1
 vpwr_c2r_1_3 pwr_c2r_1_3 0 {vdd}
 xc2r_1_3 vhigh vgnd vhigh vgnd vgnd pwr_c2r_1_3 pwr_c2r_1_3 c2r_1_3_y vudra_c2r_1
-.nodeset v(c2r_1_3_y)=0
+vhint_c2r_1_3_y c2r_1_3_y hint_c2r_1_3_y 0
+rhint_c2r_1_3_y hint_c2r_1_3_y vgnd 1k
 vpwr_c2r_1_4 pwr_c2r_1_4 0 {vdd}
 xc2r_1_4 vhigh vgnd vhigh vgnd vgnd pwr_c2r_1_4 pwr_c2r_1_4 c2r_1_4_y vudra_c2r_1
-.nodeset v(c2r_1_4_y)={vdd}
+vhint_c2r_1_4_y c2r_1_4_y hint_c2r_1_4_y 0
+rhint_c2r_1_4_y hint_c2r_1_4_y pwr_c2r_1_4 1k
 vpwr_c2r_1_5 pwr_c2r_1_5 0 {vdd}
 xc2r_1_5 vgnd vhigh vhigh vgnd vgnd pwr_c2r_1_5 pwr_c2r_1_5 c2r_1_5_y vudra_c2r_1
-.nodeset v(c2r_1_5_y)=0
+vhint_c2r_1_5_y c2r_1_5_y hint_c2r_1_5_y 0
+rhint_c2r_1_5_y hint_c2r_1_5_y vgnd 1k
 vpwr_c2r_1_6 pwr_c2r_1_6 0 {vdd}
 xc2r_1_6 vgnd vhigh vhigh vgnd vgnd pwr_c2r_1_6 pwr_c2r_1_6 c2r_1_6_y vudra_c2r_1
-.nodeset v(c2r_1_6_y)={vdd}
+vhint_c2r_1_6_y c2r_1_6_y hint_c2r_1_6_y 0
+rhint_c2r_1_6_y hint_c2r_1_6_y pwr_c2r_1_6 1k
 vpwr_c2r_1_7 pwr_c2r_1_7 0 {vdd}
 xc2r_1_7 vgnd vgnd vgnd vgnd vgnd pwr_c2r_1_7 pwr_c2r_1_7 c2r_1_7_y vudra_c2r_1
 vpwr_c2r_1_8 pwr_c2r_1_8 0 {vdd}
@@ -89,6 +93,11 @@ if level gt 0.1
   echo "Error: vudra_c2r_1 state 3 settled with Y at $&level of vdd"
   quit 1
 end
+let hint = abs(i(vhint_c2r_1_3_y))
+if hint gt 1e-09
+  echo "Error: vudra_c2r_1 state 3 does not hold Y; its hint carries $&hint A"
+  quit 1
+end
 let leakage = -supply * i(vpwr_c2r_1_3) * 1e12
 echo "vudra_c2r_1 state 3: A 1, B 0, RESET_B 1, Y 0 held"
 echo "c2r_1_pw = $&leakage"
@@ -97,6 +106,11 @@ echo "c2r_1_pw = $&leakage"
 let level = v(c2r_1_4_y) / supply
 if level lt 0.9
   echo "Error: vudra_c2r_1 state 4 settled with Y at $&level of vdd"
+  quit 1
+end
+let hint = abs(i(vhint_c2r_1_4_y))
+if hint gt 1e-09
+  echo "Error: vudra_c2r_1 state 4 does not hold Y; its hint carries $&hint A"
   quit 1
 end
 let leakage = -supply * i(vpwr_c2r_1_4) * 1e12
@@ -109,6 +123,11 @@ if level gt 0.1
   echo "Error: vudra_c2r_1 state 5 settled with Y at $&level of vdd"
   quit 1
 end
+let hint = abs(i(vhint_c2r_1_5_y))
+if hint gt 1e-09
+  echo "Error: vudra_c2r_1 state 5 does not hold Y; its hint carries $&hint A"
+  quit 1
+end
 let leakage = -supply * i(vpwr_c2r_1_5) * 1e12
 echo "vudra_c2r_1 state 5: A 0, B 1, RESET_B 1, Y 0 held"
 echo "c2r_1_pw = $&leakage"
@@ -117,6 +136,11 @@ echo "c2r_1_pw = $&leakage"
 let level = v(c2r_1_6_y) / supply
 if level lt 0.9
   echo "Error: vudra_c2r_1 state 6 settled with Y at $&level of vdd"
+  quit 1
+end
+let hint = abs(i(vhint_c2r_1_6_y))
+if hint gt 1e-09
+  echo "Error: vudra_c2r_1 state 6 does not hold Y; its hint carries $&hint A"
   quit 1
 end
 let leakage = -supply * i(vpwr_c2r_1_6) * 1e12

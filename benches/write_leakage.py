@@ -17,6 +17,15 @@ PREFIX   = "vudra_"
 LOW_MAX  = 0.1
 HIGH_MIN = 0.9
 
+# A held state is bistable, and a plain operating point of a deck with several
+# of them can settle in the wrong one (a held-high vudra_c2r_1 settled low at
+# ss). A 1 kohm hint from the output to the rail it is held at removes the
+# other solution. In the held state the output sits on that rail already, the
+# hint goes to the instance's own supply or to ground, so the supply current is
+# the same, and a hint carrying more than 1 nA means the cell cannot hold.
+HINT_OHMS     = "1k"
+HINT_MAX_AMPS = 1e-9
+
 
 class LeakageError(Exception):
     pass
@@ -124,8 +133,11 @@ def instance_lines(short, number, ports, inputs, outputs, state):
     lines = [f"vpwr_{tag} {power} 0 {{vdd}}",
              f"x{tag} {' '.join(nets)} {PREFIX}{short}"]
     if state.get("held"):
-        levels = {0: "0", 1: "{vdd}"}
-        lines += [f".nodeset v({tag}_{port.lower()})={levels[state[port]]}" for port in outputs]
+        for port in outputs:
+            net = f"{tag}_{port.lower()}"
+            rail = power if state[port] else "vgnd"
+            lines += [f"vhint_{net} {net} hint_{net} 0",
+                      f"rhint_{net} hint_{net} {rail} {HINT_OHMS}"]
     return lines
 
 
@@ -139,6 +151,13 @@ def control_lines(cell, short, number, outputs, state, label):
                   f'  echo "Error: {cell} state {number} settled with {port} at $&level of vdd"',
                   "  quit 1",
                   "end"]
+        if state.get("held"):
+            net = f"{tag}_{port.lower()}"
+            lines += [f"let hint = abs(i(vhint_{net}))",
+                      f"if hint gt {HINT_MAX_AMPS}",
+                      f'  echo "Error: {cell} state {number} does not hold {port}; its hint carries $&hint A"',
+                      "  quit 1",
+                      "end"]
     lines += [f"let leakage = -supply * i(vpwr_{tag}) * 1e12",
               f'echo "{cell} state {number}: {label}"',
               f'echo "{short}_pw = $&leakage"',

@@ -153,3 +153,59 @@ Both fixes are planned. The findings are listed below.
        from the Liberty file, which the datasheet then quotes. The locked limits hold no such
        row yet, and no maximum has been chosen, so the rows wait in signoff/pending.
      - The cell_leakage rows, not built yet and listed in signoff/pending.
+
+3 Findings of the review of the central cells
+=============================================
+
+Findings 14 to 17 come from a review of the changed plan, the locked limits and
+a few one-cell simulations. The fixes are in the plan and the locked limits. The
+findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - If the vudra_cd2_1 that pairs S[7] with CO has CO_F on both of its B rails in the
+       vudra_rca8 netlist (LVS follows the netlist), the detector never completes for
+       255 + 1, DONE never rises, and a sum row that counts results only at a rise of DONE
+       reads 0. The order row then has no edge to measure.
+     - serious
+     - rca8_sum counts one result for each operand, wrong when DONE does not rise within
+       40 ns of the last valid input or when S and CO are wrong at that rise. A missing DONE
+       edge is a failed measure of rca8_order.
+     - rca8_sum and rca8_order on the extracted vudra_rca8, not built yet and listed in
+       signoff/pending.
+   * - 15
+     - One leakage deck for every cell instantiates cells that the central configuration
+       does not list. ngspice stops on the unknown subcircuit, so every central leakage row
+       fails on a clean copy and the leakage fault of vudra_inv_1 cannot be caught.
+     - moderate
+     - Each configuration has its own bench named leakage whose deck holds exactly that
+       configuration's cells. Both decks are written from one list of cells and states.
+     - benches/write_leakage.py writes benches/leakage_vudra_central.sp from
+       benches/leakage_states.toml, a test compares the committed deck with a fresh one,
+       and the four central leakage rows of vudra_inv_1 and vudra_c2r_1 pass in the
+       signoff run of section 4.
+   * - 16
+     - A schematic C-element of the planned topology without its keeper held Y high at tt
+       and held Y low at both corners, but at ss Y fell through 0.9 vdd after 0.96 ms.
+     - moderate
+     - The fault entry names the row c2r_hold_high, and the plan states that the hold-low
+       rows do not exercise the keeper.
+     - The c2r_no_keeper fault entry. For the drawn cell it is not caught, see section 4.
+   * - 17
+     - At tt an off pfet_01v8_hvt with its gate high and its drain low draws 2.25 pA at
+       W 0.42 um and about 1.4 to 1.5 pA at W 0.55 to 1.1 um from drain to body, against a
+       few fA of channel current. This gate-induced drain leakage is 97 % of vudra_inv_1
+       with A high, and it put a C-element with 0.42 um pfets at 9.38 pW against a 10 pW
+       ceiling.
+     - moderate
+     - The levers are fewer such devices, none in the 0.42 um bin, and long channels where
+       speed allows. The tt ceiling of vudra_c2r_1 is 15 pW and that of vudra_buf_4 25 pW.
+     - The leakage rows, and the comparison of each dual-rail cell with the kit.

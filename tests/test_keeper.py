@@ -68,7 +68,7 @@ xna stack vpwr n1 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 xnb n1 vpwr f 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 xnr f vpwr 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 vkeep keep ny 0
-xpk keep 0 vpwr vpwr sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1.00
+xpk keep 0 vpwr vpwr sky130_fd_pr__pfet_01v8_hvt w=0.55 l=1.00
 xpo1 o1 ny vpwr vpwr sky130_fd_pr__pfet_01v8_hvt w=1.10 l=0.15
 xpo2 y ny o1 vpwr sky130_fd_pr__pfet_01v8_hvt w=1.10 l=0.15
 xno y ny 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15

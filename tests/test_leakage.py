@@ -148,3 +148,10 @@ def test_wrong_level_stops_the_deck(tmp_path):
     with pytest.raises(ngspice.SpiceError, match="exit 1"):
         ngspice.run(tmp_path, ngspice.wrap(deck, "tt_025C_1v80", ["vudra_inv_1", "vudra_c2r_1"]))
     assert "vudra_inv_1 state 1 settled with Y at" in (tmp_path / "run.log").read_text()
+
+
+def test_state_that_cannot_hold_stops_the_deck(tmp_path):
+    deck = writer.write(CONFIG, CASES / "cannot_hold.toml")
+    with pytest.raises(ngspice.SpiceError, match="exit 1"):
+        ngspice.run(tmp_path, ngspice.wrap(deck, "tt_025C_1v80", ["vudra_inv_1", "vudra_c2r_1"]))
+    assert "vudra_c2r_1 state 1 does not hold Y" in (tmp_path / "run.log").read_text()

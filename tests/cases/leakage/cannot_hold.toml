@@ -1,0 +1,13 @@
+# a held state the C-element cannot hold: A and B both high with Y low
+[[cell]]
+name   = "vudra_inv_1"
+states = [{A = 0, Y = 1}]
+
+[[cell]]
+name   = "vudra_c2r_1"
+states = [{A = 1, B = 1, RESET_B = 1, Y = 0, held = true}]
+
+[[cell]]
+name   = "vudra_tapvpwrvgnd_1"
+reason = "no devices"
+states = []

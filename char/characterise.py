@@ -4,12 +4,13 @@
 import argparse
 import os
 import sys
+import time
 import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from . import grid, liberty
-from .cells import SUPPLIES, Cell, slowest, when
+from .cells import SUPPLIES, Cell, slowest
 from .spice import CharError, models_path, read_subckt, run
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -23,20 +24,56 @@ def corners(limits=ROOT / "signoff" / "vudra_central.limits.toml"):
         return {corner["name"]: corner for corner in tomllib.load(file)["corner"]}
 
 
-def timing(slew):
-    ramp = slew * grid.RAMP_PER_SLEW
-    settle = 3 * ramp + 4.0
-    start = 0.1
-    step = min(ramp / 25, 0.002)
-    return ramp, settle, start, step
+# set-up edges before the measured one, in ns
+START      = 0.1
+SETUP_RAMP = 0.1
+SETUP_SLOT = 4.0
+
+# an output counts as settled within this share of vdd from its rail
+SETTLED = 0.1
 
 
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
 
-def deck(cell, corner, netlist):
+def timing(slew):
+    ramp = slew * grid.RAMP_PER_SLEW
+    settle = 3 * ramp + 4.0
+    step = min(ramp / 25, 0.002)
+    return ramp, settle, step
+
+
+def change_time(k):
+    return START + k * SETUP_SLOT
+
+
+def supply_name(supply):
+    return supply.split("#")[0]
+
+
+def waves(cell, steps, source, edge_time, ramp, stop, vdd):
+    """pwl points of every input: set-up vectors one slot apart, then the measured edge."""
+    points = {}
+    for pin in cell.inputs:
+        level = steps[0][pin]
+        wave = [(0.0, level)]
+        for k, vector in enumerate(steps[1:]):
+            if vector[pin] != level:
+                change = change_time(k)
+                wave += [(change, level), (change + SETUP_RAMP, vector[pin])]
+                level = vector[pin]
+        if pin == source:
+            wave += [(edge_time, level), (edge_time + ramp, 1 - level)]
+            level = 1 - level
+        wave.append((stop, level))
+        points[pin] = " ".join(f"{moment:.6g}n {vdd * value:g}" for moment, value in wave)
+    return points
+
+
+def deck(cell, corner, netlist, points=None):
     vdd = corner["vdd"]
+    points = grid.points() if points is None else points
     ports = read_subckt(netlist, cell.name)
     for pin in list(cell.inputs) + list(cell.outputs):
         if pin not in ports:
@@ -53,7 +90,7 @@ def deck(cell, corner, netlist):
         if port in SUPPLIES:
             lines.append(f"v{port.lower()} {port} 0 {vdd if SUPPLIES[port] == 'vdd' else 0}")
     for pin in cell.inputs:
-        lines.append(f"vin_{pin} {pin} 0 dc 0 pulse(0 0 0 1n 1n 1 2)")
+        lines.append(f"vin_{pin} {pin} 0 dc 0 pwl(0 0 1n 0)")
     for pin in cell.outputs:
         lines.append(f"cload_{pin} {pin} 0 {grid.LOADS[0]}p")
     lines.append(f"xdut {' '.join(ports)} {cell.name}")
@@ -61,62 +98,111 @@ def deck(cell, corner, netlist):
 
     supplies = [f"v{port.lower()}#branch" for port in ports if SUPPLIES.get(port) == "vdd"]
     names = []
+    saved = [f"v({pin})" for pin in list(cell.inputs) + list(cell.outputs)]
+    saved += supplies + [f"vin_{pin}#branch" for pin in cell.inputs]
+    lines.append(f"save {' '.join(saved)}")
 
     def measure(name, text):
         lines.append(f"meas tran {name} {text}")
-        lines.append(f'echo "@{name} = ${name}"'.replace("$", "$&"))
+        lines.append(f'echo "@{name} = $&{name}"')
         names.append(name)
 
-    # transients
+    # transients, each from a vector that forces every node
     for a, arc in enumerate(cell.arcs):
         source, sink = arc["from"], arc["to"]
-        for s, side in enumerate(cell.side_states(arc)):
-            for i, j, (slew, load) in grid.points():
-                ramp, settle, start, step = timing(slew)
-                period = 2 * (ramp + settle)
-                for pin in cell.inputs:
-                    if pin == source:
-                        wave = f"0 {vdd} {start}n {ramp}n {ramp}n {settle}n {period}n"
-                    else:
-                        level = vdd if side[pin] else 0
-                        wave = f"{level} {level} 0 1n 1n 1 2"
-                    lines.append(f"alter @vin_{pin}[pulse] = [ {wave} ]")
+        for t, transition in enumerate(cell.transitions(arc)):
+            steps = cell.path(transition["before"])
+            edge_time = change_time(len(steps) - 1)
+            for i, j, (slew, load) in points:
+                ramp, settle, step = timing(slew)
+                stop = edge_time + ramp + settle
+                for pin, wave in waves(cell, steps, source, edge_time, ramp, stop, vdd).items():
+                    lines.append(f"alter @vin_{pin}[pwl] = [ {wave} ]")
                 for pin in cell.outputs:
                     lines.append(f"alter cload_{pin} c={load if pin == sink else grid.LOADS[0]}p")
-                lines.append(f"tran {step}n {start + period}n")
+                # a FIND at the very last time point can fail, so the run goes a few steps past it
+                lines.append(f"tran {step}n {stop + 5 * step:.6g}n")
 
-                rise_out = cell.output(sink, dict(side, **{source: 1}))
-                first, second = ("RISE", "FALL") if rise_out else ("FALL", "RISE")
-                half = vdd / 2
-                low, high = 0.2 * vdd, 0.8 * vdd
-                tag = f"a{a}_s{s}_{i}_{j}"
-                edge1 = (start, start + ramp + settle)
-                edge2 = (edge1[1], edge1[1] + ramp + settle)
-                for edge, (direction, window) in enumerate(((first, edge1), (second, edge2)), start=1):
-                    trigger = "RISE" if edge == 1 else "FALL"
-                    measure(f"d{edge}_{tag}", f"TRIG v({source}) VAL={half} {trigger}=1 TARG v({sink}) VAL={half} {direction}=1")
-                    a0, a1 = (low, high) if direction == "RISE" else (high, low)
-                    measure(f"t{edge}_{tag}", f"TRIG v({sink}) VAL={a0} {direction}=1 TARG v({sink}) VAL={a1} {direction}=1")
-                    for supply in supplies:
-                        measure(f"e_{supply.split('#')[0]}{edge}_{tag}", f"INTEG i({supply.split('#')[0]}) FROM={window[0]}n TO={window[1]}n")
-                    if (i, j) == MIDDLE:
-                        measure(f"q{edge}_{tag}", f"INTEG i(vin_{source}) FROM={window[0]}n TO={window[1]}n")
+                tag = f"a{a}_t{t}_{i}_{j}"
+                half, low, high = vdd / 2, 0.2 * vdd, 0.8 * vdd
+                trigger = "RISE" if transition["input_rises"] else "FALL"
+                direction = transition["edge"].upper()
+                after = f"TD={edge_time:.6g}n"
+                measure(f"d_{tag}", f"TRIG v({source}) VAL={half} {after} {trigger}=1 "
+                                    f"TARG v({sink}) VAL={half} {after} {direction}=1")
+                first, second = (low, high) if direction == "RISE" else (high, low)
+                measure(f"t_{tag}", f"TRIG v({sink}) VAL={first} {after} {direction}=1 "
+                                    f"TARG v({sink}) VAL={second} {after} {direction}=1")
+                for supply in supplies:
+                    measure(f"e_{supply_name(supply)}_{tag}", f"INTEG i({supply_name(supply)}) FROM={edge_time:.6g}n TO={stop:.6g}n")
+                if (i, j) == MIDDLE:
+                    measure(f"q_{tag}", f"INTEG i(vin_{source}) FROM={edge_time:.6g}n TO={stop:.6g}n")
+                for pin in cell.outputs:
+                    measure(f"l0_{pin}_{tag}", f"FIND v({pin}) AT={edge_time:.6g}n")
+                    measure(f"l1_{pin}_{tag}", f"FIND v({pin}) AT={stop:.6g}n")
 
-    # leakage
+    # leakage of the states that the inputs force
     for k, state in enumerate(cell.states()):
+        if cell.forced(cell.vector(state)) is None:
+            continue
         for pin in cell.inputs:
-            level = vdd if state[pin] else 0
-            lines.append(f"alter @vin_{pin}[pulse] = [ {level} {level} 0 1n 1n 1 2 ]")
+            level = vdd * state[pin]
+            lines.append(f"alter @vin_{pin}[pwl] = [ 0 {level} 1n {level} ]")
             lines.append(f"alter vin_{pin} dc = {level}")
         lines.append("op")
-        for supply in supplies:
-            name = f"i_{supply.split('#')[0]}_{k}"
-            lines.append(f"let {name} = {supply}")
+        values = [(f"i_{supply_name(supply)}_{k}", supply) for supply in supplies]
+        values += [(f"l_{pin}_{k}", f"v({pin})") for pin in cell.outputs]
+        for name, vector in values:
+            lines.append(f"let {name} = {vector}")
             lines.append(f'echo "@{name} = $&{name}"')
             names.append(name)
 
     lines += [".endc", ".end", ""]
     return "\n".join(lines), names, supplies
+
+
+def held_deck(cell, corner, netlist):
+    """Held states, one instance each, their outputs set by .nodeset.
+
+    ngbehavior=hsa solves every point of a DC sweep afresh and no control
+    command sets a node, so these states need a circuit of their own.
+    """
+    vdd = corner["vdd"]
+    ports = read_subckt(netlist, cell.name)
+    held = [(k, state) for k, state in enumerate(cell.states()) if cell.forced(cell.vector(state)) is None]
+    if not held:
+        return None, []
+    lines = [
+        f"* held states of {cell.name} at {corner['name']}",
+        f'.lib "{models_path()}" {corner["process"]}',
+        f".temp {corner['temp']}",
+        ".option gmin=1e-15",
+        f'.include "{Path(netlist).resolve()}"',
+    ]
+    names = []
+    control = [".control", "op"]
+    for k, state in held:
+        nets = []
+        for port in ports:
+            if SUPPLIES.get(port) == "vdd":
+                lines.append(f"v{port.lower()}_{k} {port.lower()}_{k} 0 {vdd}")
+                control.append(f"let i_v{port.lower()}_{k} = v{port.lower()}_{k}#branch")
+                names.append(f"i_v{port.lower()}_{k}")
+                nets.append(f"{port.lower()}_{k}")
+            elif port in SUPPLIES:
+                nets.append("0")
+            else:
+                nets.append(f"{port.lower()}_{k}")
+        for pin in cell.inputs:
+            lines.append(f"vin_{pin}_{k} {pin.lower()}_{k} 0 {vdd * state[pin]}")
+        lines.append(f"x{k} {' '.join(nets)} {cell.name}")
+        for pin, level in cell.levels(state).items():
+            lines.append(f".nodeset v({pin.lower()}_{k})={vdd * level}")
+            control.append(f"let l_{pin}_{k} = v({pin.lower()}_{k})")
+            names.append(f"l_{pin}_{k}")
+    for name in names:
+        control.append(f'echo "@{name} = $&{name}"')
+    return "\n".join(lines + control + [".endc", ".end", ""]), names
 
 
 # ----------------------------------------------------------------------------
@@ -135,72 +221,75 @@ def nonzero(value, what):
     return value
 
 
-def characterise(cell_name, corner_name, netlist, folder, root=ROOT):
+def check_level(value, expected, vdd, what):
+    if abs(value - vdd * expected) > SETTLED * vdd:
+        raise CharError(f"{what} is {value:.3g} V, not {'high' if expected else 'low'}")
+
+
+def characterise(cell_name, corner_name, netlist, folder, root=ROOT, points=None):
     cell = Cell(root, cell_name)
     corner = corners()[corner_name]
     vdd = corner["vdd"]
-    text, names, supplies = deck(cell, corner, netlist)
+    points = grid.points() if points is None else points
+    text, names, supplies = deck(cell, corner, netlist, points)
+    held_text, held_names = held_deck(cell, corner, netlist)
     values = run(text, folder, f"{cell_name}.{corner_name}")
+    if held_text:
+        values.update(run(held_text, folder, f"{cell_name}.{corner_name}.held"))
+        names += held_names
     missing = [name for name in names if name not in values]
     if missing:
         raise CharError(f"{cell_name} at {corner_name}: no value for {', '.join(missing[:5])}")
 
-    states = list(cell.states())
+    # leakage
     leakage = []
-    for k, state in enumerate(states):
-        current = -sum(values[f"i_{supply.split('#')[0]}_{k}"] for supply in supplies)
-        leakage.append((state, positive(current * vdd * 1e12, f"leakage of {cell_name} in state {when(state)}")))
+    for k, state in enumerate(cell.states()):
+        label = cell.label(state)
+        for pin, level in cell.levels(state).items():
+            check_level(values[f"l_{pin}_{k}"], level, vdd, f"{pin} of {cell_name} in state {label}")
+        current = -sum(values[f"i_{supply_name(supply)}_{k}"] for supply in supplies)
+        leakage.append((state, positive(current * vdd * 1e12, f"leakage of {cell_name} in state {label}")))
+    leak_of = {tuple(state.items()): power * 1e-12 for state, power in leakage}
 
+    # arcs, each figure the largest over the allowed states at every point
     result = {"cell": cell, "corner": corner, "leakage": leakage, "arcs": [], "capacitance": {}}
+    charges = {}
     for a, arc in enumerate(cell.arcs):
         source, sink = arc["from"], arc["to"]
-        sides = cell.side_states(arc)
-        tables = {}
-        for key in ("d1", "t1", "d2", "t2"):
-            table = []
-            for i, _ in enumerate(grid.SLEWS):
-                row = []
-                for j, _ in enumerate(grid.LOADS):
-                    per_side = {s: values[f"{key}_a{a}_s{s}_{i}_{j}"] for s in range(len(sides))}
-                    pick = slowest(per_side)
-                    value = per_side[pick] * 1e9
-                    what = f"{key} of {cell_name} {source}->{sink}"
-                    row.append(positive(value, what) if key.startswith("t") else nonzero(value, what))
-                table.append(row)
-            tables[key] = table
-
-        rise_out = cell.output(sink, dict(sides[0], **{source: 1}))
-        leak_of = dict((when(state), power * 1e-12) for state, power in leakage)
-        energy = {1: [], 2: []}
-        for edge in (1, 2):
-            after = dict(sides[0], **{source: 1 if edge == 1 else 0})
-            out_rises = rise_out if edge == 1 else not rise_out
-            for i, slew in enumerate(grid.SLEWS):
-                row = []
-                for j, load in enumerate(grid.LOADS):
-                    ramp, settle, _, _ = timing(slew)
+        label = f"{cell_name} {source}->{sink}" + (f" when {arc['when']}" if arc["when"] else "")
+        transitions = cell.transitions(arc)
+        edges = {}
+        for edge in sorted({transition["edge"] for transition in transitions}, key=("rise", "fall").index):
+            chosen = [(t, item) for t, item in enumerate(transitions) if item["edge"] == edge]
+            tables = {"delay": {}, "transition": {}, "energy": {}}
+            for i, j, (slew, load) in points:
+                figures = {"delay": {}, "transition": {}, "energy": {}}
+                for t, transition in chosen:
+                    tag = f"a{a}_t{t}_{i}_{j}"
+                    for pin, level in cell.levels(transition["before"]).items():
+                        check_level(values[f"l0_{pin}_{tag}"], level, vdd, f"{pin} of {label} before the edge at {tag}")
+                    for pin, level in cell.levels(transition["after"]).items():
+                        check_level(values[f"l1_{pin}_{tag}"], level, vdd, f"{pin} of {label} after the edge at {tag}")
+                    ramp, settle, _ = timing(slew)
                     window = (ramp + settle) * 1e-9
-                    tag = f"a{a}_s0_{i}_{j}"
-                    supplied = -vdd * sum(values[f"e_{supply.split('#')[0]}{edge}_{tag}"] for supply in supplies)
-                    stored = load * 1e-12 * vdd * vdd if out_rises else 0.0
-                    row.append((supplied - leak_of[when(after)] * window - stored) * 1e12)
-                energy[edge].append(row)
-        i, j = MIDDLE
-        charge = {edge: abs(values[f"q{edge}_a{a}_s0_{i}_{j}"]) for edge in (1, 2)}
+                    supplied = -vdd * sum(values[f"e_{supply_name(supply)}_{tag}"] for supply in supplies)
+                    stored = load * 1e-12 * vdd * vdd if edge == "rise" else 0.0
+                    leaked = leak_of[tuple(transition["after"].items())] * window
+                    figures["delay"][t] = nonzero(values[f"d_{tag}"] * 1e9, f"{edge} delay of {label}")
+                    figures["transition"][t] = positive(values[f"t_{tag}"] * 1e9, f"{edge} transition of {label}")
+                    figures["energy"][t] = (supplied - leaked - stored) * 1e12
+                    if (i, j) == MIDDLE:
+                        direction = "rise" if transition["input_rises"] else "fall"
+                        charges.setdefault((source, direction), {})[(a, t)] = abs(values[f"q_{tag}"])
+                for kind, per_state in figures.items():
+                    tables[kind][(i, j)] = per_state[slowest(per_state)]
+            edges[edge] = tables
+        result["arcs"].append({"from": source, "to": sink, "sense": arc["sense"], "when": arc["when"], "edges": edges})
 
-        first = "rise" if rise_out else "fall"
-        second = "fall" if rise_out else "rise"
-        result["arcs"].append({
-            "from": source, "to": sink, "sense": arc["sense"],
-            f"cell_{first}": tables["d1"], f"{first}_transition": tables["t1"],
-            f"cell_{second}": tables["d2"], f"{second}_transition": tables["t2"],
-            f"{first}_energy": energy[1], f"{second}_energy": energy[2],
-        })
-        # the input rises at edge 1 and falls at edge 2
-        result["capacitance"][source] = {
-            "rise": positive(charge[1] / vdd * 1e12, f"rise capacitance of {source}"),
-            "fall": positive(charge[2] / vdd * 1e12, f"fall capacitance of {source}"),
-        }
+    # capacitance from the charge of each input edge
+    for (pin, direction), per_edge in charges.items():
+        charge = per_edge[slowest(per_edge)]
+        result["capacitance"].setdefault(pin, {})[direction] = positive(charge / vdd * 1e12, f"{direction} capacitance of {pin}")
     return result
 
 
@@ -209,6 +298,8 @@ def characterise(cell_name, corner_name, netlist, folder, root=ROOT):
 # ----------------------------------------------------------------------------
 
 def lef_area(path):
+    if not Path(path).is_file():
+        raise CharError(f"no LEF {path} to take the cell area from")
     for line in Path(path).read_text().splitlines():
         words = line.split()
         if words[:1] == ["SIZE"] and len(words) >= 4:
@@ -218,7 +309,9 @@ def lef_area(path):
 
 def job(arguments):
     cell_name, corner_name, netlist, folder = arguments
-    return cell_name, corner_name, characterise(cell_name, corner_name, netlist, folder)
+    began = time.monotonic()
+    result = characterise(cell_name, corner_name, netlist, folder)
+    return cell_name, corner_name, result, time.monotonic() - began
 
 
 def main(argv=None):
@@ -233,27 +326,34 @@ def main(argv=None):
 
     try:
         described = {name: Cell(ROOT, name) for name in options.cells}
+        areas = {name: lef_area(f"{options.lef}/{name}.lef") for name in described}
+        ports = {name: read_subckt(f"{options.extracted}/{name}.spice", name) for name in described}
         jobs = [(name, corner, f"{options.extracted}/{name}.spice", f"{options.runs}/{name}.{corner}")
                 for corner in corners() for name, cell in described.items() if not cell.physical]
+        results = {}
         with ProcessPoolExecutor(max_workers=options.jobs) as pool:
-            results = {(name, corner): result for name, corner, result in pool.map(job, jobs)}
+            for name, corner, result, seconds in pool.map(job, jobs):
+                results[(name, corner)] = result
+                print(f"characterised {name} at {corner} in {seconds:.0f} s")
 
-        Path(options.out).mkdir(parents=True, exist_ok=True)
+        texts = {}
         for corner_name, corner in corners().items():
             text = liberty.header(corner)
             for name, cell in described.items():
-                area = lef_area(f"{options.lef}/{name}.lef")
-                ports = read_subckt(f"{options.extracted}/{name}.spice", name)
                 if cell.physical:
-                    text += liberty.physical_cell(name, area, ports)
+                    text += liberty.physical_cell(name, areas[name], ports[name])
                 else:
-                    text += liberty.cell_text(results[(name, corner_name)], area, ports)
-            path = Path(options.out) / f"vudra__{corner_name}.lib"
-            path.write_text(text + "}\n")
-            print(f"wrote {path}")
+                    text += liberty.cell_text(results[(name, corner_name)], areas[name], ports[name])
+            texts[corner_name] = text + "}\n"
     except CharError as error:
         print(f"char: error: {error}", file=sys.stderr)
         return 1
+
+    Path(options.out).mkdir(parents=True, exist_ok=True)
+    for corner_name, text in texts.items():
+        path = Path(options.out) / f"vudra__{corner_name}.lib"
+        path.write_text(text)
+        print(f"wrote {path}")
     return 0
 
 

@@ -4,7 +4,7 @@
 import math
 
 from . import grid
-from .cells import SUPPLIES, when
+from .cells import SUPPLIES, verilog
 from .spice import CharError
 
 PG_TYPES = {"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}
@@ -85,42 +85,62 @@ def header(corner):
     return "\n".join(text) + "\n"
 
 
+def rows(name, entries):
+    """A table kept by grid point as rows of slews by loads."""
+    missing = [(i, j) for i, j, _ in grid.points() if (i, j) not in entries]
+    if missing:
+        raise CharError(f"{name} has no value at grid points {missing[:3]}")
+    return [[entries[(i, j)] for j, _ in enumerate(grid.LOADS)] for i, _ in enumerate(grid.SLEWS)]
+
+
 def cell_text(result, area, ports):
     cell = result["cell"]
     out = [f"  cell ({cell.name}) {{", f"    area : {number(area)};"]
     leakage = result["leakage"]
     out.append(f"    cell_leakage_power : {number(sum(p for _, p in leakage) / len(leakage))};")
     for state, power in leakage:
-        out += ["    leakage_power () {", f'      when : "{when(state)}";', f"      value : {number(power)};", "    }"]
+        out += ["    leakage_power () {", f'      when : "{cell.label(state)}";', f"      value : {number(power)};", "    }"]
     for port in ports:
         if port in PG_TYPES:
             out += [f"    pg_pin ({port}) {{", f"      pg_type : {PG_TYPES[port]};", f"      voltage_name : {port};", "    }"]
 
     for pin in cell.inputs:
-        capacitance = result["capacitance"].get(pin)
-        if capacitance is None:
-            raise CharError(f"{cell.name}: no capacitance for input {pin}")
+        capacitance = result["capacitance"].get(pin, {})
+        for direction in ("rise", "fall"):
+            if direction not in capacitance:
+                raise CharError(f"{cell.name}: no {direction} capacitance for input {pin}")
         out += [f"    pin ({pin}) {{", "      direction : input;",
                 f"      capacitance : {number((capacitance['rise'] + capacitance['fall']) / 2)};",
                 f"      rise_capacitance : {number(capacitance['rise'])};",
                 f"      fall_capacitance : {number(capacitance['fall'])};",
                 "      related_power_pin : VPWR;", "      related_ground_pin : VGND;", "    }"]
+    for node in cell.nodes:
+        out += [f"    pin ({node}) {{", "      direction : internal;", f'      internal_node : "{node}";', "    }"]
 
     for pin, function in cell.outputs.items():
         out += [f"    pin ({pin}) {{", "      direction : output;", f'      function : "{function}";',
                 f"      max_capacitance : {number(grid.LOADS[-1])};",
                 "      related_power_pin : VPWR;", "      related_ground_pin : VGND;"]
         for arc in (arc for arc in result["arcs"] if arc["to"] == pin):
+            condition = []
+            if arc["when"]:
+                condition = [f'        when : "{arc["when"]}";',
+                             f'        sdf_cond : "{verilog(arc["when"], cell.inputs)}";']
             out += ["      timing () {", f'        related_pin : "{arc["from"]}";',
-                    f"        timing_sense : {arc['sense']};", "        timing_type : combinational;"]
-            for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                out.append(table(name, "vudra_delay", arc[name], 8, signed=name.startswith("cell")).rstrip("\n"))
+                    f"        timing_sense : {arc['sense']};", "        timing_type : combinational;", *condition]
+            for edge, tables in arc["edges"].items():
+                out.append(table(f"cell_{edge}", "vudra_delay", rows(f"cell_{edge}", tables["delay"]), 8, signed=True).rstrip("\n"))
+                out.append(table(f"{edge}_transition", "vudra_delay", rows(f"{edge}_transition", tables["transition"]), 8).rstrip("\n"))
             out.append("      }")
-            out += ["      internal_power () {", f'        related_pin : "{arc["from"]}";']
-            for edge in ("rise", "fall"):
-                out.append(table(f"{edge}_power", "vudra_energy", arc[f"{edge}_energy"], 8, signed=True).rstrip("\n"))
+            out += ["      internal_power () {", f'        related_pin : "{arc["from"]}";', *condition[:1]]
+            for edge, tables in arc["edges"].items():
+                out.append(table(f"{edge}_power", "vudra_energy", rows(f"{edge}_power", tables["energy"]), 8, signed=True).rstrip("\n"))
             out.append("      }")
         out.append("    }")
+
+    for statetable in cell.tables:
+        out += [f'    statetable ("{" ".join(statetable.inputs)}", "{" ".join(statetable.nodes)}") {{',
+                f'      table : "{statetable.text()}";', "    }"]
     out.append("  }")
     return "\n".join(out) + "\n"
 

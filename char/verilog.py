@@ -178,8 +178,60 @@ def delay_table(timing, kind, templates, what):
 
 
 # ----------------------------------------------------------------------------
-# Functions
+# State tables
 # ----------------------------------------------------------------------------
+
+UDP_LEVELS = {"L": "0", "H": "1", "-": "?"}
+UDP_NEXT   = {"L": "0", "H": "1", "N": "-"}
+
+
+def compact(text):
+    return "".join((text or "").split())
+
+
+def check_statetables(group, cell, what):
+    written = group.children("statetable")
+    if len(written) != len(cell.tables):
+        raise CharError(f"{what}: {len(written)} statetables, but the description gives {len(cell.tables)}")
+    for table, found in zip(cell.tables, written):
+        if len(found.arguments) != 2 or found.arguments[0].split() != table.inputs \
+                or found.arguments[1].split() != table.nodes:
+            raise CharError(f"{what}: statetable {found.arguments} does not read "
+                            f"{' '.join(table.inputs)} into {' '.join(table.nodes)}")
+        if compact(found.attribute("table")) != compact(table.text()):
+            raise CharError(f"{what}: statetable of {' '.join(table.nodes)} differs from the description")
+
+
+def primitive(cell, table, node):
+    """A UDP for one node: the table inputs and the other nodes, then the node itself."""
+    others = [name for name in table.nodes if name != node]
+    columns = table.inputs + others
+    widths = [max(len(name), 1) for name in columns]
+    own = table.nodes.index(node)
+    name = f"{cell.name}_{node}"
+
+    def line(entries, current, following, lead):
+        cells = "  ".join(f"{entry:<{width}}" for entry, width in zip(entries, widths))
+        return f"    {lead}{cells}  :  {current:<{len(node)}}  :  {following}"
+
+    rows = [line(columns, node, f"{node}+", "//  ")]
+    for inputs, current, following in table.rows:
+        levels = [UDP_LEVELS[letter] for letter in inputs]
+        levels += [UDP_LEVELS[current[table.nodes.index(other)]] for other in others]
+        rows.append(line(levels, UDP_LEVELS[current[own]], UDP_NEXT[following[own]], "    ") + " ;")
+    return [
+        f"primitive {name} ({node}, {', '.join(columns)});",
+        f"    output {node};",
+        f"    input  {', '.join(columns)};",
+        f"    reg    {node};",
+        "",
+        "    table",
+        *rows,
+        "    endtable",
+        "endprimitive",
+        "",
+    ]
+
 
 # ----------------------------------------------------------------------------
 # Cell model
@@ -193,9 +245,10 @@ def arcs_of(cell_group, what):
             if kind != "combinational":
                 raise CharError(f"{what}: pin {pin.name()} has a {kind} arc, which no model is written for")
             for source in (timing.attribute("related_pin") or "").split():
-                key = (source, pin.name())
+                key = (source, pin.name(), compact(timing.attribute("when")))
                 if key in found:
-                    raise CharError(f"{what}: more than one arc {source} -> {pin.name()}")
+                    condition = f" when {timing.attribute('when')}" if timing.attribute("when") else ""
+                    raise CharError(f"{what}: more than one arc {source} -> {pin.name()}{condition}")
                 found[key] = timing
     return found
 
@@ -214,14 +267,19 @@ def model(library, templates, cell, lib_path):
     pins = {pin.name(): pin for pin in group.children("pin")}
     if cell.physical and pins:
         raise CharError(f"{what}: a physical cell has logic pins {', '.join(sorted(pins))}")
-    for direction, names in (("input", cell.inputs), ("output", cell.outputs)):
+    for direction, names in (("input", cell.inputs), ("output", cell.outputs), ("internal", cell.nodes)):
         for name in names:
             if name not in pins:
                 raise CharError(f"{what}: no pin {name}")
             if pins[name].attribute("direction") != direction:
-                raise CharError(f"{what}: pin {name} is not an {direction}")
-    if set(pins) - set(cell.inputs) - set(cell.outputs):
-        raise CharError(f"{what}: pins {', '.join(sorted(set(pins) - set(cell.inputs) - set(cell.outputs)))} are not in the description")
+                raise CharError(f"{what}: pin {name} is not {direction}")
+    for node in cell.nodes:
+        if pins[node].attribute("internal_node") != node:
+            raise CharError(f"{what}: internal pin {node} does not name internal_node {node}")
+    described = set(cell.inputs) | set(cell.outputs) | set(cell.nodes)
+    if set(pins) - described:
+        raise CharError(f"{what}: pins {', '.join(sorted(set(pins) - described))} are not in the description")
+    check_statetables(group, cell, what)
 
     ports = [("output", name) for name in cell.outputs] + [("input", name) for name in cell.inputs]
     power = [("inout", name) for name in SUPPLIES if name in supplies]
@@ -229,12 +287,25 @@ def model(library, templates, cell, lib_path):
     logic = [f"    {direction:<{width}} {name}" for direction, name in ports]
     supply = [f"    {direction:<{width}} {name}" for direction, name in power]
 
-    lines = [f"module {cell.name} ("]
+    lines = []
+    for table in cell.tables:
+        for node in table.nodes:
+            lines += primitive(cell, table, node)
+    lines.append(f"module {cell.name} (")
     if logic:
         lines.append(",\n".join(logic))
     if supply:
         lines += ["`ifdef USE_POWER_PINS", *(["    ,"] if logic else []), ",\n".join(supply), "`endif"]
     lines.append(");")
+
+    # state
+    if cell.nodes:
+        lines.append(f"    wire {', '.join(cell.nodes)};")
+        lines.append("")
+        for table in cell.tables:
+            for node in table.nodes:
+                others = [name for name in table.nodes if name != node]
+                lines.append(f"    {cell.name}_{node} node_{node} ({', '.join([node] + table.inputs + others)});")
 
     # logic
     for name, function in cell.outputs.items():
@@ -242,33 +313,49 @@ def model(library, templates, cell, lib_path):
         if written != function.replace(" ", ""):
             raise CharError(f"{what}: pin {name} has function '{written}' but the description gives '{function}'")
         try:
-            lines.append(f"    assign {name} = {cells.verilog(function, cell.inputs)};")
+            lines.append(f"    assign {name} = {cells.verilog(function, cell.inputs + cell.nodes)};")
         except CharError as error:
             raise CharError(f"{what} pin {name}: {error}")
 
-    # path delays
+    # path delays, one table entry each
     arcs = arcs_of(group, what)
-    described = {(arc["from"], arc["to"]): arc for arc in cell.arcs}
-    for source, sink in sorted(set(described) - set(arcs)):
-        raise CharError(f"{what}: no timing arc {source} -> {sink}")
-    for source, sink in sorted(set(arcs) - set(described)):
-        raise CharError(f"{what}: timing arc {source} -> {sink} is not in the description")
+    keys = [(arc["from"], arc["to"], compact(arc["when"])) for arc in cell.arcs]
+    for source, sink, condition in keys:
+        if (source, sink, condition) not in arcs:
+            raise CharError(f"{what}: no timing arc {source} -> {sink}" + (f" when {condition}" if condition else ""))
+    for source, sink, condition in sorted(set(arcs) - set(keys)):
+        raise CharError(f"{what}: timing arc {source} -> {sink}" + (f" when {condition}" if condition else "")
+                        + " is not in the description")
     paths = []
     point = None
-    for source, sink in described:
-        timing = arcs[(source, sink)]
-        arc_name = f"{what} arc {source} -> {sink}"
+    for arc, key in zip(cell.arcs, keys):
+        source, sink = arc["from"], arc["to"]
+        timing = arcs[key]
+        arc_name = f"{what} arc {source} -> {sink}" + (f" when {arc['when']}" if arc["when"] else "")
         sense = timing.attribute("timing_sense")
         if sense not in SENSES:
             raise CharError(f"{arc_name}: timing_sense '{sense}' is not one of {', '.join(SENSES)}")
-        if sense != described[(source, sink)]["sense"]:
+        if sense != arc["sense"]:
             raise CharError(f"{arc_name}: timing_sense {sense} differs from the description")
-        rise, *rise_point = delay_table(timing, "cell_rise", templates, arc_name)
-        fall, *fall_point = delay_table(timing, "cell_fall", templates, arc_name)
-        if rise_point != fall_point or point not in (None, rise_point):
-            raise CharError(f"{arc_name}: the tables are indexed differently, so one comment cannot name the point")
-        point = rise_point
-        paths.append(f"        ({source} => {sink}) = ({rise:.4f}, {fall:.4f});")
+        condition = ""
+        if arc["when"]:
+            expected = cells.verilog(arc["when"], cell.inputs)
+            if compact(timing.attribute("sdf_cond")) != compact(expected):
+                raise CharError(f"{arc_name}: sdf_cond '{timing.attribute('sdf_cond')}' is not '{expected}'")
+            condition = f"if ({expected}) "
+        edges = [arc["edge"]] if arc["edge"] else ["rise", "fall"]
+        for edge in {"rise", "fall"} - set(edges):
+            if timing.children(f"cell_{edge}"):
+                raise CharError(f"{arc_name}: holds cell_{edge}, but the description gives only the {edges[0]} edge")
+        delays = []
+        for edge in edges:
+            delay, *table_point = delay_table(timing, f"cell_{edge}", templates, arc_name)
+            if point not in (None, table_point):
+                raise CharError(f"{arc_name}: the tables are indexed differently, so one comment cannot name the point")
+            point = table_point
+            delays.append(f"{delay:.4f}")
+        value = f"({', '.join(delays)})" if len(delays) > 1 else delays[0]
+        paths.append(f"        {condition}({source} => {sink}) = {value};")
 
     if paths:
         lines += ["", f"    // cell_rise and cell_fall at input slew {point[0]:g} ns, load {point[1]:g} pF",

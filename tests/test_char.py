@@ -2,16 +2,20 @@
 # test_char.py    characteriser against independent ngspice runs
 # ----------------------------------------------------------------------------
 
+import itertools
 import os
 import re
+import shutil
 import subprocess
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
+import synthetic
 from char import characterise, grid, liberty
-from char.cells import evaluate, slowest, verilog
+from char.cells import Cell, evaluate, slowest, verilog, when
 from char.spice import CharError
 
 ROOT    = Path(__file__).resolve().parents[1]
@@ -169,7 +173,7 @@ def test_grid_ends():
     (None, r"extracted netlist .*absent\.spice is missing"),
     (("vudra_inv_1", "vudra_inv_2"), r"holds no subcircuit vudra_inv_1"),
     (("nfet_01v8 ", "nfet_01v8_garbled "), r"ngspice run .*nfet_01v8_garbled"),
-    ((" A Y ", " A floating "), r"meas tran d1_\w+ .* failed"),
+    ((" A Y ", " A floating "), r"meas tran d_\w+ .* failed"),
 ], ids=["missing", "no_subckt", "garbled_model", "open_output"])
 def test_characterise_fails(change, message, tmp_path):
     netlist = tmp_path / "absent.spice"
@@ -221,3 +225,348 @@ def test_function_in_verilog():
     assert verilog("A & B ^ C", ["A", "B", "C"]) == "A & (B ^ C)"
     assert verilog("!(A | B)", ["A", "B"]) == "~(A | B)"
     assert verilog("1", []) == "1'b1"
+
+
+# ----------------------------------------------------------------------------
+# vudra_c2r_1 description
+# ----------------------------------------------------------------------------
+
+C2R_NAME        = "vudra_c2r_1"
+C2R_DESCRIPTION = ROOT / "cells" / C2R_NAME / f"{C2R_NAME}.char.toml"
+C2R_NETLIST     = ROOT / "build" / "extracted" / f"{C2R_NAME}.spice"
+C2R_ROWS        = "- - L : - : L, H H H : - : H, L L H : - : L, H L H : - : N, L H H : - : N"
+
+
+def c2r_next(a, b, reset_b, y):
+    """The C-element written out by hand, apart from any statetable reader."""
+    if not reset_b:
+        return 0
+    return a if a == b else y
+
+
+def described(tmp_path, change=None):
+    text = C2R_DESCRIPTION.read_text()
+    if change:
+        assert text.count(change[0]) == 1, f"'{change[0]}' is not found once in the description"
+        text = text.replace(*change)
+    folder = tmp_path / "cells" / C2R_NAME
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{C2R_NAME}.char.toml").write_text(text)
+    return Cell(tmp_path, C2R_NAME)
+
+
+def test_c2r_statetable_follows_the_c_element():
+    cell = Cell(ROOT, C2R_NAME)
+    assert cell.tables[0].text() == C2R_ROWS
+    for a, b, reset_b, y in itertools.product((0, 1), repeat=4):
+        state = {"A": a, "B": b, "RESET_B": reset_b, "IQ": y}
+        assert cell.settle(state)["IQ"] == c2r_next(a, b, reset_b, y), when(state)
+
+
+def test_c2r_stable_states():
+    cell = Cell(ROOT, C2R_NAME)
+    expected = [{"A": a, "B": b, "RESET_B": reset_b, "IQ": y}
+                for a, b, reset_b, y in itertools.product((0, 1), repeat=4) if c2r_next(a, b, reset_b, y) == y]
+    assert sorted(map(when, cell.states())) == sorted(map(when, expected))
+    assert len(expected) == 10
+
+
+def test_c2r_side_states():
+    cell = Cell(ROOT, C2R_NAME)
+    found = {(arc["from"], arc["edge"]): sorted(when(item["before"]) for item in cell.transitions(arc))
+             for arc in cell.arcs}
+    assert found[("A", "rise")] == ["!A & B & RESET_B & !IQ"]
+    assert found[("A", "fall")] == ["A & !B & RESET_B & IQ"]
+    assert found[("RESET_B", "rise")] == ["A & B & !RESET_B & !IQ"]
+    assert found[("RESET_B", "fall")] == sorted(["A & B & RESET_B & IQ", "A & !B & RESET_B & IQ",
+                                                 "!A & B & RESET_B & IQ"])
+
+
+def test_c2r_set_up_starts_forced():
+    # Every transient starts from a vector that sets IQ whatever it held, and
+    # moves one input at a time to the state before the measured edge.
+    cell = Cell(ROOT, C2R_NAME)
+    for arc in cell.arcs:
+        for item in cell.transitions(arc):
+            steps = cell.path(item["before"])
+            assert cell.forced(steps[0]) is not None
+            assert steps[-1] == cell.vector(item["before"])
+            for earlier, later in zip(steps, steps[1:]):
+                assert sum(earlier[pin] != later[pin] for pin in cell.inputs) == 1
+
+
+@pytest.mark.parametrize("change, message", [
+    (('"H  H  H  :  -  :  H",', '"H  H  :  -  :  H",'), r"has 2 inputs columns, not 3"),
+    (('"L  L  H  :  -  :  L",', '"L  L  Q  :  -  :  L",'), r"holds 'Q' among its inputs"),
+    (('"L  L  H  :  -  :  L",', '"L  L  H  :  -  :  Z",'), r"holds 'Z' among its next state"),
+    (('"L  L  H  :  -  :  L",', '"L  L  H  -  :  L",'), r"is not 'inputs : current : next'"),
+    (('"L  L  H  :  -  :  L",\n', ''), r"no row covers state !A & !B & RESET_B"),
+    (('"L  L  H  :  -  :  L",', '"L  L  H  :  -  :  L", "-  -  -  :  H  :  H",'), r"rows disagree in state"),
+    (('{ A = 1, B = 0, RESET_B = 0, IQ = 0 },', '{ A = 1, B = 0, RESET_B = 0, IQ = 1 },'), r"is not stable"),
+    (('    { A = 1, B = 0, RESET_B = 1, IQ = 1 },\n', ''), r"reaches A & !B & RESET_B & IQ, which is not listed"),
+    (('{ A = 0, B = 0, RESET_B = 1, IQ = 0 },', '{ A = 0, B = 0, RESET_B = 1, IQ = 2 },'), r"as 0 or 1"),
+    (('{ A = 0, B = 0, RESET_B = 1, IQ = 0 },', '{ A = 0, B = 0, RESET_B = 1 },'), r"must give exactly A, B, RESET_B, IQ"),
+    (('{ A = 0, B = 0, RESET_B = 1, IQ = 0 },', '{ A = 0, B = 0, RESET_B = 1, IQ = 0 }, { A = 0, B = 0, RESET_B = 1, IQ = 0 },'),
+     r"listed twice"),
+    (('stable = [', 'unstable = ['), r"unknown entries unstable"),
+    (('when  = "B & RESET_B"', 'when  = "B & RESET"'), r"names RESET, which is no input"),
+    (('when  = "B & RESET_B"', 'when  = "A & B & RESET_B"'), r"names A, which is no input"),
+    (('when  = "B & RESET_B"', 'when  = "!B & RESET_B"'), r"input A never moves Y to rise"),
+    (('when  = "A | B"', 'when  = "A & B"'), r"RESET_B moving in state A & !B & RESET_B & IQ makes Y fall, which no arc"),
+    (('edge  = "rise"\nwhen  = "B & RESET_B"', 'edge  = "up"\nwhen  = "B & RESET_B"'), r"edge 'up', not rise or fall"),
+    (('edge  = "rise"\nwhen  = "B & RESET_B"', 'when  = "B & RESET_B"'), r"Y only rises, so the arc must name that edge"),
+    (('sense = "positive_unate"\nedge  = "rise"\nwhen  = "B & RESET_B"',
+      'sense = "negative_unate"\nedge  = "rise"\nwhen  = "B & RESET_B"'), r"is negative_unate, but A rising"),
+    (('sense = "positive_unate"\nedge  = "rise"\nwhen  = "B & RESET_B"', 'edge  = "rise"\nwhen  = "B & RESET_B"'),
+     r"missing or malformed entry 'sense'"),
+    (('function = "IQ"', 'function = "Q"'), r"output Y: function 'Q' names Q, which is no input"),
+    (('nodes  = ["IQ"]', 'nodes  = ["Y"]'), r"Y named more than once"),
+    (('    { A = 0, B = 0, RESET_B = 0, IQ = 0 },\n', ''), r"!A & !B & !RESET_B & !IQ is set by its inputs but not listed"),
+    (('nodes  = ["IQ"]', 'nodes  = ["IQ"'), r"vudra_c2r_1.char.toml: "),
+], ids=["short_row", "input_letter", "next_letter", "two_parts", "row_missing", "rows_disagree",
+        "listed_unstable", "stable_missing", "level_two", "node_missing", "listed_twice", "stable_misnamed",
+        "when_unknown_pin", "when_own_pin", "when_never_moves", "arc_missing", "edge_garbled", "edge_missing",
+        "sense_wrong", "sense_missing", "function_unknown", "node_named_as_pin", "reset_state_missing",
+        "toml_garbled"])
+def test_c2r_description_refused(change, message, tmp_path):
+    with pytest.raises(CharError, match=message):
+        described(tmp_path, change)
+
+
+@pytest.mark.parametrize("order", [(1.0, 3.0, 2.0), (3.0, 1.0, 2.0), (2.0, 1.0, 3.0)], ids=["middle", "first", "last"])
+def test_c2r_slowest_side_state(order, monkeypatch, tmp_path):
+    # RESET_B -> Y falls from three states; ngspice is stood in for by figures
+    # that differ only there, so the listed delay must be the largest.
+    cell = Cell(ROOT, C2R_NAME)
+    corner = characterise.corners()["tt_025C_1v80"]
+    vdd = corner["vdd"]
+    reset_fall = next(k for k, arc in enumerate(cell.arcs) if arc["when"] == "A | B")
+
+    def figures(text, folder, name):
+        values = {}
+        for tag in re.findall(r'echo "@(\w+) =', text):
+            kind, _, rest = tag.partition("_")
+            found = re.match(r"(?:(\w+)_)?a(\d+)_t(\d+)_\d+_\d+$", rest)
+            if kind in ("l0", "l1"):
+                pin, a, t = found.group(1), int(found.group(2)), int(found.group(3))
+                item = cell.transitions(cell.arcs[a])[t]
+                values[tag] = vdd * cell.levels(item["before" if kind == "l0" else "after"])[pin]
+            elif kind == "l":
+                pin, k = rest.rsplit("_", 1)
+                values[tag] = vdd * cell.levels(cell.states()[int(k)])[pin]
+            elif kind in ("d", "t"):
+                a, t = int(found.group(2)), int(found.group(3))
+                values[tag] = (order[t] if a == reset_fall else 1.0) * 1e-10
+            else:
+                values[tag] = {"e": -1e-15, "q": 1e-15, "i": -1e-12}[kind]
+        return values
+
+    monkeypatch.setattr(characterise, "run", figures)
+    point = [(2, 2, (grid.SLEWS[2], grid.LOADS[2]))]
+    result = characterise.characterise(C2R_NAME, "tt_025C_1v80", C2R_NETLIST, tmp_path, points=point)
+    tables = result["arcs"][reset_fall]["edges"]["fall"]
+    assert tables["delay"][(2, 2)] == pytest.approx(0.3)
+    assert tables["transition"][(2, 2)] == pytest.approx(0.3)
+    assert result["arcs"][0]["edges"]["rise"]["delay"][(2, 2)] == pytest.approx(0.1)
+
+
+@pytest.mark.parametrize("value, expected, holds", [
+    (0.179, 0, True), (0.181, 0, False), (1.621, 1, True), (1.619, 1, False), (-0.181, 0, False), (1.981, 1, False),
+], ids=["low_inside", "low_past", "high_inside", "high_past", "below_ground", "above_vdd"])
+def test_settled_level(value, expected, holds):
+    if holds:
+        characterise.check_level(value, expected, 1.8, "Y")
+    else:
+        with pytest.raises(CharError, match=r"Y is .* V, not (high|low)"):
+            characterise.check_level(value, expected, 1.8, "Y")
+
+
+def test_c2r_value_missing(monkeypatch, tmp_path):
+    def figures(text, folder, name):
+        return {tag: 1e-10 for tag in re.findall(r'echo "@(\w+) =', text) if not tag.startswith("d_a5_t2_")}
+
+    monkeypatch.setattr(characterise, "run", figures)
+    point = [(2, 2, (grid.SLEWS[2], grid.LOADS[2]))]
+    with pytest.raises(CharError, match=r"no value for d_a5_t2_2_2"):
+        characterise.characterise(C2R_NAME, "tt_025C_1v80", C2R_NETLIST, tmp_path, points=point)
+
+
+def test_c2r_description_missing(tmp_path):
+    with pytest.raises(CharError, match=r"no description .*vudra_c2r_1.char.toml"):
+        Cell(tmp_path, C2R_NAME)
+
+
+def test_c2r_description_unchanged_reads(tmp_path):
+    assert [arc["when"] for arc in described(tmp_path).arcs] == [arc["when"] for arc in Cell(ROOT, C2R_NAME).arcs]
+
+
+# ----------------------------------------------------------------------------
+# vudra_c2r_1 Liberty text
+# ----------------------------------------------------------------------------
+
+def test_c2r_liberty_groups(tmp_path):
+    path = synthetic.write_library(tmp_path / "c2r.lib", ROOT, [C2R_NAME])
+    cell = find(path.read_text(), r"\n  cell \(vudra_c2r_1\) \{(.*?)\n  \}\n")
+    assert f'statetable ("A B RESET_B", "IQ") {{\n      table : "{C2R_ROWS}";' in cell
+    assert 'pin (IQ) {\n      direction : internal;\n      internal_node : "IQ";' in cell
+    assert re.search(r'pin \(Y\) \{\s*direction : output;\s*function : "IQ";', cell)
+
+    # one timing group per arc, its when and sdf_cond, and only the tables of its edge
+    groups = re.findall(r"timing \(\) \{(.*?)\n      \}", cell, re.DOTALL)
+    found = []
+    for group in groups:
+        tables = re.findall(r"\b(cell_rise|cell_fall|rise_transition|fall_transition) \(", group)
+        found.append((find(group, r'related_pin : "(\w+)"'), find(group, r'when : "([^"]*)"'),
+                      find(group, r'sdf_cond : "([^"]*)"'), tables))
+    assert found == [
+        ("A", "B & RESET_B", "B & RESET_B", ["cell_rise", "rise_transition"]),
+        ("A", "!B & RESET_B", "~B & RESET_B", ["cell_fall", "fall_transition"]),
+        ("B", "A & RESET_B", "A & RESET_B", ["cell_rise", "rise_transition"]),
+        ("B", "!A & RESET_B", "~A & RESET_B", ["cell_fall", "fall_transition"]),
+        ("RESET_B", "A & B", "A & B", ["cell_rise", "rise_transition"]),
+        ("RESET_B", "A | B", "A | B", ["cell_fall", "fall_transition"]),
+    ]
+    powers = re.findall(r"internal_power \(\) \{(.*?)\n      \}", cell, re.DOTALL)
+    assert [(find(group, r'when : "([^"]*)"'), re.findall(r"\b(rise_power|fall_power) \(", group))
+            for group in powers] == [(when, [tables[0].replace("cell_", "") + "_power"])
+                                     for _, when, _, tables in found]
+
+    # leakage in every stable state, named by inputs and output
+    leakage = re.findall(r'when : "([^"]*)";\s*value : ([\d.]+);', cell)
+    assert [text for text, _ in leakage] == [
+        "!A & !B & RESET_B & !Y", "A & B & RESET_B & Y", "A & !B & RESET_B & !Y", "!A & B & RESET_B & !Y",
+        "A & !B & RESET_B & Y", "!A & B & RESET_B & Y", "!A & !B & !RESET_B & !Y", "A & !B & !RESET_B & !Y",
+        "!A & B & !RESET_B & !Y", "A & B & !RESET_B & !Y"]
+
+
+def test_liberty_incomplete_table():
+    entries = {(i, j): 0.01 for i, j, _ in grid.points() if (i, j) != (4, 4)}
+    with pytest.raises(CharError, match=r"cell_rise has no value at grid points \[\(4, 4\)\]"):
+        liberty.rows("cell_rise", entries)
+
+
+def test_liberty_read_without_warning(tmp_path):
+    # the writer's statetable, internal pin and conditional arcs, in both readers
+    path = synthetic.write_library(tmp_path / "both.lib", ROOT, ["vudra_inv_1", C2R_NAME])
+    for tool in ("sta", "yosys"):
+        assert shutil.which(tool), f"{tool} is not on PATH"
+
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {path}\nreport_lib_cell vudra__tt_025C_1v80/vudra_c2r_1\nputs \"arcs read\"\nexit\n")
+    sta = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True,
+                         stdin=subprocess.DEVNULL)
+    log = sta.stdout + sta.stderr
+    assert sta.returncode == 0 and "arcs read" in log, log
+    assert not re.search(r"warning|error", log, re.I), log
+    assert re.findall(r"^ (\w+) -> Y$", log, re.MULTILINE) == ["A", "A", "B", "B", "RESET_B", "RESET_B"], log
+
+    yosys = subprocess.run(["yosys", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True,
+                           stdin=subprocess.DEVNULL)
+    log = yosys.stdout + yosys.stderr
+    assert yosys.returncode == 0 and "Imported 2 cell types" in log, log
+    assert not re.search(r"warning|error", log, re.I), log
+
+
+# ----------------------------------------------------------------------------
+# vudra_c2r_1 against independent ngspice runs
+# ----------------------------------------------------------------------------
+
+C2R_SLEW, C2R_LOAD = grid.SLEWS[2], grid.LOADS[2]
+C2R_HELD = [
+    {"A": 1, "B": 0, "RESET_B": 1, "Y": 0}, {"A": 0, "B": 1, "RESET_B": 1, "Y": 0},
+    {"A": 1, "B": 0, "RESET_B": 1, "Y": 1}, {"A": 0, "B": 1, "RESET_B": 1, "Y": 1},
+]
+
+
+@pytest.fixture(scope="module")
+def c2r_tt(tmp_path_factory):
+    if not C2R_NETLIST.is_file():
+        pytest.fail(f"{C2R_NETLIST} is missing; run signoff extract first", pytrace=False)
+    point = [(i, j, (slew, load)) for i, j, (slew, load) in grid.points() if (slew, load) == (C2R_SLEW, C2R_LOAD)]
+    folder = tmp_path_factory.mktemp("c2r_tt")
+    return characterise.characterise(C2R_NAME, "tt_025C_1v80", C2R_NETLIST, folder, points=point)
+
+
+def c2r_deck(folder, title, lines):
+    ports = find(C2R_NETLIST.read_text(), r"^\.(?i:subckt) vudra_c2r_1 (.*?)$").split()
+    nets = {"VGND": "0", "VNB": "0", "VPWR": "vpwr", "VPB": "vpb"}
+    deck = [f"* {title}", f'.lib "{MODELS}" {TT["process"]}', f".temp {TT['temp']}", ".option gmin=1e-15",
+            f'.include "{C2R_NETLIST}"', f"vpwr vpwr 0 {TT['vdd']}", f"vpb vpb 0 {TT['vdd']}",
+            f"xdut {' '.join(nets.get(port, port.lower()) for port in ports)} vudra_c2r_1", *lines, ".end", ""]
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    (folder / "deck.sp").write_text("\n".join(deck))
+    return folder
+
+
+def ngspice(folders):
+    """Runs the decks two at a time and reads every 'name = value' line."""
+    def one(folder):
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                              env=dict(os.environ, OMP_NUM_THREADS="1"))
+        log = done.stdout + done.stderr
+        (folder / "ngspice.log").write_text(log)
+        problems = [line for line in log.splitlines() if re.search(r"error|fatal|failed", line, re.I)]
+        assert done.returncode == 0 and not problems, f"{folder}: exit {done.returncode}:\n" + "\n".join(problems)
+        return {name: float(value) for name, value in VALUE.findall(log)}
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        return list(pool.map(one, folders))
+
+
+def test_c2r_held_leakage(c2r_tt, tmp_path):
+    vdd = TT["vdd"]
+    folders = [c2r_deck(tmp_path / f"held{k}", f"vudra_c2r_1 held with Y at {state['Y']}", [
+        *(f"v{pin.lower()} {pin.lower()} 0 {vdd * state[pin]}" for pin in ("A", "B", "RESET_B")),
+        f".nodeset v(y)={vdd * state['Y']}",
+        ".control", "op", "print y vpwr#branch vpb#branch", ".endc"]) for k, state in enumerate(C2R_HELD)]
+
+    listed = {when(c2r_tt["cell"].vector(state) | c2r_tt["cell"].levels(state)): power
+              for state, power in c2r_tt["leakage"]}
+    for state, values in zip(C2R_HELD, ngspice(folders)):
+        assert abs(values["y"] - vdd * state["Y"]) < 0.01, f"{when(state)}: Y at {values['y']} V"
+        power = -vdd * (values["vpwr#branch"] + values["vpb#branch"]) * 1e12
+        assert listed[when(state)] == pytest.approx(power, rel=0.02), when(state)
+
+
+def test_c2r_delays(c2r_tt, tmp_path):
+    # Reset first, then a walk through set, hold and clear that is not the
+    # characteriser's own: each measured edge is 4 ns after the one before.
+    vdd, ramp = TT["vdd"], C2R_SLEW / 0.6
+    events = [("RESET_B", 1), ("B", 1), ("A", 1), ("B", 0), ("A", 0), ("A", 1), ("B", 1), ("RESET_B", 0),
+              ("RESET_B", 1), ("B", 0), ("RESET_B", 0), ("RESET_B", 1), ("B", 1), ("A", 0), ("RESET_B", 0)]
+    levels = {"A": 0, "B": 0, "RESET_B": 0}
+    waves = {pin: [f"0 {vdd * level}"] for pin, level in levels.items()}
+    times = []
+    for k, (pin, level) in enumerate(events):
+        start = 2.0 + 4.0 * k
+        waves[pin] += [f"{start}n {vdd * levels[pin]}", f"{start + ramp}n {vdd * level}"]
+        levels[pin] = level
+        times.append(start)
+
+    def delay(name, k, edge):
+        pin, level = events[k]
+        trigger = "RISE" if level else "FALL"
+        return (f".meas tran {name} trig v({pin.lower()}) val={vdd / 2} td={times[k] - 0.5}n {trigger}=1 "
+                f"targ v(y) val={vdd / 2} td={times[k] - 0.5}n {edge}=1")
+
+    folder = c2r_deck(tmp_path / "delays", "vudra_c2r_1 delays at one grid point", [
+        *(f"v{pin.lower()} {pin.lower()} 0 pwl({' '.join(points)})" for pin, points in waves.items()),
+        f"cload y 0 {C2R_LOAD}p", f".tran 1p {times[-1] + 6}n",
+        delay("a_rise", 2, "RISE"), delay("a_fall", 4, "FALL"),
+        delay("reset_11", 7, "FALL"), delay("reset_10", 10, "FALL"), delay("reset_01", 14, "FALL")])
+    values = ngspice([folder])[0]
+
+    # A -> Y rises with B high and falls with B low; RESET_B -> Y falls from
+    # three states, of which the slowest must be listed.
+    tables = {(arc["from"], arc["when"]): arc["edges"] for arc in c2r_tt["arcs"]}
+    middle = (grid.SLEWS.index(C2R_SLEW), grid.LOADS.index(C2R_LOAD))
+    rise = tables[("A", "B & RESET_B")]["rise"]["delay"][middle]
+    fall = tables[("A", "!B & RESET_B")]["fall"]["delay"][middle]
+    reset = tables[("RESET_B", "A | B")]["fall"]["delay"][middle]
+    resets = [values[name] * 1e9 for name in ("reset_11", "reset_10", "reset_01")]
+
+    assert abs(rise - fall) > 0.05 * fall, "rise and fall too close to tell a swapped edge"
+    assert rise == pytest.approx(values["a_rise"] * 1e9, rel=0.02)
+    assert fall == pytest.approx(values["a_fall"] * 1e9, rel=0.02)
+    assert reset == pytest.approx(max(resets), rel=0.02)

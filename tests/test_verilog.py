@@ -3,9 +3,15 @@
 # ----------------------------------------------------------------------------
 
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
+
+import pytest
+
+import synthetic
+from char.cells import Cell, evaluate, verilog
 
 ROOT    = Path(__file__).resolve().parents[1]
 LIBERTY = ROOT / "lib" / "vudra__tt_025C_1v80.lib"
@@ -19,11 +25,11 @@ def generate(liberty, out):
                            "--out", str(out)], cwd=ROOT, stdin=subprocess.DEVNULL, capture_output=True, text=True)
 
 
-def liberty_entry(text, table):
+def liberty_entry(text, table, within=None):
     template = re.search(r"lu_table_template \(vudra_delay\) \{(.*?)\}", text, re.DOTALL).group(1)
     slews = [float(v) for v in re.search(r'index_1 \("([^"]*)"\)', template).group(1).split(",")]
     loads = [float(v) for v in re.search(r'index_2 \("([^"]*)"\)', template).group(1).split(",")]
-    body = re.search(table + r" \(vudra_delay\) \{\s*values \((.*?)\);", text, re.DOTALL).group(1)
+    body = re.search(table + r" \(vudra_delay\) \{\s*values \((.*?)\);", within or text, re.DOTALL).group(1)
     rows = [[float(v) for v in row.split(",")] for row in re.findall(r'"([^"]*)"', body)]
     return rows[slews.index(SLEW)][loads.index(LOAD)]
 
@@ -75,4 +81,142 @@ def test_missing_liberty_writes_nothing(tmp_path):
     result = generate(tmp_path / "absent.lib", tmp_path / "out")
     assert result.returncode == 1
     assert "char.verilog: error:" in result.stderr and "absent.lib" in result.stderr
+    assert not (tmp_path / "out").exists()
+
+
+# ----------------------------------------------------------------------------
+# state-holding model of vudra_c2r_1
+# ----------------------------------------------------------------------------
+
+C2R   = "vudra_c2r_1"
+BENCH = ROOT / "tests" / "cases" / "vudra_c2r_1_bench.v"
+
+
+def c2r_model(tmp_path, change=None):
+    liberty = synthetic.write_library(tmp_path / LIBERTY.name, ROOT, ["vudra_inv_1", C2R])
+    if change:
+        text = liberty.read_text()
+        assert text.count(change[0]) == 1, change[0]
+        liberty.write_text(text.replace(*change))
+    out = tmp_path / "models"
+    result = subprocess.run([sys.executable, "-m", "char.verilog", "--lib", str(liberty), "--cells", C2R,
+                             "--out", str(out)], cwd=ROOT, stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    return result, out / f"{C2R}.v", liberty
+
+
+def condition_entries(text):
+    """cell_rise or cell_fall at the model's point of every conditional timing group of vudra_c2r_1."""
+    cell = re.search(r"\n  cell \(vudra_c2r_1\) \{(.*?)\n  \}\n", text, re.DOTALL).group(1)
+    found = {}
+    for group in re.findall(r"timing \(\) \{(.*?)\n      \}", cell, re.DOTALL):
+        source = re.search(r'related_pin : "(\w+)"', group).group(1)
+        condition = re.search(r'sdf_cond : "([^"]*)"', group).group(1)
+        kind = re.search(r"\b(cell_rise|cell_fall) \(", group).group(1)
+        found[(source, condition)] = liberty_entry(text, kind, within=group)
+    return found
+
+
+def test_c2r_specify_entries(tmp_path):
+    result, model, liberty = c2r_model(tmp_path)
+    assert result.returncode == 0, result.stderr
+    text = model.read_text()
+
+    paths = re.findall(r"^        if \((.*?)\) \((\w+) => Y\) = ([\d.]+);$", text, re.MULTILINE)
+    assert [(source, condition) for condition, source, _ in paths] == [
+        ("A", "B & RESET_B"), ("A", "~B & RESET_B"), ("B", "A & RESET_B"), ("B", "~A & RESET_B"),
+        ("RESET_B", "A & B"), ("RESET_B", "A | B")]
+    entries = condition_entries(liberty.read_text())
+    for condition, source, value in paths:
+        assert float(value) == round(entries[(source, condition)], 4), (source, condition)
+    assert len(set(value for _, _, value in paths)) == len(paths)
+
+
+def test_c2r_primitive_follows_statetable(tmp_path):
+    result, model, _ = c2r_model(tmp_path)
+    assert result.returncode == 0, result.stderr
+    table = re.search(r"primitive vudra_c2r_1_IQ \(IQ, A, B, RESET_B\);.*?table\n(.*?)\n    endtable", model.read_text(),
+                      re.DOTALL).group(1)
+    rows = [line.split() for line in table.splitlines() if not line.strip().startswith("//")]
+    assert rows == [["?", "?", "0", ":", "?", ":", "0", ";"], ["1", "1", "1", ":", "?", ":", "1", ";"],
+                    ["0", "0", "1", ":", "?", ":", "0", ";"], ["1", "0", "1", ":", "?", ":", "-", ";"],
+                    ["0", "1", "1", ":", "?", ":", "-", ";"]]
+
+
+def test_c2r_udp_in_icarus(tmp_path):
+    for tool in ("iverilog", "vvp"):
+        assert shutil.which(tool), f"{tool} is not on PATH"
+    result, model, _ = c2r_model(tmp_path)
+    assert result.returncode == 0, result.stderr
+    build = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(tmp_path / "bench"), str(BENCH), str(model)],
+                           capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    assert build.returncode == 0 and not build.stderr.strip(), build.stderr
+    run = subprocess.run(["vvp", "-n", str(tmp_path / "bench")], capture_output=True, text=True,
+                         stdin=subprocess.DEVNULL)
+    assert run.returncode == 0, run.stderr
+    steps = [line.split()[1:] for line in run.stdout.splitlines() if line.startswith("step ")]
+    edges = [line.split()[1:] for line in run.stdout.splitlines() if line.startswith("edge ")]
+    assert len(steps) == 16, run.stdout
+
+    # Y against the statetable, from the first reset on
+    cell = Cell(ROOT, C2R)
+    state = None
+    for a, b, reset_b, y in steps:
+        vector = {"A": int(a), "B": int(b), "RESET_B": int(reset_b)}
+        if state is None:
+            assert cell.forced(vector) is not None, "the bench must start with a vector that sets Y"
+            state = dict(vector, **cell.forced(vector))
+        else:
+            state = cell.settle(dict(state, **vector))
+        assert y == str(cell.levels(state)["Y"]), f"{vector}: Y is {y}"
+    assert {y for *_, y in steps} == {"0", "1"}
+
+    # every edge of Y after the first vector comes one conditional path delay after its input
+    paths = {(source, condition): float(value) for condition, source, value
+             in re.findall(r"if \((.*?)\) \((\w+) => Y\) = ([\d.]+);", model.read_text())}
+    vectors = [{"A": int(a), "B": int(b), "RESET_B": int(reset_b), "IQ": int(y)} for a, b, reset_b, y in steps]
+    checked = 0
+    for level, time in edges:
+        k = int(float(time) // 5)
+        if k == 0:
+            continue
+        before, after = vectors[k - 1], vectors[k]
+        moved = [pin for pin in ("A", "B", "RESET_B") if before[pin] != after[pin]]
+        assert len(moved) == 1 and after["IQ"] == int(level)
+        arcs = [arc for arc in cell.arcs if arc["from"] == moved[0] and arc["edge"] == ("rise" if int(level) else "fall")
+                and evaluate(arc["when"], before)]
+        assert len(arcs) == 1, (moved, level, before)
+        delay = paths[(moved[0], verilog(arcs[0]["when"], cell.inputs))]
+        assert float(time) - 5 * k == pytest.approx(delay, abs=0.0005), (moved, level, time)
+        checked += 1
+    assert checked >= 6
+
+
+@pytest.mark.parametrize("change, message", [
+    (('table : "- - L : - : L, H H H : - : H,', 'table : "- - L : - : L, H H - : - : H,'), r"statetable of IQ differs"),
+    (('sdf_cond : "~B & RESET_B";', 'sdf_cond : "B & RESET_B";'), r"sdf_cond 'B & RESET_B' is not '~B & RESET_B'"),
+    (('when : "A | B";\n        sdf_cond', 'when : "A & B";\n        sdf_cond'), r"more than one arc RESET_B -> Y when A & B"),
+    (('when : "!A & RESET_B";\n        sdf_cond', 'when : "A & RESET_B";\n        sdf_cond'), r"more than one arc B -> Y"),
+    (('internal_node : "IQ";', 'internal_node : "Q";'), r"internal pin IQ does not name internal_node IQ"),
+    (('function : "IQ";', 'function : "A";'), r"pin Y has function 'A'"),
+], ids=["statetable", "sdf_cond", "when_doubled", "when_changed", "internal_node", "function"])
+def test_c2r_refused(change, message, tmp_path):
+    result, model, _ = c2r_model(tmp_path, change)
+    assert result.returncode == 1
+    assert "char.verilog: error:" in result.stderr
+    assert re.search(message, result.stderr), result.stderr
+    assert not model.exists()
+
+
+def test_c2r_arc_missing(tmp_path):
+    text = synthetic.write_library(tmp_path / "full.lib", ROOT, [C2R]).read_text()
+    groups = list(re.finditer(r"\n      timing \(\) \{.*?\n      \}", text, re.DOTALL))
+    dropped = [group for group in groups if 'when : "A | B"' in group.group(0)]
+    assert len(dropped) == 1
+    liberty = tmp_path / "dropped.lib"
+    liberty.write_text(text[:dropped[0].start()] + text[dropped[0].end():])
+    result = subprocess.run([sys.executable, "-m", "char.verilog", "--lib", str(liberty), "--cells", C2R,
+                             "--out", str(tmp_path / "out")], cwd=ROOT, capture_output=True, text=True,
+                            stdin=subprocess.DEVNULL)
+    assert result.returncode == 1
+    assert "no timing arc RESET_B -> Y when A|B" in result.stderr
     assert not (tmp_path / "out").exists()

@@ -11,9 +11,9 @@ CONFIG  := signoff/vudra_central.toml
 BLOCK   := vudra_invchain
 STEPS   := floorplan tapcell pdn place route final
 
-.PHONY: all generators cells extract lib verilog block test pytest signoff views clean
+.PHONY: all generators cells extract lib verilog benches block test pytest signoff views clean
 
-all: verilog block
+all: verilog benches block
 
 # ----------------------------------------------------------------------------
 # Layout
@@ -43,11 +43,20 @@ lib: extract
 verilog: lib
 	python3 -m char.verilog --lib $(BUILD)/lib/vudra__tt_025C_1v80.lib --cells $(CELLS) --out $(BUILD)/verilog
 
+# ----------------------------------------------------------------------------
+# Bench decks
+# ----------------------------------------------------------------------------
+
+benches:
+	mkdir -p $(BUILD)/benches
+	python3 benches/write_leakage.py $(CONFIG) --out $(BUILD)/benches/leakage_$(notdir $(basename $(CONFIG))).sp
+
 # committed views are refreshed only on request
-views: verilog
+views: verilog benches
 	cp $(BUILD)/lef/*.lef lef/
 	cp $(BUILD)/lib/*.lib lib/
 	for cell in $(CELLS); do cp $(BUILD)/verilog/$$cell.v cells/$$cell/; done
+	cp $(BUILD)/benches/*.sp benches/
 
 # ----------------------------------------------------------------------------
 # Routed block

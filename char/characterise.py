@@ -15,6 +15,9 @@ from .spice import CharError, models_path, read_subckt, run
 
 ROOT = Path(__file__).resolve().parent.parent
 
+# a held output's hint may carry no more than this
+HINT_MAX_AMPS = 1e-9
+
 # Capacitance and energy are read at one middle point of the grid.
 MIDDLE = (2, 2)
 
@@ -162,10 +165,15 @@ def deck(cell, corner, netlist, points=None):
 
 
 def held_deck(cell, corner, netlist):
-    """Held states, one instance each, their outputs set by .nodeset.
+    """Held states, one instance each, in a circuit of their own.
 
     ngbehavior=hsa solves every point of a DC sweep afresh and no control
-    command sets a node, so these states need a circuit of their own.
+    command sets a node, and a nodeset alone let a held-high vudra_c2r_1
+    settle low at ss in a deck of several states. Each output therefore gets
+    a 1 kohm hint to the rail it is held at, from the instance's own supply or
+    from ground, which leaves the supply current of the held state as it is
+    and removes the other solution. A hint carrying more than 1 nA means the
+    cell cannot hold the state.
     """
     vdd = corner["vdd"]
     ports = read_subckt(netlist, cell.name)
@@ -197,9 +205,12 @@ def held_deck(cell, corner, netlist):
             lines.append(f"vin_{pin}_{k} {pin.lower()}_{k} 0 {vdd * state[pin]}")
         lines.append(f"x{k} {' '.join(nets)} {cell.name}")
         for pin, level in cell.levels(state).items():
-            lines.append(f".nodeset v({pin.lower()}_{k})={vdd * level}")
-            control.append(f"let l_{pin}_{k} = v({pin.lower()}_{k})")
-            names.append(f"l_{pin}_{k}")
+            net = f"{pin.lower()}_{k}"
+            rail = f"vpwr_{k}" if level else "0"
+            lines += [f"vhint_{net} {net} hint_{net} 0", f"rhint_{net} hint_{net} {rail} 1k"]
+            control.append(f"let l_{pin}_{k} = v({net})")
+            control.append(f"let h_{pin}_{k} = i(vhint_{net})")
+            names += [f"l_{pin}_{k}", f"h_{pin}_{k}"]
     for name in names:
         control.append(f'echo "@{name} = $&{name}"')
     return "\n".join(lines + control + [".endc", ".end", ""]), names
@@ -247,6 +258,9 @@ def characterise(cell_name, corner_name, netlist, folder, root=ROOT, points=None
         label = cell.label(state)
         for pin, level in cell.levels(state).items():
             check_level(values[f"l_{pin}_{k}"], level, vdd, f"{pin} of {cell_name} in state {label}")
+            hint = values.get(f"h_{pin}_{k}", 0.0)
+            if abs(hint) > HINT_MAX_AMPS:
+                raise CharError(f"{cell_name} does not hold {pin} in state {label}: its hint carries {hint:.3g} A")
         current = -sum(values[f"i_{supply_name(supply)}_{k}"] for supply in supplies)
         leakage.append((state, positive(current * vdd * 1e12, f"leakage of {cell_name} in state {label}")))
     leak_of = {tuple(state.items()): power * 1e-12 for state, power in leakage}

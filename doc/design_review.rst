@@ -30,8 +30,11 @@ built yet will carry its test when it is built. The findings are listed below.
        off while the spacer pull-up is on. The keeper pull-down of vudra_c2r_1 runs through
        nfets gated by A and B and through the RESET_B foot. Each evaluating network must carry
        at least twice the current of the keeper branch that opposes it at ss.
-     - The keeper test at ss, sf and fs, signoff logic at ss_100C_1v60, and a reset run from
-       Y high with A high, carried by vudra_c2r_1 and the dual-rail cells, not built yet.
+     - For vudra_c2r_1: tests/test_keeper.py on the schematic gives the pull-down 5.11 times
+       the keeper pfet at ss (8.14 at sf, 4.03 at fs), signoff logic passes at both corners,
+       and the project's row c2r_reset takes Y from high to 0.1 vdd in 2.93 ns at most at
+       ss (limit 5 ns), in signoff run signoff/vudra_central.toml. The dual-rail cells are
+       not built yet.
    * - 2
      - A pfet_01v8_hvt of W 0.42 / L 0.5 um stops ngspice at ss with a negative Dsub, and so do
        W 0.42 and 0.45 um with L from 0.45 to 0.6 um, while tt runs. Each ss run of a cell with
@@ -41,7 +44,8 @@ built yet will carry its test when it is built. The findings are listed below.
        generators may emit.
      - tests/test_devices.py runs an operating point of every device-table entry at
        tt_025C_1v80 and ss_100C_1v60, and a case shows that W 0.42 / L 0.5 um pfet_01v8_hvt
-       aborts at ss.
+       aborts at ss. The keepers of vudra_c2r_1 (pfet 0.55 / 1.00, nfet 0.42 / 1.00) are
+       entries of that table, and every ss run of the cell in the sign-off completes.
    * - 3
      - With the ngspice default gmin every off device read about 1.8 pA (a lone off nfet
        1.84 pA, a two-stack 1.83 pA), so stacking did not show. The fa_1 reference of 33.6 to
@@ -70,9 +74,7 @@ built yet will carry its test when it is built. The findings are listed below.
      - The fault is planted on the pull-up of vudra_inv_1, a lone off device with A high (an
        off pfet_01v8 of W 1.0 um leaks 279 pA at tt, an hvt device 4.6 fA).
      - Two [[fault]] entries with one patch of the vudra_inv_1 generator. inv_svt_pullup_lvs
-       fails lvs (signoff faults check). The second must fail the cell_leakage row of
-       vudra_inv_1 with A high, which waits for the fixed maxima of finding 13 and is listed in
-       signoff/pending.
+       fails lvs and inv_svt_pullup_leakage fails leakage_inv_1_tt (signoff faults check).
    * - 6
      - If only A[1:0] is cycled, S[7:2] never becomes valid and DONE never rises, so EN stays
        high, the latches keep the first word, and S[1:0] makes 2 transitions instead of 8.
@@ -116,14 +118,16 @@ built yet will carry its test when it is built. The findings are listed below.
        1.41 V, below the hold limit.
      - moderate
      - The conditioned keeper of finding 1 is strong enough to hold NY through it.
-     - The c2r_hold bench of vudra_c2r_1 over the whole hold window, input edges included,
-       not built yet.
+     - benches/c2r_hold.sp measures each window from its opening edge. In signoff run
+       signoff/vudra_central.toml the lowest high level was 0.946 vdd and the highest low
+       level 0.030 vdd, and over 30 mismatch samples at ss 0.945 and 0.031. Most of the dip
+       is the input edge coupling into Y, not charge sharing.
 
 2 Findings of the second reading
 ================================
 
 Findings 12 and 13 come from a second reading of the plan, without simulation.
-Both fixes are planned. The findings are listed below.
+The findings are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -149,10 +153,12 @@ Both fixes are planned. The findings are listed below.
        Liberty file characterised on the same netlist. A layout change that raises leakage
        tenfold raises the limit with it.
      - serious
-     - A fixed maximum for each cell, state and corner, chosen from the specification and not
-       from the Liberty file, which the datasheet then quotes. The locked limits hold no such
-       row yet, and no maximum has been chosen, so the rows wait in signoff/pending.
-     - The cell_leakage rows, not built yet and listed in signoff/pending.
+     - A fixed ceiling for each cell and corner in the locked limits, set from schematic
+       estimates and the kit's full adder and never from the Liberty file, which every
+       spacer, valid and held state must meet (specification section 9).
+     - The fixed ceilings of the locked rows leakage_CELL_CORNER. Those of vudra_inv_1 and
+       vudra_c2r_1 pass in signoff run signoff/vudra_central.toml, and the inv_svt_pullup
+       patch fails leakage_inv_1_tt there as the fault inv_svt_pullup_leakage.
 
 3 Findings of the review of the central cells
 =============================================
@@ -209,3 +215,31 @@ findings are listed below.
      - The levers are fewer such devices, none in the 0.42 um bin, and long channels where
        speed allows. The tt ceiling of vudra_c2r_1 is 15 pW and that of vudra_buf_4 25 pW.
      - The leakage rows, and the comparison of each dual-rail cell with the kit.
+
+4 Findings of the C-element step
+================================
+
+One case came from the fault runs of vudra_c2r_1. It is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - With both keeper branches left out of the generator and the schematic (fault
+       c2r_no_keeper), the drawn cell still held Y high at 0.979 vdd or more over 10 ms at
+       tt_025C_1v80 and ss_100C_1v60 in the faults run, so the row c2r_hold_high does not
+       catch it as finding 16 expected. The n+ junction on NY balances the pfet leakage
+       into it. At sf and fs, 100 C, 1.60 V the keeperless cell lost the hold: at fs Y fell
+       from high to 0, and at sf Y rose from low to vdd (tests/test_c2r_skewed.py on the
+       extracted fault). With the keeper the cell held at both skewed corners (0.942 and
+       0.030 vdd at worst).
+     - moderate
+     - None to the design. The fault stays open in signoff/pending, and the project's own
+       test runs the hold bench at sf and fs on the extracted cell.
+     - The fault entry c2r_no_keeper_skewed, which tests/test_c2r_skewed.py catches.

@@ -154,6 +154,13 @@ rail must pass through at least two off devices in series, or through one
 keeper device of section 3.1. The output pull-up of each dual-rail gate is
 therefore a stack of two pfet_01v8_hvt.
 
+At tt the leakage of a cell is set mostly by gate-induced drain leakage of off
+pfets whose gate is high while their drain is low. It flows from the drain to
+the n-well, and stacking does not reduce it. No such pfet is drawn at
+W = 0.42 um and L = 0.15 um, where it is largest, and keepers and the reset
+pfet of vudra_c2r_1 are long. At ss_100C_1v60 the off nfets dominate, so
+stacking still matters there.
+
 Every simulation runs with gmin = 1e-15 S. The ngspice default of 1e-12 S adds
 1.8 pA at 1.8 V to each reverse-biased junction node, which is more than the
 cells leak.
@@ -187,6 +194,8 @@ vudra_inv_1          Y = !A               3      1.44 x 3.33  nfet_01v8
                                                               0.55 / 0.15,
                                                               pfet_01v8_hvt
                                                               1.10 / 0.15
+vudra_c2r_1          Y = C(A, B), Y = 0   12     5.76 x 3.33  13, section 5.2
+                     while RESET_B = 0
 vudra_tapvpwrvgnd_1  ntap in the n-well   1      0.48 x 3.33  none
                      to VPWR, ptap to
                      VGND
@@ -199,10 +208,100 @@ the cell, and both are tied to the rails by the tap cells.
 Cell                 Ports                       Signal pin tracks
 ===================  ==========================  ==============================
 vudra_inv_1          A, Y, VPWR, VGND, VPB, VNB  A on k = 0, Y on k = 1
+vudra_c2r_1          A, B, RESET_B, Y, VPWR,     Y on k = 0, RESET_B on k = 3,
+                     VGND, VPB, VNB              B on k = 5, A on k = 6
 vudra_tapvpwrvgnd_1  VPWR, VGND                  none
 ===================  ==========================  ==============================
 
-5.2 Planned cells
+5.2 vudra_c2r_1
+---------------
+
+vudra_c2r_1 is a static C-element with an active-low reset. Its internal node
+NY is Y inverted. NY is pulled up by pfets gated by A and B in series and by
+the reset pfet, and pulled down by nfets gated by A and B in series above a
+foot nfet gated by RESET_B. The output stage drives Y from NY with a stacked
+pull-up, so that Y held low in the spacer state meets two off pfets.
+
+The function is given below as the Liberty statetable writes it.
+
+=======  =====  =====  ===========
+RESET_B  A      B      Y
+=======  =====  =====  ===========
+0        any    any    0
+1        1      1      1
+1        0      0      0
+1        1      0      held
+1        0      1      held
+=======  =====  =====  ===========
+
+A keeper holds NY while A and B disagree. Its pfet branch is a long pfet gated
+by Y. Its nfet branch is a long nfet gated by Y that reaches the foot through
+two nfets in parallel, gated by A and B. That branch is therefore off whenever
+both inputs are low or RESET_B is low, which are the two cases in which NY must
+rise, so neither the pull-up stack nor the reset pfet fights it. The devices
+are listed below (W / L in um).
+
+======  ================  ===========  =========  ================
+Device  Model             W / L        Gate       Between
+======  ================  ===========  =========  ================
+XMPA    pfet_01v8_hvt     0.55 / 0.15  A          VPWR, M1
+XMPB    pfet_01v8_hvt     0.55 / 0.15  B          M1, NY
+XMPR    pfet_01v8_hvt     0.55 / 1.00  RESET_B    VPWR, NY
+XMNA    nfet_01v8         0.42 / 0.15  A          NY, N1
+XMNB    nfet_01v8         0.42 / 0.15  B          N1, F
+XMNR    nfet_01v8         0.42 / 0.15  RESET_B    F, VGND
+XMPK    pfet_01v8_hvt     0.55 / 1.00  Y          VPWR, NY
+XMNK    nfet_01v8         0.42 / 1.00  Y          NY, K
+XMNKA   nfet_01v8         0.42 / 0.15  A          K, F
+XMNKB   nfet_01v8         0.42 / 0.15  B          K, F
+XMPO1   pfet_01v8_hvt     1.10 / 0.15  NY         VPWR, O1
+XMPO2   pfet_01v8_hvt     1.10 / 0.15  NY         O1, Y
+XMNO    nfet_01v8         0.42 / 0.15  NY         Y, VGND
+======  ================  ===========  =========  ================
+
+Every evaluating network must drive NY past the trip point of the output stage
+with at least twice the current of the keeper branch that opposes it, at
+ss_100C_1v60. The ratio is also reported at sf and fs at 100 C and 1.60 V. The
+figures of tests/test_keeper.py on the schematic are given below. The pull-up
+stack and the reset pfet meet only the leakage of the keeper's nfet branch.
+
+=============  ===================  ===========  ===========  ===========
+Network        Opposed by           ss           sf           fs
+=============  ===================  ===========  ===========  ===========
+Pull-down      XMPK                 5.11         8.14         4.03
+Pull-up        XMNK branch          1.5e8        8.0e5        1.2e8
+Reset pfet     XMNK branch          7.4e7        2.2e6        5.8e7
+=============  ===================  ===========  ===========  ===========
+
+In the layout the n row and the p row run the width of the cell, with every
+diffusion contact of the n row low and every one of the p row high, which
+leaves the band from y = 1.21 to 1.75 um to the gate contacts and the pins. The
+pins A, B and RESET_B are li1 stubs in that band covering tracks j = 3 and 4,
+and the A and B pins carry met1 on tracks 4 and 3 to the keeper's input
+nfets. NY runs on met1 tracks 1 and 6, F on track 2 and the Y feedback on
+track 7, and the li1 channel under the n row carries K.
+
+The stable states of the cell and its leakage in each are given below in pW,
+as the bench named leakage printed them in ``signoff run
+signoff/vudra_central.toml`` on the drawn cell. Every state lies under the
+ceilings of section 9.
+
+=======  =====  =====  ========  ==============  ==============
+RESET_B  A      B      Y         tt_025C_1v80    ss_100C_1v60
+=======  =====  =====  ========  ==============  ==============
+1        0      0      0         2.68            6.93
+1        1      1      1         6.19            6.45
+1        1      0      0 held    2.87            11.59
+1        1      0      1 held    3.78            7.05
+1        0      1      0 held    2.87            10.38
+1        0      1      1 held    6.20            6.64
+0        0      0      0         2.67            6.93
+0        1      0      0         2.68            8.78
+0        0      1      0         2.67            7.83
+0        1      1      0         2.73            11.49
+=======  =====  =====  ========  ==============  ==============
+
+5.3 Planned cells
 -----------------
 
 The cells below are planned and not yet built.
@@ -210,7 +309,6 @@ The cells below are planned and not yet built.
 ===================  ========================================================
 Cell                 Function
 ===================  ========================================================
-vudra_c2r_1          Y = C(A, B), Y = 0 while RESET_B = 0
 vudra_drprop_1       P = A xor B, dual-rail
 vudra_drcarry_1      CO = P ? CI : A, dual-rail
 vudra_drsum_1        S = P xor CI, dual-rail
@@ -221,7 +319,7 @@ vudra_conb_1         HI = 1, LO = 0
 vudra_fill_1         rails, wells and implants only
 ===================  ========================================================
 
-5.3 Planned blocks
+5.4 Planned blocks
 ------------------
 
 The proof blocks below are planned and not yet built.
@@ -279,8 +377,22 @@ Leakage power       vdd times the current drawn from VPWR and VPB in each input
                     state, written with its when condition
 ==================  ==========================================================
 
+A state-holding cell is described by its statetable, its stable states and its
+arcs in cells/CELL/CELL.char.toml. The Liberty file gives the statetable with an
+internal node, and each arc is a timing group of its own for one output edge,
+with a when condition and a matching sdf_cond. Every delay and slew entry is
+the largest over the side states that the when condition allows. Each
+transient starts from a state that the inputs force, reached one input at a
+time, and the outputs are checked at their rails before and after each edge.
+Leakage is written for every stable state. A held state is bistable, so it is
+simulated in a deck of its own, with a 1 kohm hint from each output to the rail
+it is held at (section 9).
+
 The specify delays of the Verilog models are taken by char/verilog.py from the
-tt_025C_1v80 Liberty file at input slew 0.04 ns and load 0.002 pF.
+tt_025C_1v80 Liberty file at input slew 0.04 ns and load 0.002 pF. A
+state-holding cell is modelled with one user-defined primitive for each node
+of its statetable, and each timing group of the Liberty file gives one
+conditional specify path.
 
 vudra_tapvpwrvgnd_1 has no logic, so the bench tap_rails stands in for the
 logic and arcs checks. It holds the row below at both corners. The extracted
@@ -311,7 +423,9 @@ rails with met4 straps, and VPB and VNB are joined to VPWR and VGND. The
 detailed router runs with a fixed seed, and placement has no seed of its own.
 
 The first block, vudra_invchain, holds 64 vudra_inv_1 in eight chains of
-eight, with ports on all four sides, in six rows.
+eight and eight vudra_c2r_1, each joining the outputs of two neighbouring
+chains under one RESET_B, so that it uses every row cell. It has ports on all
+four sides and eight rows in a die of 42.24 x 39.96 um.
 
 8 Views
 =======
@@ -342,8 +456,13 @@ originality, and function in ngspice at both corners, and it holds the routed
 blocks to DRC and LVS. A design is signed off only when the last line of a run
 is SIGNOFF PASS.
 
-The limits that signoff/vudra_central.limits.toml holds now are given below.
-Each concerns Y of vudra_c2r_1 over 10 ms with A and B disagreeing.
+The limits of signoff/vudra_central.limits.toml that concern built parts are
+given below. The hold rows concern Y of vudra_c2r_1 over 10 ms with A and B
+disagreeing. The bench benches/c2r_hold.sp runs four windows, each opened by
+the input edge that leaves A and B apart: B falling and A falling with Y high,
+A rising and B rising with Y low. The edges take 10 ps from 20 % to 80 % and Y
+carries 0.5 fF, where the input edge couples most into Y, and the time step
+grows to 1 us while the inputs are static.
 
 ======================  ==============  ===========  ============  =========
 Row                     Y held          Limit        Corners       Samples
@@ -354,7 +473,47 @@ c2r_hold_high_weakest   high            >= 0.9 vdd   ss_100C_1v60  30
 c2r_hold_low_weakest    low             <= 0.1 vdd   ss_100C_1v60  30
 ======================  ==============  ===========  ============  =========
 
-Fixed leakage maxima for each cell, state and corner are not chosen yet. The
-Liberty leakage is compared with ngspice by signoff, which is no limit, and the
-cell_leakage rows stay open in signoff/pending until the maxima are stated
-here.
+Each cell must stay under a fixed leakage ceiling in every spacer, valid and
+held state, at each corner. The ceilings are set from schematic estimates and
+from the kit's full adder, never from the cell's own Liberty file. They are
+quoted below from the locked limits, in pW.
+
+=============================================  ==============  ==============
+Cell                                           tt_025C_1v80    ss_100C_1v60
+=============================================  ==============  ==============
+vudra_inv_1, vudra_conb_1                      5               15
+vudra_c2r_1                                    15              40
+vudra_drprop_1, vudra_drcarry_1, vudra_drsum_1 20              80
+vudra_cd2_1                                    15              60
+vudra_drha_1                                   25              100
+vudra_buf_4                                    25              60
+=============================================  ==============  ==============
+
+The bench named leakage holds exactly the cells of its configuration. Its deck
+benches/leakage_vudra_central.sp is written by benches/write_leakage.py from
+the one list of cells and states in benches/leakage_states.toml, and the
+deck of the full configuration will be written from the same list. Leakage is
+vdd times the current drawn from VPWR and VPB. A plain operating point of a
+deck with several bistable states was seen to settle a held-high vudra_c2r_1
+low at ss_100C_1v60, so each held output gets a 1 kohm resistor to the rail it
+is held at, from the instance's own supply or from ground. In the held state
+the output already sits on that rail, so the supply current is unchanged, and
+a run stops when the resistor carries more than 1 nA, which means that the
+cell cannot hold the state.
+
+The project adds the rows below to signoff/vudra_central.toml. The reset row
+covers design review finding 1. Its limit is about twice the slowest figure of
+the schematic (2.6 ns at ss_100C_1v60).
+
+=================  ========================================================  ========
+Row                Figure                                                    Limit
+=================  ========================================================  ========
+tap_rail_current   DC current from VPWR to VGND through the tap, section 6   <= 1 pA
+c2r_reset          RESET_B at vdd/2 to Y at 0.1 vdd, from Y high with A and  <= 5 ns
+                   B high or held, 0.006 pF on Y, both corners
+=================  ========================================================  ========
+
+The locked hold rows run at tt and ss only. tests/test_c2r_skewed.py runs the
+same bench on the extracted vudra_c2r_1 at sf and fs at 100 C and 1.60 V and
+holds it to the same limits, because without its keeper the drawn cell holds at
+tt and ss by the leakage of its own junctions but not at the skewed corners.

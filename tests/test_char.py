@@ -333,15 +333,8 @@ def test_c2r_description_refused(change, message, tmp_path):
         described(tmp_path, change)
 
 
-@pytest.mark.parametrize("order", [(1.0, 3.0, 2.0), (3.0, 1.0, 2.0), (2.0, 1.0, 3.0)], ids=["middle", "first", "last"])
-def test_c2r_slowest_side_state(order, monkeypatch, tmp_path):
-    # RESET_B -> Y falls from three states; ngspice is stood in for by figures
-    # that differ only there, so the listed delay must be the largest.
-    cell = Cell(ROOT, C2R_NAME)
-    corner = characterise.corners()["tt_025C_1v80"]
-    vdd = corner["vdd"]
-    reset_fall = next(k for k, arc in enumerate(cell.arcs) if arc["when"] == "A | B")
-
+def stand_in(cell, vdd, order, reset_fall, hint=1e-13):
+    """Figures in place of ngspice, differing only where the test looks."""
     def figures(text, folder, name):
         values = {}
         for tag in re.findall(r'echo "@(\w+) =', text):
@@ -358,16 +351,41 @@ def test_c2r_slowest_side_state(order, monkeypatch, tmp_path):
                 a, t = int(found.group(2)), int(found.group(3))
                 values[tag] = (order[t] if a == reset_fall else 1.0) * 1e-10
             else:
-                values[tag] = {"e": -1e-15, "q": 1e-15, "i": -1e-12}[kind]
+                values[tag] = {"e": -1e-15, "q": 1e-15, "i": -1e-12, "h": hint}[kind]
         return values
+    return figures
 
-    monkeypatch.setattr(characterise, "run", figures)
+
+@pytest.mark.parametrize("order", [(1.0, 3.0, 2.0), (3.0, 1.0, 2.0), (2.0, 1.0, 3.0)], ids=["middle", "first", "last"])
+def test_c2r_slowest_side_state(order, monkeypatch, tmp_path):
+    # RESET_B -> Y falls from three states; ngspice is stood in for by figures
+    # that differ only there, so the listed delay must be the largest.
+    cell = Cell(ROOT, C2R_NAME)
+    corner = characterise.corners()["tt_025C_1v80"]
+    reset_fall = next(k for k, arc in enumerate(cell.arcs) if arc["when"] == "A | B")
+
+    monkeypatch.setattr(characterise, "run", stand_in(cell, corner["vdd"], order, reset_fall))
     point = [(2, 2, (grid.SLEWS[2], grid.LOADS[2]))]
     result = characterise.characterise(C2R_NAME, "tt_025C_1v80", C2R_NETLIST, tmp_path, points=point)
     tables = result["arcs"][reset_fall]["edges"]["fall"]
     assert tables["delay"][(2, 2)] == pytest.approx(0.3)
     assert tables["transition"][(2, 2)] == pytest.approx(0.3)
     assert result["arcs"][0]["edges"]["rise"]["delay"][(2, 2)] == pytest.approx(0.1)
+
+
+@pytest.mark.parametrize("hint, holds", [(0.99e-9, True), (1.01e-9, False), (-1.01e-9, False)],
+                         ids=["inside", "past", "past_negative"])
+def test_c2r_hint_of_held_state(hint, holds, monkeypatch, tmp_path):
+    # a held output whose hint carries more than 1 nA is a state the cell cannot hold
+    cell = Cell(ROOT, C2R_NAME)
+    corner = characterise.corners()["tt_025C_1v80"]
+    monkeypatch.setattr(characterise, "run", stand_in(cell, corner["vdd"], (1.0, 1.0, 1.0), -1, hint))
+    point = [(2, 2, (grid.SLEWS[2], grid.LOADS[2]))]
+    if holds:
+        characterise.characterise(C2R_NAME, "tt_025C_1v80", C2R_NETLIST, tmp_path, points=point)
+    else:
+        with pytest.raises(CharError, match="does not hold Y"):
+            characterise.characterise(C2R_NAME, "tt_025C_1v80", C2R_NETLIST, tmp_path, points=point)
 
 
 @pytest.mark.parametrize("value, expected, holds", [

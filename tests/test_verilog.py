@@ -34,6 +34,12 @@ def liberty_entry(text, table, within=None):
     return rows[slews.index(SLEW)][loads.index(LOAD)]
 
 
+def cell_group(text, cell):
+    match = re.search(rf"\n  cell \({cell}\) \{{.*?\n  \}}\n", text, re.DOTALL)
+    assert match, f"no cell {cell} in the Liberty file"
+    return match.group(0)
+
+
 # ----------------------------------------------------------------------------
 # delays
 # ----------------------------------------------------------------------------
@@ -48,8 +54,9 @@ def test_specify_delay_matches_liberty(tmp_path):
     assert path, model
 
     text = LIBERTY.read_text()
-    assert float(path.group(1)) == round(liberty_entry(text, "cell_rise"), 4)
-    assert float(path.group(2)) == round(liberty_entry(text, "cell_fall"), 4)
+    inverter = cell_group(text, "vudra_inv_1")
+    assert float(path.group(1)) == round(liberty_entry(text, "cell_rise", inverter), 4)
+    assert float(path.group(2)) == round(liberty_entry(text, "cell_fall", inverter), 4)
     assert "specify" not in (tmp_path / "vudra_tapvpwrvgnd_1.v").read_text()
 
 
@@ -66,8 +73,10 @@ def test_committed_models_are_current(tmp_path):
 
 def test_missing_cell_rise_writes_nothing(tmp_path):
     text = LIBERTY.read_text()
-    broken, count = re.subn(r"\s*cell_rise \(vudra_delay\) \{.*?\}", "", text, flags=re.DOTALL)
+    inverter = cell_group(text, "vudra_inv_1")
+    changed, count = re.subn(r"\s*cell_rise \(vudra_delay\) \{.*?\}", "", inverter, flags=re.DOTALL)
     assert count == 1
+    broken = text.replace(inverter, changed)
     liberty = tmp_path / LIBERTY.name
     liberty.write_text(broken)
 

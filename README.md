@@ -15,11 +15,14 @@ make test     # runs pytest and then signoff run on signoff/vudra_central.toml
 
 `make block` places and routes the first block, vudra_invchain, with the OpenROAD scripts in
 flow/ and writes its database, DEF, netlist and merged GDS into build/vudra_invchain/. It reads
-the technology LEF of the flow's sky130hs platform from `$FLOW_HOME` at run time. `make views`
-copies the rebuilt LEF, Liberty and Verilog over the committed ones after a change to a cell.
+the technology LEF of the flow's sky130hs platform from `$FLOW_HOME` at run time. `make benches`
+writes the leakage deck of the central configuration from benches/leakage_states.toml. `make
+views` copies the rebuilt LEF, Liberty, Verilog and leakage deck over the committed ones after a
+change to a cell.
 
 `.ci/run` does the same from a clean clone, and installs cmake, g++, libboost-dev and pytest
-first if they are missing.
+first if they are missing. The pytest tests need the built cells and their extracted netlists,
+so they run after `make`.
 
 ## 2 Tools
 
@@ -36,6 +39,8 @@ The project needs the tools below.
 | C++17 compiler                 | geometry core and generators                          |
 | Boost.Polygon                  | Boolean operations of the geometry core               |
 | Python 3.11 with pytest        | characteriser and tests                               |
+| Icarus Verilog                 | simulation of the cell models in the tests            |
+| OpenSTA and Yosys              | reading the Liberty files in the tests                |
 | OpenROAD                       | placement and routing of the blocks                   |
 
 `PDK_ROOT` must name the folder that holds `sky130A`.
@@ -58,7 +63,7 @@ The repository is laid out as below.
 | char/       | characteriser, Liberty and Verilog writers                  |
 | flow/       | OpenROAD scripts and the GDS merge script                   |
 | blocks/     | netlists and floorplans of the routed blocks                |
-| benches/    | ngspice benches of the specification rows                   |
+| benches/    | ngspice benches and the leakage deck writer                 |
 | tests/      | pytest tests                                                |
 | doc/        | specification and design review                             |
 | build/      | built GDS, .mag and LEF, extracted netlists (not committed) |

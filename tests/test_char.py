@@ -238,7 +238,7 @@ C2R_ROWS        = "- - L : - : L, H H H : - : H, L L H : - : L, H L H : - : N, L
 
 
 def c2r_next(a, b, reset_b, y):
-    """The C-element written out by hand, apart from any statetable reader."""
+    """The C-element written out as a function, apart from any statetable reader."""
     if not reset_b:
         return 0
     return a if a == b else y

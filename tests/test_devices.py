@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 
 import math
-import os
 import re
 import subprocess
 import tomllib
@@ -11,6 +10,7 @@ from pathlib import Path
 
 import pytest
 
+import ngspice
 import tables
 
 LIMITS       = Path(__file__).resolve().parents[1] / "signoff" / "vudra_central.limits.toml"
@@ -22,14 +22,6 @@ CURRENT      = re.compile(r"^id (\d+) (on|off) (\S+)\s*$", re.MULTILINE)
 # ----------------------------------------------------------------------------
 # kit and corners
 # ----------------------------------------------------------------------------
-
-def model_library():
-    kit  = os.environ.get("PDK", "sky130A")
-    path = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / kit / "libs.tech/combined/sky130.lib.spice"
-    if not path.is_file():
-        raise FileNotFoundError(f"no SPICE models for PDK {kit} at {path}")
-    return path
-
 
 def load_corners():
     with open(LIMITS, "rb") as handle:
@@ -54,7 +46,7 @@ def polarity(model):
 def device_deck(corner, devices):
     vdd   = corner["vdd"]
     lines = [f"* device operating points at {corner['name']}",
-             f".lib {model_library()} {corner['process']}",
+             f".lib {ngspice.model_library()} {corner['process']}",
              ".option gmin=1e-15",
              f".temp {corner['temp']}"]
     probes = []
@@ -157,8 +149,8 @@ def test_short_hvt_keeper(tmp_path):
 
 def test_unknown_kit(monkeypatch):
     monkeypatch.setenv("PDK", "nokit")
-    with pytest.raises(FileNotFoundError, match="nokit"):
-        model_library()
+    with pytest.raises(ngspice.SpiceError, match="nokit"):
+        ngspice.model_library()
 
 
 # ----------------------------------------------------------------------------

@@ -214,7 +214,12 @@ findings are listed below.
      - moderate
      - The levers are fewer such devices, none in the 0.42 um bin, and long channels where
        speed allows. The tt ceiling of vudra_c2r_1 is 15 pW and that of vudra_buf_4 25 pW.
-     - The leakage rows, and the comparison of each dual-rail cell with the kit.
+     - The pull-up stack, reset pfet and keeper pfet of vudra_c2r_1 are 0.55 um wide, the
+       last two 1.0 um long. In signoff run signoff/vudra_central.toml its highest state
+       at tt_025C_1v80 is 6.20 pW against the 15 pW ceiling, with A and B high or with Y
+       held high under B high, where the B pfet at NY, the reset pfet and the keeper pfet
+       all have their gate high and their drain low. The kit comparison of the dual-rail
+       cells is not built yet.
 
 4 Findings of the C-element step
 ================================

@@ -504,7 +504,7 @@ cell cannot hold the state.
 The project adds the rows below to signoff/vudra_central.toml. The reset row
 covers design review finding 1. Its limit is 1.7 times the slowest figure of
 the drawn cell in ``signoff run signoff/vudra_central.toml`` (2.93 ns at
-ss_100C_1v60, 1.71 ns at tt_025C_1v80).
+ss_100C_1v60, 1.86 ns at tt_025C_1v80).
 
 =================  ========================================================  ========
 Row                Figure                                                    Limit

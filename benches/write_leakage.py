@@ -10,21 +10,16 @@ import tomllib
 from pathlib import Path
 
 ROOT     = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from char.spice import HINT_MAX_AMPS, HINT_OHMS  # noqa: E402
+
 STATES   = ROOT / "benches" / "leakage_states.toml"
 POWER    = ("VPWR", "VPB")
 GROUND   = ("VGND", "VNB")
 PREFIX   = "vudra_"
 LOW_MAX  = 0.1
 HIGH_MIN = 0.9
-
-# A held state is bistable, and a plain operating point of a deck with several
-# of them can settle in the wrong one (a held-high vudra_c2r_1 settled low at
-# ss). A 1 kohm hint from the output to the rail it is held at removes the
-# other solution. In the held state the output sits on that rail already, the
-# hint goes to the instance's own supply or to ground, so the supply current is
-# the same, and a hint carrying more than 1 nA means the cell cannot hold.
-HINT_OHMS     = "1k"
-HINT_MAX_AMPS = 1e-9
 
 
 class LeakageError(Exception):

@@ -11,12 +11,9 @@ from pathlib import Path
 
 from . import grid, liberty
 from .cells import SUPPLIES, Cell, slowest
-from .spice import CharError, models_path, read_subckt, run
+from .spice import HINT_MAX_AMPS, HINT_OHMS, CharError, models_path, read_subckt, run
 
 ROOT = Path(__file__).resolve().parent.parent
-
-# a held output's hint may carry no more than this
-HINT_MAX_AMPS = 1e-9
 
 # Capacitance and energy are read at one middle point of the grid.
 MIDDLE = (2, 2)
@@ -168,12 +165,7 @@ def held_deck(cell, corner, netlist):
     """Held states, one instance each, in a circuit of their own.
 
     ngbehavior=hsa solves every point of a DC sweep afresh and no control
-    command sets a node, and a nodeset alone let a held-high vudra_c2r_1
-    settle low at ss in a deck of several states. Each output therefore gets
-    a 1 kohm hint to the rail it is held at, from the instance's own supply or
-    from ground, which leaves the supply current of the held state as it is
-    and removes the other solution. A hint carrying more than 1 nA means the
-    cell cannot hold the state.
+    command sets a node, so each output gets the hint of char/spice.py.
     """
     vdd = corner["vdd"]
     ports = read_subckt(netlist, cell.name)
@@ -207,7 +199,7 @@ def held_deck(cell, corner, netlist):
         for pin, level in cell.levels(state).items():
             net = f"{pin.lower()}_{k}"
             rail = f"vpwr_{k}" if level else "0"
-            lines += [f"vhint_{net} {net} hint_{net} 0", f"rhint_{net} hint_{net} {rail} 1k"]
+            lines += [f"vhint_{net} {net} hint_{net} 0", f"rhint_{net} hint_{net} {rail} {HINT_OHMS}"]
             control.append(f"let l_{pin}_{k} = v({net})")
             control.append(f"let h_{pin}_{k} = i(vhint_{net})")
             names += [f"l_{pin}_{k}", f"h_{pin}_{k}"]

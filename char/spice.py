@@ -12,6 +12,16 @@ class CharError(RuntimeError):
     pass
 
 
+# A held state is bistable, and a plain operating point of a deck with several
+# of them can settle in the wrong one (a held-high vudra_c2r_1 settled low at
+# ss). A hint resistor from each held output to the rail it is held at, from
+# the instance's own supply or from ground, removes the other solution and
+# leaves the supply current of the held state as it is. A hint carrying more
+# than HINT_MAX_AMPS means the cell cannot hold the state.
+HINT_OHMS     = "1k"
+HINT_MAX_AMPS = 1e-9
+
+
 def models_path():
     root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
     kit = os.environ.get("PDK", "sky130A")

@@ -4,17 +4,17 @@
 .SUBCKT vudra_drprop_1 A_F A_T B_F B_T VGND VNB VPB VPWR P_F P_T
 *.PININFO A_F:I A_T:I B_F:I B_T:I VGND:I VNB:I VPB:I VPWR:I P_F:O P_T:O
 
-* spacer-sensing pull-up of NP_T, A next to VPWR
-XMPT1 UT1 A_T VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.55 l=0.15
-XMPT2 UT2 A_F UT1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.55 l=0.15
-XMPT3 UT3 B_T UT2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.55 l=0.15
-XMPT4 NP_T B_F UT3 VPB sky130_fd_pr__pfet_01v8_hvt w=0.55 l=0.15
+* spacer-sensing pull-up of NP_T
+XMPT1 UT1 B_F VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.55 l=0.15
+XMPT2 UT2 A_T UT1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.55 l=0.15
+XMPT3 UT3 A_F UT2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.55 l=0.15
+XMPT4 NP_T B_T UT3 VPB sky130_fd_pr__pfet_01v8_hvt w=0.55 l=0.15
 
 * spacer-sensing pull-up of NP_F
-XMPF1 UF1 A_T VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.55 l=0.15
-XMPF2 UF2 A_F UF1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.55 l=0.15
-XMPF3 UF3 B_T UF2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.55 l=0.15
-XMPF4 NP_F B_F UF3 VPB sky130_fd_pr__pfet_01v8_hvt w=0.55 l=0.15
+XMPF1 UF1 A_F VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.55 l=0.15
+XMPF2 UF2 B_T UF1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.55 l=0.15
+XMPF3 UF3 B_F UF2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.55 l=0.15
+XMPF4 NP_F A_T UF3 VPB sky130_fd_pr__pfet_01v8_hvt w=0.55 l=0.15
 
 * shared pull-down, A to VGND and B steering
 XMNAT XT A_T VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
@@ -33,8 +33,8 @@ XMNKBT KS B_T VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMNKBF KS B_F VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 
 * hold-spacer keeper
-XMPKT NP_T P_T VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1.00
-XMPKF NP_F P_F VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1.00
+XMPKT NP_T P_T VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.55 l=1.00
+XMPKF NP_F P_F VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.55 l=1.00
 
 * outputs with stacked pull-ups
 XMPOT1 OT NP_T VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.10 l=0.15

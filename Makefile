@@ -11,7 +11,7 @@ CONFIG  := signoff/vudra_central.toml
 BLOCK   := vudra_invchain
 STEPS   := floorplan tapcell pdn place route final
 
-.PHONY: all generators cells extract lib verilog benches block test pytest signoff views clean
+.PHONY: all generators cells extract lib verilog benches device-leakage block test pytest signoff views clean
 
 all: verilog benches block
 
@@ -42,6 +42,9 @@ lib: extract
 
 verilog: lib
 	python3 -m char.verilog --lib $(BUILD)/lib/vudra__tt_025C_1v80.lib --cells $(CELLS) --out $(BUILD)/verilog
+
+device-leakage:
+	python3 tools/device_leakage.py --runs $(BUILD)/device_leakage --out doc/device_leakage.rst
 
 # ----------------------------------------------------------------------------
 # Bench decks

@@ -1,0 +1,3 @@
+# limits without a [[corner]] table
+kind = "cells"
+kit  = "sky130"

@@ -17,8 +17,9 @@ make test     # runs pytest and then signoff run on signoff/vudra_central.toml
 flow/ and writes its database, DEF, netlist and merged GDS into build/vudra_invchain/. It reads
 the technology LEF of the flow's sky130hs platform from `$FLOW_HOME` at run time. `make benches`
 writes the leakage deck of the central configuration from benches/leakage_states.toml. `make
-views` copies the rebuilt LEF, Liberty, Verilog and leakage deck over the committed ones after a
-change to a cell.
+device-leakage` simulates every device of template/sky130.devices off at both corners and writes
+the body and channel leakage table doc/device_leakage.rst. `make views` copies the rebuilt LEF,
+Liberty, Verilog and leakage deck over the committed ones after a change to a cell.
 
 `.ci/run` does the same from a clean clone, and installs cmake, g++, libboost-dev and pytest
 first if they are missing. The pytest tests need the built cells and their extracted netlists,

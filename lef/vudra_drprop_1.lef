@@ -1,0 +1,183 @@
+# Written by cells/vudra_drprop_1/vudra_drprop_1.cpp; do not edit.
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO vudra_drprop_1
+  CLASS CORE ;
+  FOREIGN vudra_drprop_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 11.520 BY 3.330 ;
+  SYMMETRY X Y ;
+  SITE vudra_unit ;
+  PIN A_F
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 3.995 1.210 4.165 1.750 ;
+        RECT 5.435 1.210 5.605 1.750 ;
+        RECT 9.755 1.210 9.925 1.750 ;
+      LAYER met1 ;
+        RECT 3.935 1.180 9.985 1.410 ;
+    END
+  END A_F
+  PIN A_T
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 4.475 1.210 4.645 2.860 ;
+        RECT 6.875 2.470 7.045 2.860 ;
+        RECT 8.795 1.210 8.965 2.860 ;
+      LAYER met1 ;
+        RECT 4.415 2.660 9.025 2.890 ;
+    END
+  END A_T
+  PIN B_F
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.595 1.210 1.765 1.750 ;
+        RECT 4.955 1.210 5.125 1.750 ;
+        RECT 6.395 1.210 6.565 1.750 ;
+      LAYER met1 ;
+        RECT 1.535 1.550 6.625 1.780 ;
+    END
+  END B_F
+  PIN B_T
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 3.515 2.470 3.685 2.860 ;
+        RECT 3.995 2.320 4.165 2.860 ;
+        RECT 5.915 2.320 6.085 2.800 ;
+        RECT 9.275 1.210 9.445 2.490 ;
+      LAYER met1 ;
+        RECT 3.455 2.660 4.225 2.890 ;
+        RECT 3.935 2.290 9.505 2.520 ;
+    END
+  END B_T
+  PIN P_F
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 7.595 1.210 7.765 1.750 ;
+        RECT 10.875 0.810 10.955 0.980 ;
+        RECT 10.955 0.810 11.125 2.735 ;
+        RECT 11.125 0.810 11.205 0.980 ;
+        RECT 11.125 1.210 11.365 1.750 ;
+      LAYER met1 ;
+        RECT 7.535 1.550 11.185 1.780 ;
+    END
+  END P_F
+  PIN P_T
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.315 0.810 0.395 0.980 ;
+        RECT 0.155 1.210 0.395 1.750 ;
+        RECT 0.395 0.810 0.565 2.735 ;
+        RECT 0.565 0.810 0.645 0.980 ;
+        RECT 2.795 1.210 2.965 1.750 ;
+      LAYER met1 ;
+        RECT 0.335 1.180 3.025 1.410 ;
+    END
+  END P_T
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 -0.085 1.355 0.085 ;
+        RECT 1.355 -0.085 1.525 1.040 ;
+        RECT 1.525 -0.085 4.235 0.085 ;
+        RECT 4.235 -0.085 4.405 1.040 ;
+        RECT 4.405 -0.085 9.035 0.085 ;
+        RECT 9.035 -0.085 9.205 1.040 ;
+        RECT 9.205 -0.085 9.995 0.085 ;
+        RECT 9.995 -0.085 10.165 1.040 ;
+        RECT 10.165 -0.085 11.520 0.085 ;
+      LAYER met1 ;
+        RECT 0.000 -0.240 11.520 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.155 -0.085 0.325 0.085 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.530 11.710 3.520 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 3.245 1.355 3.415 ;
+        RECT 1.355 2.065 1.525 3.415 ;
+        RECT 1.525 3.245 5.195 3.415 ;
+        RECT 5.195 2.025 5.365 3.415 ;
+        RECT 5.365 3.245 9.995 3.415 ;
+        RECT 9.995 2.065 10.165 3.415 ;
+        RECT 10.165 3.245 11.520 3.415 ;
+      LAYER met1 ;
+        RECT 0.000 3.090 11.520 3.570 ;
+    END
+  END VPWR
+  OBS
+    LAYER li1 ;
+      RECT 0.875 0.840 1.045 1.750 ;
+      RECT 1.835 0.470 2.005 1.040 ;
+      RECT 2.315 0.470 2.485 2.120 ;
+      RECT 3.195 2.105 3.275 2.275 ;
+      RECT 3.275 0.710 3.445 2.275 ;
+      RECT 3.445 2.105 3.525 2.275 ;
+      RECT 3.755 0.470 3.925 1.040 ;
+      RECT 4.715 0.300 4.885 1.040 ;
+      RECT 5.090 0.810 5.170 0.980 ;
+      RECT 5.170 0.810 5.340 1.010 ;
+      RECT 5.340 0.810 5.420 0.980 ;
+      RECT 4.885 0.300 5.700 0.470 ;
+      RECT 5.620 0.810 5.700 0.980 ;
+      RECT 5.700 0.300 5.870 0.980 ;
+      RECT 5.870 0.810 5.950 0.980 ;
+      RECT 6.155 0.710 6.325 1.040 ;
+      RECT 6.530 0.810 6.610 0.980 ;
+      RECT 6.610 0.470 6.780 0.980 ;
+      RECT 6.780 0.810 6.860 0.980 ;
+      RECT 7.060 0.810 7.140 0.980 ;
+      RECT 7.035 2.105 7.140 2.275 ;
+      RECT 7.140 0.810 7.310 2.275 ;
+      RECT 7.310 2.105 7.365 2.275 ;
+      RECT 7.310 0.810 7.390 0.980 ;
+      RECT 8.075 0.470 8.245 2.120 ;
+      RECT 8.555 0.470 8.725 1.040 ;
+      RECT 9.515 0.470 9.685 1.040 ;
+      RECT 10.475 0.840 10.645 1.750 ;
+    LAYER met1 ;
+      RECT 1.775 0.440 2.545 0.670 ;
+      RECT 0.815 0.810 5.400 1.040 ;
+      RECT 3.695 0.440 6.840 0.670 ;
+      RECT 2.255 1.920 8.305 2.150 ;
+      RECT 8.015 0.440 9.745 0.670 ;
+      RECT 6.095 0.810 10.705 1.040 ;
+  END
+END vudra_drprop_1
+
+END LIBRARY

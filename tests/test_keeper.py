@@ -23,10 +23,11 @@ def paths(cell):
     return folder / f"{cell}.cdl", folder / f"{cell}.keeper.toml"
 
 
-def report(cell, corner, trip, found):
-    print(f"\n{cell} {corner}: trip point {trip:.4f} V")
+def report(cell, corner, trips, found):
+    points = ", ".join(f"{node} {trip:.4f} V" for node, trip in trips.items())
+    print(f"\n{cell} {corner}: trip point {points}")
     for name, ratio, drive, opposing in found:
-        print(f"  {name:10s} ratio {ratio:10.4g}   network {abs(drive):.4g} A   keeper {abs(opposing):.4g} A")
+        print(f"  {name:14s} ratio {ratio:10.4g}   network {abs(drive):.4g} A   keeper {abs(opposing):.4g} A")
 
 
 @pytest.fixture(scope="module")
@@ -41,8 +42,8 @@ def measured(tmp_path_factory):
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_ratio_at_slow_corner(measured, cell):
-    trip, found = measured[(cell, BINDING)]
-    report(cell, BINDING, trip, found)
+    trips, found = measured[(cell, BINDING)]
+    report(cell, BINDING, trips, found)
     assert not keeper.misses(found), f"{cell} at {BINDING}: {keeper.misses(found)}"
 
 
@@ -50,8 +51,8 @@ def test_ratio_at_slow_corner(measured, cell):
 @pytest.mark.parametrize("cell", CELLS)
 def test_ratio_at_skewed_corners(measured, cell, corner):
     """Printed; a miss here is listed as pending and does not fail."""
-    trip, found = measured[(cell, corner)]
-    report(cell, corner, trip, found)
+    trips, found = measured[(cell, corner)]
+    report(cell, corner, trips, found)
     for name, ratio, _, _ in keeper.misses(found):
         warnings.warn(f"{cell} {name} at {corner}: ratio {ratio:.3g} under {keeper.MINIMUM}")
 
@@ -84,7 +85,8 @@ print stack keeper output
 
 
 def test_pull_down_apart(measured, tmp_path):
-    trip, found = measured[("vudra_c2r_1", BINDING)]
+    trips, found = measured[("vudra_c2r_1", BINDING)]
+    trip = trips["NY"]
     (ratio,) = [entry[1] for entry in found if entry[0] == "pull-down"]
     text = ngspice.wrap(APART.replace("{trip}", f"{trip:.6f}"), BINDING, [])
     log  = ngspice.run(tmp_path, text)
@@ -136,8 +138,14 @@ def test_no_ratios():
         keeper.weakest([])
 
 
-NETWORKS = [{"name": "pull-up", "device": "XMPB", "keeper": "XMNK", "held": 1},
-            {"name": "pull-down", "device": "XMNA", "keeper": "XMPK", "held": 0}]
+def test_weakest_across_rails_in_either_order():
+    rail_t = ("NP_T A_T.B_F", 9.47, 4.77e-5, -5.03e-6)
+    rail_f = ("NP_F A_F.B_F", 9.46, 4.76e-5, -5.03e-6)
+    assert keeper.weakest([rail_t, rail_f]) == keeper.weakest([rail_f, rail_t]) == rail_f
+
+
+NETWORKS = [{"name": "pull-up", "device": "XMPB", "keeper": "XMNK", "held": 1, "other_outputs": {}},
+            {"name": "pull-down", "device": "XMNA", "keeper": "XMPK", "held": 0, "other_outputs": {}}]
 
 
 def test_ratios_read_senses():
@@ -161,22 +169,61 @@ def test_keeper_helping_is_no_fight():
 
 
 # ----------------------------------------------------------------------------
+# hint on the other rail
+# ----------------------------------------------------------------------------
+
+RAILS = [{"name": "NP_T pull-up", "other_outputs": {"P_F": 0}},
+         {"name": "NP_F pull-up", "other_outputs": {"P_T": 0}}]
+
+
+@pytest.mark.parametrize("current", [keeper.HINT_MAX_AMPS, -keeper.HINT_MAX_AMPS])
+def test_hint_at_limit_holds(current):
+    keeper.check_hints(RAILS, {(1, "hint_P_F"): current, (2, "hint_P_T"): 1e-12})
+
+
+@pytest.mark.parametrize("current", [1.001 * keeper.HINT_MAX_AMPS, -1.001 * keeper.HINT_MAX_AMPS])
+def test_hint_just_past_limit_fails(current):
+    with pytest.raises(keeper.KeeperError, match="NP_F pull-up: the cell does not hold P_T at 0"):
+        keeper.check_hints(RAILS, {(1, "hint_P_F"): 1e-12, (2, "hint_P_T"): current})
+
+
+def test_hint_not_a_number_fails():
+    with pytest.raises(keeper.KeeperError, match="does not hold P_F"):
+        keeper.check_hints(RAILS, {(1, "hint_P_F"): float("nan"), (2, "hint_P_T"): 0.0})
+
+
+# ----------------------------------------------------------------------------
 # description and results
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("case, message", [
-    ("unknown_device",  "device XMPZ is no device"),
-    ("device_off_node", "device XMPA has no drain or source on NY"),
-    ("unset_input",     r"inputs must set exactly \['A', 'B', 'RESET_B'\]"),
-    ("held_two",        "held = 2, not 0 or 1"),
-    ("no_keeper",       "keeper missing"),
-    ("no_networks",     "no \\[\\[network\\]\\] entries"),
-    ("node_is_port",    "node Y is no inner net"),
-    ("broken",          "broken.toml: "),
-    ("same_device",     "XMNA is named as both network and keeper"),
+@pytest.mark.parametrize("cell, case, message", [
+    ("vudra_c2r_1",    "unknown_device",       "device XMPZ is no device"),
+    ("vudra_c2r_1",    "device_off_node",      "device XMPA has no drain or source on NY"),
+    ("vudra_c2r_1",    "unset_input",          r"inputs must set exactly \['A', 'B', 'RESET_B'\]"),
+    ("vudra_c2r_1",    "held_two",             "held = 2, not 0 or 1"),
+    ("vudra_c2r_1",    "no_keeper",            "keeper missing"),
+    ("vudra_c2r_1",    "no_networks",          r"no \[\[network\]\] entries"),
+    ("vudra_c2r_1",    "node_is_port",         "node 1: node Y is a port"),
+    ("vudra_c2r_1",    "broken",               "broken.toml: "),
+    ("vudra_c2r_1",    "same_device",          "XMNA is named as both network and keeper"),
+    ("vudra_drprop_1", "no_nodes",             r"no \[\[node\]\] entries"),
+    ("vudra_drprop_1", "top_level_node",       r"unknown keys \['output'\]"),
+    ("vudra_drprop_1", "node_not_listed",      r"network 1: node NP_Q is not among the \[\[node\]\] entries"),
+    ("vudra_drprop_1", "network_without_node", "network 1: node missing"),
+    ("vudra_drprop_1", "node_not_in_cell",     "node 2: node NP_Q is no net of the cell"),
+    ("vudra_drprop_1", "node_without_output",  "node 1: output missing"),
+    ("vudra_drprop_1", "node_twice",           "node 2: node NP_T is named twice"),
+    ("vudra_drprop_1", "output_not_port",      "node 1: output OT is no port"),
+    ("vudra_drprop_1", "output_twice",         "node 2: output P_T is named for two nodes"),
+    ("vudra_drprop_1", "outputs_swapped",      "node 1: output P_F is not driven by a device gated by NP_T"),
+    ("vudra_drprop_1", "device_on_other_rail", "device XMNTF has no drain or source on NP_F"),
+    ("vudra_drprop_1", "keeper_on_other_rail", "keeper XMNKF has no drain or source on NP_T"),
+    ("vudra_drprop_1", "other_output_unset",   r"other_outputs must set exactly \['P_F'\]"),
+    ("vudra_drprop_1", "other_output_two",     "P_F = 2, not 0 or 1"),
+    ("vudra_drprop_1", "name_twice",           "network 2: name NP_T pull-up is used twice"),
 ])
-def test_garbled_description(case, message):
-    ports, devices = keeper.read_cell(paths("vudra_c2r_1")[0], "vudra_c2r_1")
+def test_garbled_description(cell, case, message):
+    ports, devices = keeper.read_cell(paths(cell)[0], cell)
     with pytest.raises(keeper.KeeperError, match=message):
         keeper.read_description(CASES / f"{case}.toml", ports, devices)
 
@@ -192,18 +239,56 @@ def test_missing_schematic():
         keeper.read_cell(CASES / "absent.cdl", "vudra_c2r_1")
 
 
-def test_results_missing_current():
-    log = "trip_v = 0.738\nnetwork_1_device = -1e-5\n"
+def test_every_current_expected():
+    ports, devices = keeper.read_cell(paths("vudra_drprop_1")[0], "vudra_drprop_1")
+    description = keeper.read_description(paths("vudra_drprop_1")[1], ports, devices)
+    assert description["nodes"] == {"NP_T": "P_T", "NP_F": "P_F"}
+    assert description["inputs"] == ["A_F", "A_T", "B_F", "B_T"]
+    assert keeper.expected(description)[:4] == [(1, "device"), (1, "keeper"), (1, "hint_P_F"), (2, "device")]
+    assert len(keeper.expected(description)) == 18
+
+
+ONE_NETWORK = [(1, "device"), (1, "keeper")]
+
+
+def test_currents_missing_current():
     with pytest.raises(keeper.KeeperError, match=r"currents missing for \[\(1, 'keeper'\)\]"):
-        keeper.read_results(log, 1)
+        keeper.read_currents("network_1_device = -1e-5\n", ONE_NETWORK)
 
 
-def test_results_garbled_current():
-    log = "trip_v = 0.738\nnetwork_1_device = -1e-5\nnetwork_1_keeper = 1e-5x\n"
+def test_currents_missing_hint():
+    log = "network_1_device = -1e-5\nnetwork_1_keeper = 1e-5\n"
+    with pytest.raises(keeper.KeeperError, match=r"currents missing for \[\(1, 'hint_P_F'\)\]"):
+        keeper.read_currents(log, ONE_NETWORK + [(1, "hint_P_F")])
+
+
+def test_currents_garbled():
+    log = "network_1_device = -1e-5\nnetwork_1_keeper = 1e-5x\n"
     with pytest.raises(keeper.KeeperError, match="holds no number"):
-        keeper.read_results(log, 1)
+        keeper.read_currents(log, ONE_NETWORK)
 
 
-def test_results_without_trip():
-    with pytest.raises(keeper.KeeperError, match="no trip point"):
-        keeper.read_results("network_1_device = -1e-5\nnetwork_1_keeper = 1e-5\n", 1)
+def test_currents_read():
+    log = "network_1_device = -1e-5\nnetwork_1_keeper = 1e-12\nnetwork_1_hint_P_F = 2e-12\n"
+    currents = keeper.read_currents(log, ONE_NETWORK + [(1, "hint_P_F")])
+    assert currents == {(1, "device"): -1e-5, (1, "keeper"): 1e-12, (1, "hint_P_F"): 2e-12}
+
+
+def test_trip_not_finite():
+    with pytest.raises(keeper.KeeperError, match="is not finite"):
+        keeper.read_trips("node_1_trip = nan\n", 1)
+
+
+def test_no_trip():
+    with pytest.raises(keeper.KeeperError, match=r"no trip point printed for nodes \[1\]"):
+        keeper.read_trips("network_1_device = -1e-5\n", 1)
+
+
+def test_no_second_trip():
+    with pytest.raises(keeper.KeeperError, match=r"no trip point printed for nodes \[2\]"):
+        keeper.read_trips("node_1_trip = 0.738\n", 2)
+
+
+def test_trips_in_either_order():
+    assert keeper.read_trips("node_2_trip = 0.61\nnode_1_trip = 0.74\n", 2) == {1: 0.74, 2: 0.61}
+    assert keeper.read_trips("node_1_trip = 0.74\nnode_2_trip = 0.61\n", 2) == {1: 0.74, 2: 0.61}

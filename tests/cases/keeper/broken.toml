@@ -1,7 +1,9 @@
 # a network cut short
-node   = "NY"
+[[node]]
+name   = "NY"
 output = "Y"
 
 [[network]]
 name   = "pull-up"
+node   = "NY"
 device = "XMPB

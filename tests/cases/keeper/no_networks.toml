@@ -1,3 +1,4 @@
 # no networks
-node   = "NY"
+[[node]]
+name   = "NY"
 output = "Y"

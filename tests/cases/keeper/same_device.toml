@@ -1,9 +1,11 @@
 # one device named as both sides
-node   = "NY"
+[[node]]
+name   = "NY"
 output = "Y"
 
 [[network]]
 name   = "pull-down"
+node   = "NY"
 device = "XMNA"
 keeper = "XMNA"
 inputs = {A = 1, B = 1, RESET_B = 1}

@@ -1,9 +1,11 @@
 # a device the cell does not have
-node   = "NY"
+[[node]]
+name   = "NY"
 output = "Y"
 
 [[network]]
 name   = "pull-up"
+node   = "NY"
 device = "XMPZ"
 keeper = "XMNK"
 inputs = {A = 0, B = 0, RESET_B = 1}

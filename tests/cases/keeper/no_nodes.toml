@@ -1,0 +1,9 @@
+# no [[node]] entries
+[[network]]
+name          = "NP_T pull-up"
+node          = "NP_T"
+device        = "XMPT4"
+keeper        = "XMNKT"
+inputs        = {A_F = 0, A_T = 0, B_F = 0, B_T = 0}
+held          = 1
+other_outputs = {P_F = 0}

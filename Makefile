@@ -10,8 +10,12 @@ JOBS    ?= $(shell nproc)
 CONFIG  := signoff/vudra_central.toml
 BLOCK   := vudra_invchain
 STEPS   := floorplan tapcell pdn place route final
+KIT_XOR := sky130_fd_sc_hd__xor2_1
 
-.PHONY: all generators cells extract lib verilog benches block test pytest signoff views clean
+DRPROP_NETLIST ?= $(BUILD)/extracted/vudra_drprop_1.spice
+DRPROP_LEF     ?=
+
+.PHONY: all generators cells extract lib verilog benches compare block test pytest signoff views clean
 
 all: verilog benches block
 
@@ -57,6 +61,17 @@ views: verilog benches
 	cp $(BUILD)/lib/*.lib lib/
 	for cell in $(CELLS); do cp $(BUILD)/verilog/$$cell.v cells/$$cell/; done
 	cp $(BUILD)/benches/*.sp benches/
+
+# ----------------------------------------------------------------------------
+# Kit comparison
+# ----------------------------------------------------------------------------
+
+# The schematic can stand in for the extracted netlist, and then only the kit
+# cell is extracted (DRPROP_NETLIST=cells/vudra_drprop_1/vudra_drprop_1.cdl DRPROP_LEF=none).
+compare: $(if $(filter $(BUILD)/extracted/%,$(DRPROP_NETLIST)),extract)
+	signoff extract $(CONFIG) $(KIT_XOR)
+	python3 tools/compare.py --netlist $(DRPROP_NETLIST) --kit $(BUILD)/extracted/$(KIT_XOR).spice \
+	    $(if $(DRPROP_LEF),--lef $(DRPROP_LEF)) --runs $(BUILD)/compare --out doc/comparison.rst
 
 # ----------------------------------------------------------------------------
 # Routed block

@@ -1,0 +1,4 @@
+* a port list continued on a second line
+.subckt sky130_fd_sc_hd__xor2_1 A B VGND VNB
++ VPB VPWR X
+.ends sky130_fd_sc_hd__xor2_1

@@ -1,4 +1,4 @@
-.. written by tools/compare.py from cells/vudra_drprop_1/vudra_drprop_1.cdl and build/extracted/sky130_fd_sc_hd__xor2_1.spice, corners tt_025C_1v80, ss_100C_1v60, do not edit
+.. written by tools/compare.py from build/extracted/vudra_drprop_1.spice and build/extracted/sky130_fd_sc_hd__xor2_1.spice, corners tt_025C_1v80, ss_100C_1v60, do not edit
 
 =============================================
 vudra_drprop_1 beside sky130_fd_sc_hd__xor2_1
@@ -49,15 +49,15 @@ sky130_fd_sc_hd__xor2_1.
 =================  ====  ============  ==============  =======================  =====
 Figure             Unit  Corner        vudra_drprop_1  sky130_fd_sc_hd__xor2_1  Ratio
 =================  ====  ============  ==============  =======================  =====
-Area               um2   all           no LEF          8.76
-Delay, slowest     ns    tt_025C_1v80  0.310           0.228                    1.36
-Energy, mean       fJ    tt_025C_1v80  64.6            41.0                     1.58
-Energy, greatest   fJ    tt_025C_1v80  65.9            48.0                     1.37
-Leakage, greatest  pW    tt_025C_1v80  6.98            3.13                     2.23
-Delay, slowest     ns    ss_100C_1v60  0.470           0.318                    1.48
-Energy, mean       fJ    ss_100C_1v60  50.6            33.2                     1.53
-Energy, greatest   fJ    ss_100C_1v60  51.5            38.9                     1.33
-Leakage, greatest  pW    ss_100C_1v60  12.03           17.32                    0.69
+Area               um2   all           38.36           8.76                     4.38
+Delay, slowest     ns    tt_025C_1v80  0.425           0.228                    1.87
+Energy, mean       fJ    tt_025C_1v80  91.5            41.0                     2.23
+Energy, greatest   fJ    tt_025C_1v80  95.7            48.0                     1.99
+Leakage, greatest  pW    tt_025C_1v80  7.38            3.13                     2.36
+Delay, slowest     ns    ss_100C_1v60  0.679           0.318                    2.13
+Energy, mean       fJ    ss_100C_1v60  72.7            33.2                     2.19
+Energy, greatest   fJ    ss_100C_1v60  75.3            38.9                     1.94
+Leakage, greatest  pW    ss_100C_1v60  30.31           17.32                    1.75
 =================  ====  ============  ==============  =======================  =====
 
 The cases that set the slowest and greatest figures are listed below.
@@ -65,12 +65,12 @@ The cases that set the slowest and greatest figures are listed below.
 =================  ============  ============================  =======================
 Figure             Corner        vudra_drprop_1                sky130_fd_sc_hd__xor2_1
 =================  ============  ============================  =======================
-Delay, slowest     tt_025C_1v80  A 0, B 1, B last              A fall, B 1, X rise
-Energy, greatest   tt_025C_1v80  A 1, B 0, A last              A pulse from A 0, B 0
-Leakage, greatest  tt_025C_1v80  A 0, B 0, P 0                 A 0, B 0, X 0
-Delay, slowest     ss_100C_1v60  A 0, B 1, B last              A fall, B 1, X rise
-Energy, greatest   ss_100C_1v60  A 1, B 1, A last              A pulse from A 0, B 0
-Leakage, greatest  ss_100C_1v60  A 0, B spacer, P spacer held  A 1, B 0, X 1
+Delay, slowest     tt_025C_1v80  A 1, B 0, A last              A fall, B 1, X rise
+Energy, greatest   tt_025C_1v80  A 0, B 0, A last              A pulse from A 0, B 0
+Leakage, greatest  tt_025C_1v80  A spacer, B 1, P 1 held       A 0, B 0, X 0
+Delay, slowest     ss_100C_1v60  A 1, B 0, A last              A fall, B 1, X rise
+Energy, greatest   ss_100C_1v60  A 1, B 0, A last              A pulse from A 0, B 0
+Leakage, greatest  ss_100C_1v60  A spacer, B 0, P spacer held  A 1, B 0, X 1
 =================  ============  ============================  =======================
 
 4 Leakage by state
@@ -81,23 +81,23 @@ The leakage of vudra_drprop_1 in pW is listed below for every state.
 ============================  ============  ============
 State                         tt_025C_1v80  ss_100C_1v60
 ============================  ============  ============
-A spacer, B spacer, P spacer  5.64          1.61
-A 0, B 0, P 0                 6.98          7.48
-A 0, B 1, P 1                 4.59          6.96
-A 1, B 0, P 1                 6.97          7.49
-A 1, B 1, P 0                 4.59          6.97
-A 0, B spacer, P spacer held  5.94          12.03
-A 0, B spacer, P 0 held       4.49          7.05
-A 0, B spacer, P 1 held       4.49          7.05
-A 1, B spacer, P spacer held  5.94          12.03
-A 1, B spacer, P 0 held       4.52          7.08
-A 1, B spacer, P 1 held       4.52          7.08
-A spacer, B 0, P spacer held  6.00          12.02
-A spacer, B 0, P 0 held       6.97          7.87
-A spacer, B 0, P 1 held       6.97          7.87
-A spacer, B 1, P spacer held  6.00          12.02
-A spacer, B 1, P 0 held       4.59          7.27
-A spacer, B 1, P 1 held       4.59          7.27
+A spacer, B spacer, P spacer  5.37          17.53
+A 0, B 0, P 0                 4.96          20.57
+A 0, B 1, P 1                 7.37          19.96
+A 1, B 0, P 1                 4.94          21.69
+A 1, B 1, P 0                 7.37          20.02
+A 0, B spacer, P spacer held  5.76          24.86
+A 0, B spacer, P 0 held       4.85          20.01
+A 0, B spacer, P 1 held       4.88          17.68
+A 1, B spacer, P spacer held  5.76          24.86
+A 1, B spacer, P 0 held       7.29          17.16
+A 1, B spacer, P 1 held       4.86          18.84
+A spacer, B 0, P spacer held  5.75          30.31
+A spacer, B 0, P 0 held       4.96          20.66
+A spacer, B 0, P 1 held       4.94          22.98
+A spacer, B 1, P spacer held  5.75          30.31
+A spacer, B 1, P 0 held       4.94          21.82
+A spacer, B 1, P 1 held       7.38          20.14
 ============================  ============  ============
 
 The leakage of sky130_fd_sc_hd__xor2_1 in pW is listed below for every state.

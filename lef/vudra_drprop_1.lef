@@ -177,6 +177,88 @@ MACRO vudra_drprop_1
       RECT 2.255 1.920 8.305 2.150 ;
       RECT 8.015 0.440 9.745 0.670 ;
       RECT 6.095 0.810 10.705 1.040 ;
+    LAYER mcon ;
+      RECT 0.155 -0.085 0.325 0.085 ;
+      RECT 0.155 3.245 0.325 3.415 ;
+      RECT 0.395 1.210 0.565 1.380 ;
+      RECT 0.635 -0.085 0.805 0.085 ;
+      RECT 0.635 3.245 0.805 3.415 ;
+      RECT 0.875 0.840 1.045 1.010 ;
+      RECT 1.115 -0.085 1.285 0.085 ;
+      RECT 1.115 3.245 1.285 3.415 ;
+      RECT 1.595 -0.085 1.765 0.085 ;
+      RECT 1.595 1.580 1.765 1.750 ;
+      RECT 1.595 3.245 1.765 3.415 ;
+      RECT 1.835 0.470 2.005 0.640 ;
+      RECT 2.075 -0.085 2.245 0.085 ;
+      RECT 2.075 3.245 2.245 3.415 ;
+      RECT 2.315 0.470 2.485 0.640 ;
+      RECT 2.315 1.950 2.485 2.120 ;
+      RECT 2.555 -0.085 2.725 0.085 ;
+      RECT 2.555 3.245 2.725 3.415 ;
+      RECT 2.795 1.210 2.965 1.380 ;
+      RECT 3.035 -0.085 3.205 0.085 ;
+      RECT 3.035 3.245 3.205 3.415 ;
+      RECT 3.275 0.840 3.445 1.010 ;
+      RECT 3.515 -0.085 3.685 0.085 ;
+      RECT 3.515 2.690 3.685 2.860 ;
+      RECT 3.515 3.245 3.685 3.415 ;
+      RECT 3.755 0.470 3.925 0.640 ;
+      RECT 3.995 -0.085 4.165 0.085 ;
+      RECT 3.995 1.210 4.165 1.380 ;
+      RECT 3.995 2.320 4.165 2.490 ;
+      RECT 3.995 2.690 4.165 2.860 ;
+      RECT 3.995 3.245 4.165 3.415 ;
+      RECT 4.475 -0.085 4.645 0.085 ;
+      RECT 4.475 2.690 4.645 2.860 ;
+      RECT 4.475 3.245 4.645 3.415 ;
+      RECT 4.955 -0.085 5.125 0.085 ;
+      RECT 4.955 1.580 5.125 1.750 ;
+      RECT 4.955 3.245 5.125 3.415 ;
+      RECT 5.170 0.840 5.340 1.010 ;
+      RECT 5.435 -0.085 5.605 0.085 ;
+      RECT 5.435 1.210 5.605 1.380 ;
+      RECT 5.435 3.245 5.605 3.415 ;
+      RECT 5.915 -0.085 6.085 0.085 ;
+      RECT 5.915 2.320 6.085 2.490 ;
+      RECT 5.915 3.245 6.085 3.415 ;
+      RECT 6.155 0.840 6.325 1.010 ;
+      RECT 6.395 -0.085 6.565 0.085 ;
+      RECT 6.395 1.580 6.565 1.750 ;
+      RECT 6.395 3.245 6.565 3.415 ;
+      RECT 6.610 0.470 6.780 0.640 ;
+      RECT 6.875 -0.085 7.045 0.085 ;
+      RECT 6.875 2.690 7.045 2.860 ;
+      RECT 6.875 3.245 7.045 3.415 ;
+      RECT 7.140 0.840 7.310 1.010 ;
+      RECT 7.355 -0.085 7.525 0.085 ;
+      RECT 7.355 3.245 7.525 3.415 ;
+      RECT 7.595 1.580 7.765 1.750 ;
+      RECT 7.835 -0.085 8.005 0.085 ;
+      RECT 7.835 3.245 8.005 3.415 ;
+      RECT 8.075 0.470 8.245 0.640 ;
+      RECT 8.075 1.950 8.245 2.120 ;
+      RECT 8.315 -0.085 8.485 0.085 ;
+      RECT 8.315 3.245 8.485 3.415 ;
+      RECT 8.555 0.470 8.725 0.640 ;
+      RECT 8.795 -0.085 8.965 0.085 ;
+      RECT 8.795 2.690 8.965 2.860 ;
+      RECT 8.795 3.245 8.965 3.415 ;
+      RECT 9.275 -0.085 9.445 0.085 ;
+      RECT 9.275 2.320 9.445 2.490 ;
+      RECT 9.275 3.245 9.445 3.415 ;
+      RECT 9.515 0.470 9.685 0.640 ;
+      RECT 9.755 -0.085 9.925 0.085 ;
+      RECT 9.755 1.210 9.925 1.380 ;
+      RECT 9.755 3.245 9.925 3.415 ;
+      RECT 10.235 -0.085 10.405 0.085 ;
+      RECT 10.235 3.245 10.405 3.415 ;
+      RECT 10.475 0.840 10.645 1.010 ;
+      RECT 10.715 -0.085 10.885 0.085 ;
+      RECT 10.715 3.245 10.885 3.415 ;
+      RECT 10.955 1.580 11.125 1.750 ;
+      RECT 11.195 -0.085 11.365 0.085 ;
+      RECT 11.195 3.245 11.365 3.415 ;
   END
 END vudra_drprop_1
 

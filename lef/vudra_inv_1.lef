@@ -68,6 +68,15 @@ MACRO vudra_inv_1
         RECT 0.635 0.730 0.805 2.775 ;
     END
   END Y
+  OBS
+    LAYER mcon ;
+      RECT 0.155 -0.085 0.325 0.085 ;
+      RECT 0.155 3.245 0.325 3.415 ;
+      RECT 0.635 -0.085 0.805 0.085 ;
+      RECT 0.635 3.245 0.805 3.415 ;
+      RECT 1.115 -0.085 1.285 0.085 ;
+      RECT 1.115 3.245 1.285 3.415 ;
+  END
 END vudra_inv_1
 
 END LIBRARY

@@ -36,6 +36,11 @@ MACRO vudra_tapvpwrvgnd_1
         RECT 0.000 3.090 0.480 3.570 ;
     END
   END VPWR
+  OBS
+    LAYER mcon ;
+      RECT 0.155 -0.085 0.325 0.085 ;
+      RECT 0.155 3.245 0.325 3.415 ;
+  END
 END vudra_tapvpwrvgnd_1
 
 END LIBRARY

@@ -1,11 +1,13 @@
 // ----------------------------------------------------------------------------
-// vudra_invchain.v    inverter chains joined by C-elements
+// vudra_invchain.v    inverter chains, C-elements and propagate gates
 // ----------------------------------------------------------------------------
-module vudra_invchain (A, RESET_B, Y, C);
+module vudra_invchain (A, RESET_B, Y, C, P_T, P_F);
     input  [7:0] A;
     input        RESET_B;
     output [7:0] Y;
     output [7:0] C;
+    output [3:0] P_T;
+    output [3:0] P_F;
 
     wire   [7:1] chain0;
     wire   [7:1] chain1;
@@ -105,5 +107,11 @@ module vudra_invchain (A, RESET_B, Y, C);
     vudra_c2r_1 join5 (.A(Y[5]), .B(Y[6]), .RESET_B(RESET_B), .Y(C[5]));
     vudra_c2r_1 join6 (.A(Y[6]), .B(Y[7]), .RESET_B(RESET_B), .Y(C[6]));
     vudra_c2r_1 join7 (.A(Y[7]), .B(Y[0]), .RESET_B(RESET_B), .Y(C[7]));
+
+    // propagate gates on pairs of outputs taken as rails
+    vudra_drprop_1 prop0 (.A_T(C[0]), .A_F(C[1]), .B_T(C[2]), .B_F(C[3]), .P_T(P_T[0]), .P_F(P_F[0]));
+    vudra_drprop_1 prop1 (.A_T(C[4]), .A_F(C[5]), .B_T(C[6]), .B_F(C[7]), .P_T(P_T[1]), .P_F(P_F[1]));
+    vudra_drprop_1 prop2 (.A_T(Y[0]), .A_F(Y[1]), .B_T(Y[2]), .B_F(Y[3]), .P_T(P_T[2]), .P_F(P_F[2]));
+    vudra_drprop_1 prop3 (.A_T(Y[4]), .A_F(Y[5]), .B_T(Y[6]), .B_F(Y[7]), .P_T(P_T[3]), .P_F(P_F[3]));
 
 endmodule

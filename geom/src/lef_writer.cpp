@@ -96,6 +96,16 @@ void write_lef(const Cell& cell, const std::string& path)
         for (const Rect& rect : rects)
             obstruction << "      " << lef_rect(rect) << "\n";
     }
+
+    // Every mcon is an obstruction, so that a router's own mcon on a pin keeps
+    // ct.2 from the cell's mcons, which the pin shapes do not show.
+    Region cuts = Region::of(cell, "mcon");
+    std::vector<Rect> cut_rects = cuts.rects();
+    if (!cut_rects.empty()) {
+        obstruction << "    LAYER mcon ;\n";
+        for (const Rect& rect : cut_rects)
+            obstruction << "      " << lef_rect(rect) << "\n";
+    }
     if (!obstruction.str().empty())
         out << "  OBS\n" << obstruction.str() << "  END\n";
 

@@ -33,8 +33,8 @@ XMNKBT KS B_T VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMNKBF KS B_F VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 
 * hold-spacer keeper
-XMPKT NP_T P_T VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.55 l=1.00
-XMPKF NP_F P_F VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.55 l=1.00
+XMPKT NP_T P_T VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1.00
+XMPKF NP_F P_F VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1.00
 
 * outputs with stacked pull-ups
 XMPOT1 OT NP_T VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.10 l=0.15

@@ -30,7 +30,7 @@ const std::string pfet_model = "sky130_fd_pr__pfet_01v8_hvt";
 constexpr Coord short_length   = 150;
 constexpr Coord long_length    = 1000;
 constexpr Coord pull_up_width  = 550;
-constexpr Coord keeper_p_width = 550;
+constexpr Coord keeper_p_width = 420;
 constexpr Coord keeper_n_width = 420;
 constexpr Coord foot_width     = 420;
 constexpr Coord output_p_width = 1100;
@@ -88,12 +88,13 @@ bool clash(const Rect& a, const Rect& b, Coord spacing, bool same_net)
     return gap(a.x0, a.x1, b.x0, b.x1) < spacing && gap(a.y0, a.y1, b.y0, b.y1) < spacing;
 }
 
+// li1 that is drawn before routing: contacts, pads, straps and rails
 struct Shapes {
     struct Entry {
         Rect rect;
         std::string net;
     };
-    std::vector<Entry> li, mcon, met1;
+    std::vector<Entry> li;
 };
 
 }  // namespace
@@ -439,22 +440,33 @@ private:
     // Diffusion
     // ------------------------------------------------------------------------
 
+    // A node takes the width of the widest gate beside it, and a node with
+    // no gate beside it the narrower of the nearest gates on either side.
     Coord item_width(const Strip& strip, std::size_t i) const
     {
         const auto& items = strip.items;
+        auto width_at = [&](std::size_t j) { return gate_in(items[j].at, strip.row)->device->width; };
         if (items[i].kind == Item::gate)
-            return gate_in(items[i].at, strip.row)->device->width;
-        Coord width = 0;
-        for (std::size_t j : {i - 1, i + 1})
-            if (j < items.size() && items[j].kind == Item::gate)
-                width = std::max(width, gate_in(items[j].at, strip.row)->device->width);
-        if (width == 0) {
-            // a node between two nodes takes the narrower neighbour
-            Coord left = i > 0 ? item_width(strip, i - 1) : 0;
-            Coord right = i + 1 < items.size() ? item_width(strip, i + 1) : 0;
-            width = left && right ? std::min(left, right) : std::max(left, right);
-        }
-        return width;
+            return width_at(i);
+
+        Coord beside = 0;
+        if (i > 0 && items[i - 1].kind == Item::gate)
+            beside = std::max(beside, width_at(i - 1));
+        if (i + 1 < items.size() && items[i + 1].kind == Item::gate)
+            beside = std::max(beside, width_at(i + 1));
+        if (beside)
+            return beside;
+
+        Coord left = 0, right = 0;
+        for (std::size_t j = i; j-- > 0 && !left;)
+            if (items[j].kind == Item::gate)
+                left = width_at(j);
+        for (std::size_t j = i + 1; j < items.size() && !right; ++j)
+            if (items[j].kind == Item::gate)
+                right = width_at(j);
+        if (!left && !right)
+            throw Error(where() + "strip at " + position_name(items[i].at) + " has no gate");
+        return left && right ? std::min(left, right) : std::max(left, right);
     }
 
     Coord item_x(const Item& item) const { return x_of(item.at) + item.shift; }
@@ -462,6 +474,7 @@ private:
     void draw_diffusion()
     {
         const Coord end = context_.rules("licon.1") / 2 + context_.rules("licon.5a");
+        const Coord wide_end = context_.rules("licon.1") / 2 + context_.rules("licon.5c");
         const Coord spacing = context_.rules("poly.4");
         for (const Strip& strip : plan_.strips) {
             const auto& items = strip.items;
@@ -477,7 +490,11 @@ private:
                     continue;
                 Coord x = item_x(items[i]);
                 Coord width = item_width(strip, i);
-                cell_.add("diff", Rect{x - end, y0, x + end, y0 + width});
+
+                // a narrow p contact has licon.5a only above its licon, so
+                // its diffusion reaches licon.5c past the licon on both x sides
+                Coord half = strip.row == Row::p && pdiff_bottom + width <= narrow_top ? wide_end : end;
+                cell_.add("diff", Rect{x - half, y0, x + half, y0 + width});
 
                 // a wide contact keeps poly.4 from a narrower gate beside it
                 for (std::size_t j : {i - 1, i + 1}) {
@@ -485,7 +502,7 @@ private:
                         continue;
                     const Placed* gate = gate_in(items[j].at, strip.row);
                     if (gate->device->width < width &&
-                        std::abs(x_of(items[j].at) - x) - gate->device->length / 2 - end < spacing)
+                        std::abs(x_of(items[j].at) - x) - gate->device->length / 2 - half < spacing)
                         throw Error(where() + "diffusion step at " + position_name(items[i].at) +
                                     " lies too close to the gate at " + track_name(items[j].at));
                 }
@@ -681,7 +698,6 @@ private:
 
     std::vector<Wire> wires_;
     std::map<Node, double> history_;
-    std::map<std::pair<int, Node>, double> history_cut_;
     double present_ = 1.0;
 
     Rect mcon_box(Coord x, int level) const

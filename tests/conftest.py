@@ -11,7 +11,7 @@ import klayout.db as db
 import pytest
 
 ROOT       = Path(__file__).resolve().parents[1]
-PROGRAMS   = ("vudra_geom_write", "vudra_inv_1", "vudra_tapvpwrvgnd_1")
+PROGRAMS   = ("vudra_geom_write", "vudra_inv_1", "vudra_tapvpwrvgnd_1", "vudra_drprop_1", "vudra_drprop_1_faults")
 MAGIC_DONE = "vudra magic script done"
 
 

@@ -224,7 +224,7 @@ def table_without(model, w_um, l_um):
 @pytest.mark.parametrize("model, w_um, l_um, device", [
     ("sky130_fd_pr__pfet_01v8_hvt", 0.55, 0.15, "MPU_NP_T_1"),
     ("sky130_fd_pr__nfet_01v8",     0.42, 1.00, "MKV_NP_T"),
-    ("sky130_fd_pr__pfet_01v8_hvt", 0.55, 1.00, "MKS_NP_T"),
+    ("sky130_fd_pr__pfet_01v8_hvt", 0.42, 1.00, "MKS_NP_T"),
     ("sky130_fd_pr__pfet_01v8_hvt", 1.10, 0.15, "MPO1_NP_T"),
     ("sky130_fd_pr__nfet_01v8",     0.42, 0.15, "MNO_NP_T"),
 ])

@@ -1,18 +1,16 @@
 // ----------------------------------------------------------------------------
 // vudra_drprop_1_faults.cpp    vudra_drprop_1 with a faulty floorplan
 // ----------------------------------------------------------------------------
-#include "template/gate.hpp"
+#include "../../cells/vudra_drprop_1/vudra_drprop_1.hpp"
 
 #include <algorithm>
 #include <iostream>
 #include <string>
 #include <vector>
 
-// The cell generator is compiled in with its main renamed, so that every
-// fault starts from the committed floorplan and follows its changes.
-#define main vudra_drprop_1_main
-#include "../../cells/vudra_drprop_1/vudra_drprop_1.cpp"
-#undef main
+using namespace vudra;
+using vudra_drprop_1::plan;
+using vudra_drprop_1::spec;
 
 namespace {
 

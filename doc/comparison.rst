@@ -50,13 +50,13 @@ sky130_fd_sc_hd__xor2_1.
 Figure             Unit  Corner        vudra_drprop_1  sky130_fd_sc_hd__xor2_1  Ratio
 =================  ====  ============  ==============  =======================  =====
 Area               um2   all           38.36           8.76                     4.38
-Delay, slowest     ns    tt_025C_1v80  0.425           0.228                    1.87
-Energy, mean       fJ    tt_025C_1v80  91.5            41.0                     2.23
-Energy, greatest   fJ    tt_025C_1v80  95.7            48.0                     1.99
-Leakage, greatest  pW    tt_025C_1v80  7.38            3.13                     2.36
-Delay, slowest     ns    ss_100C_1v60  0.679           0.318                    2.13
-Energy, mean       fJ    ss_100C_1v60  72.7            33.2                     2.19
-Energy, greatest   fJ    ss_100C_1v60  75.3            38.9                     1.94
+Delay, slowest     ns    tt_025C_1v80  0.404           0.228                    1.78
+Energy, mean       fJ    tt_025C_1v80  87.6            41.0                     2.14
+Energy, greatest   fJ    tt_025C_1v80  91.8            48.0                     1.91
+Leakage, greatest  pW    tt_025C_1v80  6.80            3.13                     2.17
+Delay, slowest     ns    ss_100C_1v60  0.642           0.318                    2.02
+Energy, mean       fJ    ss_100C_1v60  69.3            33.2                     2.09
+Energy, greatest   fJ    ss_100C_1v60  71.9            38.9                     1.85
 Leakage, greatest  pW    ss_100C_1v60  30.31           17.32                    1.75
 =================  ====  ============  ==============  =======================  =====
 
@@ -82,22 +82,22 @@ The leakage of vudra_drprop_1 in pW is listed below for every state.
 State                         tt_025C_1v80  ss_100C_1v60
 ============================  ============  ============
 A spacer, B spacer, P spacer  5.37          17.53
-A 0, B 0, P 0                 4.96          20.57
-A 0, B 1, P 1                 7.37          19.96
-A 1, B 0, P 1                 4.94          21.69
-A 1, B 1, P 0                 7.37          20.02
+A 0, B 0, P 0                 4.38          20.63
+A 0, B 1, P 1                 6.79          20.02
+A 1, B 0, P 1                 4.36          21.75
+A 1, B 1, P 0                 6.79          20.08
 A 0, B spacer, P spacer held  5.76          24.86
-A 0, B spacer, P 0 held       4.85          20.01
-A 0, B spacer, P 1 held       4.88          17.68
+A 0, B spacer, P 0 held       4.27          20.07
+A 0, B spacer, P 1 held       4.30          17.74
 A 1, B spacer, P spacer held  5.76          24.86
-A 1, B spacer, P 0 held       7.29          17.16
-A 1, B spacer, P 1 held       4.86          18.84
+A 1, B spacer, P 0 held       6.72          17.23
+A 1, B spacer, P 1 held       4.28          18.90
 A spacer, B 0, P spacer held  5.75          30.31
-A spacer, B 0, P 0 held       4.96          20.66
-A spacer, B 0, P 1 held       4.94          22.98
+A spacer, B 0, P 0 held       4.38          20.72
+A spacer, B 0, P 1 held       4.36          23.05
 A spacer, B 1, P spacer held  5.75          30.31
-A spacer, B 1, P 0 held       4.94          21.82
-A spacer, B 1, P 1 held       7.38          20.14
+A spacer, B 1, P 0 held       4.36          21.88
+A spacer, B 1, P 1 held       6.80          20.20
 ============================  ============  ============
 
 The leakage of sky130_fd_sc_hd__xor2_1 in pW is listed below for every state.

@@ -30,11 +30,14 @@ built yet will carry its test when it is built. The findings are listed below.
        off while the spacer pull-up is on. The keeper pull-down of vudra_c2r_1 runs through
        nfets gated by A and B and through the RESET_B foot. Each evaluating network must carry
        at least twice the current of the keeper branch that opposes it at ss.
-     - For vudra_c2r_1: tests/test_keeper.py on the schematic gives the pull-down 5.11 times
+     - For vudra_c2r_1: tests/test_keeper.py on the schematic gives the pull-down 5.04 times
        the keeper pfet at ss (8.14 at sf, 4.03 at fs), signoff logic passes at both corners,
        and the project's row c2r_reset takes Y from high to 0.1 vdd in 2.93 ns at most at
-       ss (limit 5 ns), in signoff run signoff/vudra_central.toml. The dual-rail cells are
-       not built yet.
+       ss (limit 5 ns), in signoff run signoff/vudra_central.toml. For vudra_drprop_1 the
+       same test gives each of the four pull-down paths 9.47 times the hold-spacer keeper at
+       ss (14.66 at sf, 7.15 at fs), and each pull-up meets only the leakage of the
+       hold-valid keeper, whose foot is off in spacer. The other dual-rail cells are not
+       built yet.
    * - 2
      - A pfet_01v8_hvt of W 0.42 / L 0.5 um stops ngspice at ss with a negative Dsub, and so do
        W 0.42 and 0.45 um with L from 0.45 to 0.6 um, while tt runs. Each ss run of a cell with
@@ -75,6 +78,7 @@ built yet will carry its test when it is built. The findings are listed below.
        off pfet_01v8 of W 1.0 um leaks 279 pA at tt, an hvt device 4.6 fA).
      - Two [[fault]] entries with one patch of the vudra_inv_1 generator. inv_svt_pullup_lvs
        fails lvs and inv_svt_pullup_leakage fails leakage_inv_1_tt (signoff faults check).
+       For the drawn vudra_drprop_1 the failing case does not hold, see finding 19.
    * - 6
      - If only A[1:0] is cycled, S[7:2] never becomes valid and DONE never rises, so EN stays
        high, the latches keep the first word, and S[1:0] makes 2 transitions instead of 8.
@@ -103,7 +107,9 @@ built yet will carry its test when it is built. The findings are listed below.
      - moderate
      - Area is reported as a ratio to the kit counterpart, and the goal is an adder bit within
        three times sky130_fd_sc_hd__fa_1.
-     - The kit comparison of the adder-bit cells, not built yet.
+     - vudra_drprop_1 is 24 sites wide (38.36 um2), 4.38 times sky130_fd_sc_hd__xor2_1, in
+       doc/comparison.rst (make compare on the extracted cells). The adder bit waits for
+       vudra_drcarry_1 and vudra_drsum_1.
    * - 10
      - A schematic vudra_drprop_1 in spacer leaks about 4.7 pA at tt, above the 3.2 pA of one
        fa_1 in state 000, and the datapath holds about 550 transistors against 224, so the
@@ -111,7 +117,9 @@ built yet will carry its test when it is built. The findings are listed below.
      - moderate
      - None, because the limit is the user's figure. It stays a stretch row that prints the
        miss. The levers are diffusion area, shared diffusion and fewer devices per rail.
-     - The chain_leak bench on the extracted vudra_rca8 at both corners, not built yet.
+     - The chain_leak bench on the extracted vudra_rca8 at both corners, not built yet. The
+       drawn vudra_drprop_1 leaks 5.36 pW in spacer at tt_025C_1v80 and 17.53 pW at
+       ss_100C_1v60 in the leakage bench of signoff run signoff/vudra_central.toml.
    * - 11
      - With a very weak keeper (L about 8 um, which finding 1 would otherwise have needed) the
        fall of B lifted the internal node of vudra_c2r_1 to 0.43 V and pulled Y down to
@@ -218,8 +226,10 @@ findings are listed below.
        last two 1.0 um long. In signoff run signoff/vudra_central.toml its highest state
        at tt_025C_1v80 is 6.20 pW against the 15 pW ceiling, with A and B high or with Y
        held high under B high, where the B pfet at NY, the reset pfet and the keeper pfet
-       all have their gate high and their drain low. The kit comparison of the dual-rail
-       cells is not built yet.
+       all have their gate high and their drain low. vudra_drprop_1 holds no pfet of
+       0.42 / 0.15 and its hold-spacer keeper is 0.42 / 1.00 (0.68 pA in doc/device_leakage.rst).
+       Its highest state at tt is 6.80 pW against the 20 pW ceiling, and doc/comparison.rst
+       sets it beside xor2_1 (3.13 pW at most).
 
 4 Findings of the C-element step
 ================================
@@ -248,3 +258,32 @@ One case came from the fault runs of vudra_c2r_1. It is listed below.
      - None to the design. The fault stays open in signoff/pending, and the project's own
        test runs the hold bench at sf and fs on the extracted cell.
      - The fault entry c2r_no_keeper_skewed, which tests/test_c2r_skewed.py catches.
+
+5 Findings of the dual-rail gate step
+=====================================
+
+One case came from a run of the drawn vudra_drprop_1 with one pull-up device
+exchanged. It is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - Finding 5 expected an hvt-to-svt exchange of any pull-up of vudra_drprop_1 to move its
+       leakage by 1.4 % at most, because every short pfet is on or stacked. That holds in
+       spacer, but not in a held state. With only B_T high and P_T held high, the three other
+       pfets of the NP_T stack are on and the pfet next to NP_T alone stands off the supply.
+       Exchanged for pfet_01v8 in the extracted netlist, it raised that state from 6.80 pW to
+       111 pW at tt_025C_1v80, against the 20 pW ceiling, while spacer did not move.
+     - moderate
+     - None to the design. The leakage rows of a dual-rail gate hold every held state, so
+       they would catch such an exchange in this cell. The svt fault stays on vudra_inv_1,
+       whose patch also changes the drawn implant.
+     - tests/test_drprop_svt.py runs both netlists in one operating point at tt and holds
+       the held state above the ceiling and the spacer within 1 %.

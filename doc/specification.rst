@@ -196,6 +196,8 @@ vudra_inv_1          Y = !A               3      1.44 x 3.33  nfet_01v8
                                                               1.10 / 0.15
 vudra_c2r_1          Y = C(A, B), Y = 0   12     5.76 x 3.33  13, section 5.2
                      while RESET_B = 0
+vudra_drprop_1       P = A xor B,         24     11.52 x      28, section 5.4
+                     dual-rail                   3.33
 vudra_tapvpwrvgnd_1  ntap in the n-well   1      0.48 x 3.33  none
                      to VPWR, ptap to
                      VGND
@@ -210,6 +212,9 @@ Cell                 Ports                       Signal pin tracks
 vudra_inv_1          A, Y, VPWR, VGND, VPB, VNB  A on k = 0, Y on k = 1
 vudra_c2r_1          A, B, RESET_B, Y, VPWR,     Y on k = 0, RESET_B on k = 3,
                      VGND, VPB, VNB              B on k = 5, A on k = 6
+vudra_drprop_1       A_T, A_F, B_T, B_F, P_T,    P_T on k = 0, B_F on k = 3,
+                     P_F, VPWR, VGND, VPB, VNB   A_T on k = 18, B_T on k = 19,
+                                                 A_F on k = 20, P_F on k = 23
 vudra_tapvpwrvgnd_1  VPWR, VGND                  none
 ===================  ==========================  ==============================
 
@@ -268,7 +273,7 @@ stack and the reset pfet meet only the leakage of the keeper's nfet branch.
 =============  ===================  ===========  ===========  ===========
 Network        Opposed by           ss           sf           fs
 =============  ===================  ===========  ===========  ===========
-Pull-down      XMPK                 5.11         8.14         4.03
+Pull-down      XMPK                 5.04         8.14         4.03
 Pull-up        XMNK branch          1.5e8        8.0e5        1.2e8
 Reset pfet     XMNK branch          7.4e7        2.2e6        5.8e7
 =============  ===================  ===========  ===========  ===========
@@ -301,7 +306,162 @@ RESET_B  A      B      Y         tt_025C_1v80    ss_100C_1v60
 0        1      1      0         2.73            11.49
 =======  =====  =====  ========  ==============  ==============
 
-5.3 Planned cells
+5.3 Hysteretic dual-rail gate
+-----------------------------
+
+Every dual-rail cell is built by one gate builder, template/src/gate.cpp, from
+the networks that its generator names. Each output rail Z has an inverting
+node NZ and the parts below. Sizes are W / L in um.
+
+==================  ==========================================  ===================
+Part                Devices                                     Conducts when
+==================  ==========================================  ===================
+Spacer-sensing      pfet_01v8_hvt 0.55 / 0.15, one for each     every input rail
+pull-up             input rail, in series from VPWR to NZ       is low
+Pull-down           the cell's own nfet_01v8 0.42 / 0.15        the inputs are
+                    network                                     valid and Z is true
+Hold-valid keeper   nfet_01v8 0.42 / 1.00 gated by Z from NZ    Z is high and an
+                    to the foot KS, and one nfet_01v8           input rail is high
+                    0.42 / 0.15 for each input rail from KS to
+                    VGND, the foot shared by both rails
+Hold-spacer keeper  pfet_01v8_hvt 0.42 / 1.00 gated by Z from   Z is low
+                    VPWR to NZ
+Output              two pfet_01v8_hvt 1.10 / 0.15 in series     always
+                    and one nfet_01v8 0.42 / 0.15, gated by NZ
+==================  ==========================================  ===================
+
+The sizes follow the off-state currents of doc/device_leakage.rst, written by
+``make device-leakage`` for every entry of the device table at both corners.
+At tt_025C_1v80 an off pfet_01v8_hvt with its gate high and its drain low draws
+2.26 pA from drain to body at 0.42 / 0.15, 1.43 pA at 0.55 / 0.15, 1.48 pA at
+1.10 / 0.15 and 0.68 pA at 0.42 / 1.00, against a few fA of channel current. No
+pfet of the gate is therefore drawn at 0.42 / 0.15, and the hold-spacer keeper
+takes the smallest entry. At ss_100C_1v60 the channel current of an off nfet
+dominates, and the 0.42 / 0.15 nfet draws 0.095 pA against 2.86 pA at
+0.55 / 0.15, so every short nfet is 0.42 um wide.
+
+The devices that sit with their gate high and their drain low follow from the
+structure. In spacer both output rails are low, so the lower pfet of each
+output pull-up has its gate (NZ) high and its drain (Z) low. Where one rail Z
+is high, the hold-spacer keeper of Z, the lower output pfet of the other rail,
+and every pull-up pfet of Z whose input rail is high are in that state. A
+pull-up pfet next to NZ sees the full swing, while one higher in the stack sees
+its drain float up to the node between the devices above it.
+
+The builder writes the netlist of its networks to build/netlist/CELL.spice and
+refuses a size that the device table does not hold. The generator gives a
+floorplan of n and p strips in which gates sit on the routing tracks
+(x = 0.24 + 0.48 k) and diffusion contacts on the site edges, and the builder
+refuses a floorplan whose gates are not exactly the devices of that netlist. A
+gate contact sits in the band from y = 1.21 to 1.75 um, or, where both p
+neighbours of the gate are uncontacted stack nodes, above the p diffusion,
+which leaves the band free for an n contact to rise to the tracks above.
+Where two strips end one track apart, the floorplan moves each end contact
+0.025 um towards its gate so that the strips keep difftap.3, and the licon of
+an n contact at a strip end sits 0.06 um above the diffusion edge (licon.5c). The builder routes every
+net on li1 running up and down and on met1 along tracks j = 1 to 7, with one
+li1 channel under the n row, by a cheapest-path search repeated with the cost
+of contested places raised until no two nets meet (negotiated congestion). A
+floorplan may name the tracks that a net can use. tests/test_gate.py holds the
+generated netlist to the structure of the table above and checks the refusals.
+
+5.4 vudra_drprop_1
+------------------
+
+vudra_drprop_1 is the dual-rail propagate gate, P = A xor B. Its rails are
+given below for each valid input code.
+
+=====  =====  =====  =====  =====  =====
+A_T    A_F    B_T    B_F    P_T    P_F
+=====  =====  =====  =====  =====  =====
+1      0      0      1      1      0
+0      1      1      0      1      0
+1      0      1      0      0      1
+0      1      0      1      0      1
+=====  =====  =====  =====  =====  =====
+
+A rail rises only when both inputs are valid and its code is present, and
+falls only when every input rail is low. In every other state both rails hold,
+and no input pair ever has both rails high. The pull-down is shared by the two
+rails: nfets gated by A_T and A_F pull the nodes XT and XF to VGND, and pass
+nfets gated by B_T and B_F steer them to NP_T or NP_F, as listed below.
+
+======  =====  ===========  ===============
+Device  Gate   Between      Term
+======  =====  ===========  ===============
+XMNAT   A_T    XT, VGND     A_T
+XMNAF   A_F    XF, VGND     A_F
+XMNTF   B_F    NP_T, XT     P_T = A_T.B_F
+XMNFT   B_T    NP_T, XF     P_T = A_F.B_T
+XMNTT   B_T    NP_F, XT     P_F = A_T.B_T
+XMNFF   B_F    NP_F, XF     P_F = A_F.B_F
+======  =====  ===========  ===============
+
+From VPWR the pull-up of NP_T is gated by B_F, A_T, A_F and B_T, and that of
+NP_F by A_F, B_T, B_F and A_T, which is the order in which the pass nfets sit
+under them. The cell is 24 sites wide (38.36 um2) and holds the 28 devices of
+cells/vudra_drprop_1/vudra_drprop_1.cdl. From left to right the p row holds
+the P_T output stage, the hold-spacer keeper of NP_T, both pull-up stacks
+around one VPWR contact, the keeper of NP_F and the P_F output stage. The n row
+holds the output nfets at the ends, the two long hold-valid keepers under the
+long pfets, the six pull-down nfets under the stacks and the four foot nfets,
+one beside the P_T keeper and three beside the P_F keeper. XT runs in the li1
+channel under the n row, XF on track 1, NP_T and NP_F on track 2, the foot KS
+on track 5 over the long keepers, A_F on track 3, B_F on track 4, and A_T and
+B_T on tracks 6 and 7.
+
+The ratios of the keeper rule at the trip point of the output stage (0.738 V at
+ss_100C_1v60) are given below from tests/test_keeper.py on the schematic. The
+four pull-down paths and the two rails give the same figures. A pull-up meets
+only the leakage of the hold-valid keeper, whose foot is off in spacer.
+
+==================  =================  ===========  ===========  ===========
+Network             Opposed by         ss           sf           fs
+==================  =================  ===========  ===========  ===========
+Pull-down path      hold-spacer        9.47         14.66        7.15
+                    keeper
+Pull-up             hold-valid keeper  3.7e7        1.9e5        3.0e7
+==================  =================  ===========  ===========  ===========
+
+The leakage of the drawn cell in each stable state is given below in pW, as
+the bench named leakage printed it in ``signoff run signoff/vudra_central.toml``.
+Each state but spacer is simulated with both outputs hinted to their levels
+(section 9), because in a valid state the rail that stays low is held by its
+own keeper.
+
+======================  =====  =====  ==============  ==============
+Inputs high             P_T    P_F    tt_025C_1v80    ss_100C_1v60
+======================  =====  =====  ==============  ==============
+none (spacer)           0      0      5.36            17.53
+A_T, B_F                1      0      4.36            21.75
+A_F, B_T                1      0      6.79            20.02
+A_T, B_T                0      1      6.79            20.09
+A_F, B_F                0      1      4.38            20.64
+A_T                     0      0      5.76            24.86
+A_T                     1      0      4.28            18.90
+A_T                     0      1      6.72            17.23
+A_F                     0      0      5.76            24.86
+A_F                     1      0      4.30            17.74
+A_F                     0      1      4.27            20.07
+B_T                     0      0      5.75            30.32
+B_T                     1      0      6.80            20.20
+B_T                     0      1      4.36            21.88
+B_F                     0      0      5.75            30.31
+B_F                     1      0      4.36            23.05
+B_F                     0      1      4.38            20.72
+======================  =====  =====  ==============  ==============
+
+The states at 6.7 to 6.8 pW at tt are those in which the pull-up pfet next to
+the high rail's node has its gate high (B_T with P_T high, A_T with P_F high).
+
+doc/comparison.rst, written by ``make compare``, sets the extracted cell beside
+the extracted sky130_fd_sc_hd__xor2_1 in the same ngspice runs. The cell takes
+4.38 times the area of xor2_1, its slowest delay is 0.404 ns at tt_025C_1v80
+against 0.228 ns, its four-phase cycle draws 87.6 fJ against 41.0 fJ for a
+pulse of the kit cell, and its greatest leakage is 6.80 pW at tt against
+3.13 pW.
+
+5.5 Planned cells
 -----------------
 
 The cells below are planned and not yet built.
@@ -309,7 +469,6 @@ The cells below are planned and not yet built.
 ===================  ========================================================
 Cell                 Function
 ===================  ========================================================
-vudra_drprop_1       P = A xor B, dual-rail
 vudra_drcarry_1      CO = P ? CI : A, dual-rail
 vudra_drsum_1        S = P xor CI, dual-rail
 vudra_cd2_1          D = C(valid(A), valid(B)) for two dual-rail bits
@@ -319,7 +478,7 @@ vudra_conb_1         HI = 1, LO = 0
 vudra_fill_1         rails, wells and implants only
 ===================  ========================================================
 
-5.4 Planned blocks
+5.6 Planned blocks
 ------------------
 
 The proof blocks below are planned and not yet built.
@@ -423,9 +582,14 @@ rails with met4 straps, and VPB and VNB are joined to VPWR and VGND. The
 detailed router runs with a fixed seed, and placement has no seed of its own.
 
 The first block, vudra_invchain, holds 64 vudra_inv_1 in eight chains of
-eight and eight vudra_c2r_1, each joining the outputs of two neighbouring
-chains under one RESET_B, so that it uses every row cell. It has ports on all
-four sides and eight rows in a die of 42.24 x 39.96 um.
+eight, eight vudra_c2r_1, each joining the outputs of two neighbouring chains
+under one RESET_B, and four vudra_drprop_1 that take groups of four chain or
+C-element outputs as their input rails, so that it uses every row cell. It has
+ports on all four sides and eight rows in a die of 46.08 x 39.96 um.
+
+The cell LEF lists every mcon of a cell as an obstruction. The pins show li1
+and met1 only, and without the cut obstructions the router placed its own mcon
+on the P_T pin of vudra_drprop_1 0.12 um from the cell's mcon, against ct.2.
 
 8 Views
 =======

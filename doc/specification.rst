@@ -451,8 +451,21 @@ B_F                     1      0      4.36            23.05
 B_F                     0      1      4.38            20.72
 ======================  =====  =====  ==============  ==============
 
-The states at 6.7 to 6.8 pW at tt are those in which the pull-up pfet next to
-the high rail's node has its gate high (B_T with P_T high, A_T with P_F high).
+The pfets that sit with their gate high and their drain low are listed below
+for each kind of state, by their names in the CDL. The states at 6.7 to 6.8 pW
+at tt are those in which the pull-up pfet next to the high rail's node has its
+gate high. A pull-up pfet higher in the stack with its gate high has its drain
+on an inner node, which floats up to about 0.4 V at tt, and is not listed.
+
+=================================  ===================================
+State                              Gate high, drain low
+=================================  ===================================
+P_T and P_F low                    XMPOT2, XMPOF2
+P_T high, B_T high                 XMPT4, XMPKT, XMPOF2
+P_T high, B_T low                  XMPKT, XMPOF2
+P_F high, A_T high                 XMPF4, XMPKF, XMPOT2
+P_F high, A_T low                  XMPKF, XMPOT2
+=================================  ===================================
 
 doc/comparison.rst, written by ``make compare``, sets the extracted cell beside
 the extracted sky130_fd_sc_hd__xor2_1 in the same ngspice runs. The cell takes

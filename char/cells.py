@@ -15,7 +15,7 @@ EDGES    = ("rise", "fall")
 
 # statetable letters: inputs and current state, then next state
 CURRENT  = {"L": 0, "H": 1, "-": None}
-NEXT     = {"L": 0, "H": 1, "N": None}
+NEXT     = {"L": 0, "H": 1, "N": None, "X": "X"}
 
 
 def parse(function, inputs):
@@ -177,7 +177,7 @@ class Cell:
 
     def read(self, data):
         where = str(self.source)
-        known = {"physical", "input", "output", "arc", "statetable", "stable"}
+        known = {"physical", "input", "output", "arc", "statetable", "stable", "legal"}
         if set(data) - known:
             raise CharError(f"{where}: unknown entries {', '.join(sorted(set(data) - known))}")
         self.physical = bool(data.get("physical", False))
@@ -186,10 +186,11 @@ class Cell:
         self.tables = [Statetable(table["inputs"], table["nodes"], table["table"], f"{where}: statetable {k + 1}")
                        for k, table in enumerate(data.get("statetable", []))]
         self.nodes = [node for table in self.tables for node in table.nodes]
+        self.legal = data.get("legal")
         self.arcs = []
         if self.physical:
-            if self.inputs or self.outputs or self.tables or data.get("arc"):
-                raise CharError(f"{where}: a physical cell has no pins, statetables or arcs")
+            if self.inputs or self.outputs or self.tables or data.get("arc") or "legal" in data:
+                raise CharError(f"{where}: a physical cell has no pins, statetables, arcs or legal condition")
             return
         if not (self.inputs and self.outputs and data.get("arc")):
             raise CharError(f"{where}: a logic cell needs inputs, outputs and arcs")
@@ -208,6 +209,7 @@ class Cell:
                 parse(function, self.inputs + self.nodes)
             except CharError as error:
                 raise CharError(f"{where}: output {pin}: {error}")
+        self.read_legal(where)
 
         # arcs
         for arc in data["arc"]:
@@ -239,6 +241,7 @@ class Cell:
         else:
             self.stable = [dict(zip(self.inputs, values))
                            for values in itertools.product((0, 1), repeat=len(self.inputs))]
+            self.stable = [state for state in self.stable if self.is_legal(state)]
         for values in itertools.product((0, 1), repeat=len(self.inputs)):
             vector = dict(zip(self.inputs, values))
             nodes = self.forced(vector)
@@ -252,6 +255,27 @@ class Cell:
             self.transitions(arc)
         self.check_covered(where)
 
+    def read_legal(self, where):
+        if self.legal is not None:
+            if not isinstance(self.legal, str):
+                raise CharError(f"{where}: legal must be a Liberty expression in quotes")
+            try:
+                parse(self.legal, self.inputs + self.nodes)
+            except CharError as error:
+                raise CharError(f"{where}: legal: {error}")
+
+        # an unknown next state is allowed only where the cell is never driven
+        signals = self.inputs + self.nodes
+        states = [dict(zip(signals, values)) for values in itertools.product((0, 1), repeat=len(signals))]
+        states = [state for state in states if self.is_legal(state)]
+        if not states:
+            raise CharError(f"{where}: legal '{self.legal}' holds in no state")
+        for state in states:
+            self.advance(state)
+
+    def is_legal(self, state):
+        return self.legal is None or evaluate(self.legal, state)
+
     def read_stable(self, listed, where):
         if not listed:
             raise CharError(f"{where}: a cell with a statetable must list its stable states")
@@ -263,6 +287,8 @@ class Cell:
             if any(isinstance(value, bool) or value not in (0, 1) for value in entry.values()):
                 raise CharError(f"{where}: stable state {entry} must give every level as 0 or 1")
             state = {name: entry[name] for name in signals}
+            if not self.is_legal(state):
+                raise CharError(f"{where}: stable state {when(state)} is not legal ({self.legal})")
             if state in found:
                 raise CharError(f"{where}: stable state {when(state)} is listed twice")
             if self.advance(state) != state:
@@ -279,6 +305,10 @@ class Cell:
         following = dict(state)
         for table in self.tables:
             following.update(table.next(state, f"{self.source}: statetable"))
+        unknown = [node for node in self.nodes if following[node] == "X"]
+        if unknown:
+            raise CharError(f"{self.source}: the statetable leaves {', '.join(unknown)} unknown in state "
+                            f"{when(state)}, which is legal")
         return following
 
     def settle(self, state):
@@ -293,10 +323,14 @@ class Cell:
         return {pin: state[pin] for pin in self.inputs}
 
     def forced(self, vector):
-        """Node state that the input vector sets from any node state, or None."""
-        reached = {tuple(self.settle(dict(vector, **dict(zip(self.nodes, values))))[node] for node in self.nodes)
-                   for values in itertools.product((0, 1), repeat=len(self.nodes))}
-        return dict(zip(self.nodes, reached.pop())) if len(reached) == 1 else None
+        """Node state that the input vector sets from any legal node state, or None."""
+        starts = [dict(vector, **dict(zip(self.nodes, values)))
+                  for values in itertools.product((0, 1), repeat=len(self.nodes))]
+        reached = {tuple(self.settle(state).items()) for state in starts if self.is_legal(state)}
+        if len(reached) != 1:
+            return None
+        state = dict(reached.pop())
+        return {node: state[node] for node in self.nodes} if self.is_legal(state) else None
 
     def output(self, pin, state):
         return evaluate(self.outputs[pin], state)
@@ -315,13 +349,18 @@ class Cell:
         return when(named)
 
     def toggle(self, state, pin):
-        return self.settle(dict(state, **{pin: 1 - state[pin]}))
+        """State after the pin moves, or None where the move or its outcome is not legal."""
+        moved = dict(state, **{pin: 1 - state[pin]})
+        if not self.is_legal(moved):
+            return None
+        reached = self.settle(moved)
+        return reached if self.is_legal(reached) else None
 
     def check_closed(self, where):
         for state in self.stable:
             for pin in self.inputs:
                 reached = self.toggle(state, pin)
-                if reached not in self.stable:
+                if reached is not None and reached not in self.stable:
                     raise CharError(f"{where}: {pin} moving in state {when(state)} reaches {when(reached)}, "
                                     "which is not listed as stable")
 
@@ -329,6 +368,8 @@ class Cell:
         for state in self.stable:
             for pin in self.inputs:
                 after = self.toggle(state, pin)
+                if after is None:
+                    continue
                 for output in self.outputs:
                     before_level, after_level = self.output(output, state), self.output(output, after)
                     if before_level == after_level:
@@ -348,10 +389,14 @@ class Cell:
         source, sink = arc["from"], arc["to"]
         label = f"{self.name}: arc {source} -> {sink}" + (f" when {arc['when']}" if arc["when"] else "")
         found = []
+        refused = 0
         for state in self.stable:
             if arc["when"] is not None and not evaluate(arc["when"], state):
                 continue
             after = self.toggle(state, source)
+            if after is None:
+                refused += 1
+                continue
             before_level, after_level = self.output(sink, state), self.output(sink, after)
             if before_level == after_level:
                 continue
@@ -362,8 +407,11 @@ class Cell:
             edge = "rise" if output_rises else "fall"
             if arc["edge"] in (None, edge):
                 found.append({"before": state, "after": after, "edge": edge, "input_rises": input_rises})
+        if not found and arc["when"] is not None and not any(evaluate(arc["when"], state) for state in self.stable):
+            raise CharError(f"{label}: when holds in no legal stable state")
         if not found:
-            raise CharError(f"{label}: input {source} never moves {sink}" + (f" to {arc['edge']}" if arc["edge"] else ""))
+            raise CharError(f"{label}: input {source} never moves {sink}" + (f" to {arc['edge']}" if arc["edge"] else "")
+                            + (f"; {refused} of its moves that when allows leave the legal states" if refused else ""))
         edges = {item["edge"] for item in found}
         if arc["edge"] is None and edges != set(EDGES):
             raise CharError(f"{label}: {sink} only {edges.pop()}s, so the arc must name that edge")
@@ -393,6 +441,8 @@ class Cell:
                 return steps[::-1]
             for pin in self.inputs:
                 reached = self.toggle(state, pin)
+                if reached is None:
+                    continue
                 key = tuple(reached.items())
                 if key not in parents:
                     parents[key] = tuple(state.items())

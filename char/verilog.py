@@ -182,7 +182,7 @@ def delay_table(timing, kind, templates, what):
 # ----------------------------------------------------------------------------
 
 UDP_LEVELS = {"L": "0", "H": "1", "-": "?"}
-UDP_NEXT   = {"L": "0", "H": "1", "N": "-"}
+UDP_NEXT   = {"L": "0", "H": "1", "N": "-", "X": "x"}
 
 
 def compact(text):
@@ -202,9 +202,16 @@ def check_statetables(group, cell, what):
             raise CharError(f"{what}: statetable of {' '.join(table.nodes)} differs from the description")
 
 
+def read_nodes(table, node):
+    """The other nodes of the table whose current state some row reads."""
+    own = table.nodes.index(node)
+    return [name for k, name in enumerate(table.nodes)
+            if k != own and any(current[k] != "-" for _, current, _ in table.rows)]
+
+
 def primitive(cell, table, node):
-    """A UDP for one node: the table inputs and the other nodes, then the node itself."""
-    others = [name for name in table.nodes if name != node]
+    """A UDP for one node: the table inputs and the other nodes it reads, then the node itself."""
+    others = read_nodes(table, node)
     columns = table.inputs + others
     widths = [max(len(name), 1) for name in columns]
     own = table.nodes.index(node)
@@ -304,7 +311,7 @@ def model(library, templates, cell, lib_path):
         lines.append("")
         for table in cell.tables:
             for node in table.nodes:
-                others = [name for name in table.nodes if name != node]
+                others = read_nodes(table, node)
                 lines.append(f"    {cell.name}_{node} node_{node} ({', '.join([node] + table.inputs + others)});")
 
     # logic

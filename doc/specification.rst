@@ -388,6 +388,12 @@ Leakage is written for every stable state. A held state is bistable, so it is
 simulated in a deck of its own, with a 1 kohm hint from each output to the rail
 it is held at (section 9).
 
+A dual-rail cell also gives a legal condition on its inputs and nodes. An
+illegal state is never simulated, used as a side state or given a leakage
+figure, and a move into an illegal state is not an arc. The statetable gives
+an unknown next state (X) for an illegal input pair, and the Verilog model
+gives x.
+
 The specify delays of the Verilog models are taken by char/verilog.py from the
 tt_025C_1v80 Liberty file at input slew 0.04 ns and load 0.002 pF. A
 state-holding cell is modelled with one user-defined primitive for each node

@@ -244,15 +244,15 @@ def c2r_next(a, b, reset_b, y):
     return a if a == b else y
 
 
-def described(tmp_path, change=None):
-    text = C2R_DESCRIPTION.read_text()
+def described(tmp_path, change=None, name=C2R_NAME):
+    text = (ROOT / "cells" / name / f"{name}.char.toml").read_text()
     if change:
         assert text.count(change[0]) == 1, f"'{change[0]}' is not found once in the description"
         text = text.replace(*change)
-    folder = tmp_path / "cells" / C2R_NAME
+    folder = tmp_path / "cells" / name
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{C2R_NAME}.char.toml").write_text(text)
-    return Cell(tmp_path, C2R_NAME)
+    (folder / f"{name}.char.toml").write_text(text)
+    return Cell(tmp_path, name)
 
 
 def test_c2r_statetable_follows_the_c_element():
@@ -464,24 +464,28 @@ def test_liberty_incomplete_table():
 
 
 def test_liberty_read_without_warning(tmp_path):
-    # the writer's statetable, internal pin and conditional arcs, in both readers
-    path = synthetic.write_library(tmp_path / "both.lib", ROOT, ["vudra_inv_1", C2R_NAME])
+    # the writer's statetables, internal pins and conditional arcs, in both readers
+    path = synthetic.write_library(tmp_path / "all.lib", ROOT, ["vudra_inv_1", C2R_NAME, PROP_NAME])
     for tool in ("sta", "yosys"):
         assert shutil.which(tool), f"{tool} is not on PATH"
 
     script = tmp_path / "read.tcl"
-    script.write_text(f"read_liberty {path}\nreport_lib_cell vudra__tt_025C_1v80/vudra_c2r_1\nputs \"arcs read\"\nexit\n")
+    script.write_text(f"read_liberty {path}\nreport_lib_cell vudra__tt_025C_1v80/vudra_c2r_1\n"
+                      f"report_lib_cell vudra__tt_025C_1v80/vudra_drprop_1\nputs \"arcs read\"\nexit\n")
     sta = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True,
                          stdin=subprocess.DEVNULL)
     log = sta.stdout + sta.stderr
     assert sta.returncode == 0 and "arcs read" in log, log
     assert not re.search(r"warning|error", log, re.I), log
     assert re.findall(r"^ (\w+) -> Y$", log, re.MULTILINE) == ["A", "A", "B", "B", "RESET_B", "RESET_B"], log
+    rails = re.findall(r"^ (\w+) -> (P_T|P_F)\n  combinational\n  when (.*)\n  (\^ -> \^|v -> v)$", log, re.MULTILINE)
+    assert [(source, sink, edge) for source, sink, _, edge in rails] == [
+        (source, sink, edge) for sink in ("P_T", "P_F") for edge in ("^ -> ^", "v -> v") for source in PROP_RAILS], log
 
     yosys = subprocess.run(["yosys", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True,
                            stdin=subprocess.DEVNULL)
     log = yosys.stdout + yosys.stderr
-    assert yosys.returncode == 0 and "Imported 2 cell types" in log, log
+    assert yosys.returncode == 0 and "Imported 3 cell types" in log, log
     assert not re.search(r"warning|error", log, re.I), log
 
 
@@ -588,3 +592,250 @@ def test_c2r_delays(c2r_tt, tmp_path):
     assert rise == pytest.approx(values["a_rise"] * 1e9, rel=0.02)
     assert fall == pytest.approx(values["a_fall"] * 1e9, rel=0.02)
     assert reset == pytest.approx(max(resets), rel=0.02)
+
+
+# ----------------------------------------------------------------------------
+# legal condition on the and-or test cell
+# ----------------------------------------------------------------------------
+
+CASES         = ROOT / "tests" / "cases" / "legal"
+ANDOR         = "case_andor"
+ANDOR_NETLIST = CASES / f"{ANDOR}.spice"
+
+
+def pwl_level(wave, moment):
+    """Level of a pwl list of 'time value' pairs at a moment, by straight lines."""
+    words = wave.split()
+    points = [(float(words[k].rstrip("n")), float(words[k + 1])) for k in range(0, len(words), 2)]
+    for (start, low), (end, high) in zip(points, points[1:]):
+        if start <= moment <= end:
+            return low if end == start else low + (high - low) * (moment - start) / (end - start)
+    return points[-1][1]
+
+
+def driven_vectors(text, vdd):
+    """Every input vector that the deck drives, at each pwl corner of every transient and at each op."""
+    found = []
+    waves, levels = {}, {}
+    for line in text.splitlines():
+        wave = re.match(r"alter @vin_(\w+)\[pwl\] = \[ (.*) \]$", line)
+        level = re.match(r"alter vin_(\w+) dc = (\S+)$", line)
+        if wave:
+            waves[wave.group(1)] = wave.group(2)
+        elif level:
+            levels[level.group(1)] = float(level.group(2))
+        elif line.startswith("tran "):
+            moments = sorted({float(word.rstrip("n")) for wave in waves.values() for word in wave.split()[::2]})
+            found += [{pin: int(pwl_level(wave, moment) > vdd / 2) for pin, wave in waves.items()} for moment in moments]
+        elif line == "op":
+            found.append({pin: int(value > vdd / 2) for pin, value in levels.items()})
+    return found
+
+
+def test_legal_side_states():
+    cell = Cell(CASES, ANDOR)
+    assert sorted(map(when, cell.states())) == sorted(["!A & !B & !C", "!A & !B & C", "!A & B & !C",
+                                                       "A & !B & !C", "A & !B & C", "A & B & !C"])
+    found = [(when(item["before"]), item["edge"]) for item in cell.transitions(cell.arcs[0])]
+    assert found == [("!A & !B & C", "rise"), ("!A & B & !C", "rise"), ("A & !B & C", "fall"), ("A & B & !C", "fall")]
+
+
+@pytest.mark.parametrize("order", [(1.0, 3.0, 4.0, 2.0), (3.0, 1.0, 2.0, 4.0)], ids=["later", "earlier"])
+def test_legal_slowest_of_two(order, monkeypatch, tmp_path):
+    # A -> Y has two legal side states for each edge; B and C high together is
+    # never driven, in a transient or in a leakage state.
+    cell = Cell(CASES, ANDOR)
+    vdd = TT["vdd"]
+    decks = []
+    figures = stand_in(cell, vdd, order, 0)
+
+    def run(text, folder, name):
+        decks.append(text)
+        return figures(text, folder, name)
+
+    monkeypatch.setattr(characterise, "run", run)
+    point = [(2, 2, (grid.SLEWS[2], grid.LOADS[2]))]
+    result = characterise.characterise(ANDOR, "tt_025C_1v80", ANDOR_NETLIST, tmp_path, root=CASES, points=point)
+    edges = result["arcs"][0]["edges"]
+    assert edges["rise"]["delay"][(2, 2)] == pytest.approx(0.3)
+    assert edges["fall"]["delay"][(2, 2)] == pytest.approx(0.4)
+    assert edges["fall"]["transition"][(2, 2)] == pytest.approx(0.4)
+    assert result["arcs"][1]["edges"]["rise"]["delay"][(2, 2)] == pytest.approx(0.1)
+
+    assert len(decks) == 1
+    vectors = driven_vectors(decks[0], vdd)
+    assert len(vectors) > 6 and all(set(vector) == {"A", "B", "C"} for vector in vectors)
+    assert not [vector for vector in vectors if vector["B"] and vector["C"]]
+    assert sorted(map(when, (state for state, _ in result["leakage"]))) == sorted(map(when, cell.states()))
+
+
+def test_legal_netlist_missing(tmp_path):
+    with pytest.raises(CharError, match=r"extracted netlist .*absent\.spice is missing"):
+        characterise.characterise(ANDOR, "tt_025C_1v80", tmp_path / "absent.spice", tmp_path, root=CASES)
+
+
+# ----------------------------------------------------------------------------
+# vudra_drprop_1 description
+# ----------------------------------------------------------------------------
+
+PROP_NAME  = "vudra_drprop_1"
+PROP_RAILS = ("A_T", "A_F", "B_T", "B_F")
+PROP_ROWS  = ("L L L L : - - : L L, H L L H : - - : H N, L H H L : - - : H N, H L H L : - - : N H, "
+              "L H L H : - - : N H, H L L L : - - : N N, L H L L : - - : N N, L L H L : - - : N N, "
+              "L L L H : - - : N N, H H - - : - - : X X, - - H H : - - : X X")
+
+
+def prop_legal(a_t, a_f, b_t, b_f, ip_t, ip_f):
+    return not (a_t and a_f) and not (b_t and b_f) and not (ip_t and ip_f)
+
+
+def prop_next(a_t, a_f, b_t, b_f, ip_t, ip_f):
+    """The gate written out apart from any statetable reader: each rail set by its code, cleared by the spacer."""
+    if not (a_t or a_f or b_t or b_f):
+        return 0, 0
+    valid = (a_t or a_f) and (b_t or b_f)
+    true = valid and ((a_t and b_f) or (a_f and b_t))
+    false = valid and ((a_t and b_t) or (a_f and b_f))
+    return int(bool(true) or ip_t), int(bool(false) or ip_f)
+
+
+def prop_states():
+    for values in itertools.product((0, 1), repeat=6):
+        yield dict(zip(PROP_RAILS + ("IP_T", "IP_F"), values)), values
+
+
+def test_prop_statetable_follows_the_rails():
+    cell = Cell(ROOT, PROP_NAME)
+    assert cell.nodes == ["IP_T", "IP_F"] and cell.outputs == {"P_T": "IP_T", "P_F": "IP_F"}
+    assert cell.tables[0].text() == PROP_ROWS
+    checked = 0
+    for state, values in prop_states():
+        if not prop_legal(*values[:4], 0, 0):
+            assert cell.tables[0].next(state) == {"IP_T": "X", "IP_F": "X"}, when(state)
+        elif prop_legal(*values):
+            following = cell.settle(state)
+            assert (following["IP_T"], following["IP_F"]) == prop_next(*values), when(state)
+            checked += 1
+    assert checked == 27
+
+
+def test_prop_stable_states():
+    cell = Cell(ROOT, PROP_NAME)
+    expected = [state for state, values in prop_states() if prop_legal(*values) and prop_next(*values) == values[4:]]
+    assert sorted(map(when, cell.states())) == sorted(map(when, expected))
+    assert len(expected) == 17
+    assert [when(state) for state in cell.states() if cell.forced(cell.vector(state)) is not None] == [
+        "!A_T & !A_F & !B_T & !B_F & !IP_T & !IP_F"]
+
+
+def test_prop_side_states():
+    # a rail rises from the state in which only its partner rail is high, and
+    # falls from the held state in which only the moving rail is high
+    cell = Cell(ROOT, PROP_NAME)
+    partners = {"P_T": {"A_T": "B_F", "A_F": "B_T", "B_T": "A_F", "B_F": "A_T"},
+                "P_F": {"A_T": "B_T", "A_F": "B_F", "B_T": "A_T", "B_F": "A_F"}}
+    found = set()
+    for arc in cell.arcs:
+        source, sink = arc["from"], arc["to"]
+        items = cell.transitions(arc)
+        assert len(items) == 1, (source, sink, arc["edge"])
+        before = items[0]["before"]
+        high = partners[sink][source] if arc["edge"] == "rise" else source
+        node = "I" + sink
+        assert before == dict({rail: int(rail == high) for rail in PROP_RAILS},
+                              IP_T=int(arc["edge"] == "fall" and node == "IP_T"),
+                              IP_F=int(arc["edge"] == "fall" and node == "IP_F")), (source, sink, arc["edge"])
+        found.add((source, sink, arc["edge"]))
+    assert len(found) == 16
+
+
+def test_prop_set_up_stays_legal():
+    # every vector of a set-up and every state it passes through is legal
+    cell = Cell(ROOT, PROP_NAME)
+    for arc in cell.arcs:
+        for item in cell.transitions(arc):
+            steps = cell.path(item["before"])
+            state = dict(steps[0], **cell.forced(steps[0]))
+            assert steps[0] == dict.fromkeys(PROP_RAILS, 0)
+            for vector in steps[1:]:
+                assert prop_legal(*vector.values(), 0, 0), vector
+                state = cell.settle(dict(state, **vector))
+                assert prop_legal(*(state[name] for name in PROP_RAILS + ("IP_T", "IP_F"))), when(state)
+            assert state == item["before"]
+            assert prop_legal(*(item["after"][name] for name in PROP_RAILS + ("IP_T", "IP_F")))
+
+
+PROP_ARC_A_T_RISE = 'from  = "A_T"\nto    = "P_T"\nsense = "positive_unate"\nedge  = "rise"\nwhen  = "B_F"'
+PROP_LEGAL        = 'legal = "!(A_T & A_F) & !(B_T & B_F) & !(IP_T & IP_F)"'
+PROP_HELD_F       = "{ A_T = 1, A_F = 0, B_T = 0, B_F = 0, IP_T = 0, IP_F = 1 },"
+
+
+@pytest.mark.parametrize("change, message", [
+    ((PROP_LEGAL, 'legal = "!(A_T & A_F) & !(B_T & B_F & !(IP_T & IP_F)"'), r"legal: cannot read function"),
+    ((PROP_LEGAL, 'legal = "!(A_T & A_F) & !(B_T & B_X) & !(IP_T & IP_F)"'), r"legal: function .* names B_X, which is no input"),
+    ((PROP_LEGAL, "legal = 1"), r"legal must be a Liberty expression in quotes"),
+    ((PROP_LEGAL, 'legal = "A_T & !A_T"'), r"legal 'A_T & !A_T' holds in no state"),
+    ((PROP_LEGAL, 'legal = "!(A_T & A_F) & !(IP_T & IP_F)"'),
+     r"leaves IP_T, IP_F unknown in state !A_T & !A_F & B_T & B_F & !IP_T & !IP_F, which is legal"),
+    ((PROP_LEGAL + "\n", ""), r"leaves IP_T, IP_F unknown in state !A_T & !A_F & B_T & B_F & !IP_T & !IP_F, which is legal"),
+    (('"H  L  L  L  :  -  -  :  N  N",', '"H  L  L  L  :  -  -  :  X  N",'),
+     r"leaves IP_T unknown in state A_T & !A_F & !B_T & !B_F & !IP_T & !IP_F, which is legal"),
+    ((PROP_HELD_F, "{ A_T = 1, A_F = 0, B_T = 0, B_F = 0, IP_T = 1, IP_F = 1 },"),
+     r"stable state A_T & !A_F & !B_T & !B_F & IP_T & IP_F is not legal"),
+    ((PROP_HELD_F, ""), r"B_T moving in state A_T & !A_F & B_T & !B_F & !IP_T & IP_F reaches A_T & !A_F & !B_T & !B_F "
+                        r"& !IP_T & IP_F, which is not listed"),
+    ((PROP_ARC_A_T_RISE, PROP_ARC_A_T_RISE.replace('"B_F"', '"A_F & B_F"')),
+     r"input A_T never moves P_T to rise; 1 of its moves that when allows leave the legal states"),
+    ((PROP_ARC_A_T_RISE, PROP_ARC_A_T_RISE.replace('"B_F"', '"B_T & B_F"')), r"when holds in no legal stable state"),
+    ((PROP_ARC_A_T_RISE, PROP_ARC_A_T_RISE.replace('"B_F"', '"B_T"')),
+     r"input A_T never moves P_T to rise; 2 of its moves that when allows leave the legal states"),
+], ids=["legal_garbled", "legal_unknown_pin", "legal_number", "legal_never", "legal_without_b", "legal_missing",
+        "unknown_in_legal_state", "stable_illegal", "held_state_missing", "when_illegal_only", "when_never_legal",
+        "when_wrong_code"])
+def test_prop_description_refused(change, message, tmp_path):
+    with pytest.raises(CharError, match=message):
+        described(tmp_path, change, PROP_NAME)
+
+
+def test_prop_description_unchanged_reads(tmp_path):
+    assert [when(state) for state in described(tmp_path, name=PROP_NAME).states()] == \
+        [when(state) for state in Cell(ROOT, PROP_NAME).states()]
+
+
+# ----------------------------------------------------------------------------
+# vudra_drprop_1 Liberty text
+# ----------------------------------------------------------------------------
+
+def test_prop_liberty_groups(tmp_path):
+    path = synthetic.write_library(tmp_path / "prop.lib", ROOT, [PROP_NAME])
+    cell = find(path.read_text(), r"\n  cell \(vudra_drprop_1\) \{(.*?)\n  \}\n")
+    assert f'statetable ("A_T A_F B_T B_F", "IP_T IP_F") {{\n      table : "{PROP_ROWS}";' in cell
+    for node in ("IP_T", "IP_F"):
+        assert f'pin ({node}) {{\n      direction : internal;\n      internal_node : "{node}";' in cell
+    for rail in ("P_T", "P_F"):
+        assert re.search(rf'pin \({rail}\) \{{\s*direction : output;\s*function : "I{rail}";', cell)
+
+    # one timing group per arc under its own output, rise with the partner rail, fall at the spacer
+    found = []
+    for rail, body in re.findall(r"\n    pin \((P_T|P_F)\) \{(.*?)\n    \}", cell, re.DOTALL):
+        for group in re.findall(r"timing \(\) \{(.*?)\n      \}", body, re.DOTALL):
+            tables = re.findall(r"\b(cell_rise|cell_fall|rise_transition|fall_transition) \(", group)
+            found.append((find(group, r'related_pin : "(\w+)"'), rail, find(group, r'when : "([^"]*)"'),
+                          find(group, r'sdf_cond : "([^"]*)"'), tables))
+    rise, fall = ["cell_rise", "rise_transition"], ["cell_fall", "fall_transition"]
+    spacer = {"A": ("!B_T & !B_F", "~B_T & ~B_F"), "B": ("!A_T & !A_F", "~A_T & ~A_F")}
+    assert found == [
+        ("A_T", "P_T", "B_F", "B_F", rise), ("A_F", "P_T", "B_T", "B_T", rise),
+        ("B_T", "P_T", "A_F", "A_F", rise), ("B_F", "P_T", "A_T", "A_T", rise),
+        *((source, "P_T", *spacer[source[0]], fall) for source in PROP_RAILS),
+        ("A_T", "P_F", "B_T", "B_T", rise), ("A_F", "P_F", "B_F", "B_F", rise),
+        ("B_T", "P_F", "A_T", "A_T", rise), ("B_F", "P_F", "A_F", "A_F", rise),
+        *((source, "P_F", *spacer[source[0]], fall) for source in PROP_RAILS),
+    ]
+
+    # leakage in spacer, the four valid states and the twelve held states
+    leakage = [text for text, _ in re.findall(r'when : "([^"]*)";\s*value : ([\d.]+);', cell)]
+    assert len(leakage) == 17 and len(set(leakage)) == 17
+    assert leakage[:5] == ["!A_T & !A_F & !B_T & !B_F & !P_T & !P_F", "A_T & !A_F & !B_T & B_F & P_T & !P_F",
+                           "!A_T & A_F & B_T & !B_F & P_T & !P_F", "A_T & !A_F & B_T & !B_F & !P_T & P_F",
+                           "!A_T & A_F & !B_T & B_F & !P_T & P_F"]

@@ -229,3 +229,140 @@ def test_c2r_arc_missing(tmp_path):
     assert result.returncode == 1
     assert "no timing arc RESET_B -> Y when A|B" in result.stderr
     assert not (tmp_path / "out").exists()
+
+
+# ----------------------------------------------------------------------------
+# two-rail model of vudra_drprop_1
+# ----------------------------------------------------------------------------
+
+PROP       = "vudra_drprop_1"
+PROP_BENCH = ROOT / "tests" / "cases" / "vudra_drprop_1_bench.v"
+PROP_RAILS = ("A_T", "A_F", "B_T", "B_F")
+
+# rows of each rail's UDP as inputs : current : next
+PROP_UDP = {
+    "IP_T": ["0000:?:0", "1001:?:1", "0110:?:1", "1010:?:-", "0101:?:-", "1000:?:-", "0100:?:-", "0010:?:-",
+             "0001:?:-", "11??:?:x", "??11:?:x"],
+    "IP_F": ["0000:?:0", "1001:?:-", "0110:?:-", "1010:?:1", "0101:?:1", "1000:?:-", "0100:?:-", "0010:?:-",
+             "0001:?:-", "11??:?:x", "??11:?:x"],
+}
+
+
+def prop_model(tmp_path, change=None):
+    liberty = synthetic.write_library(tmp_path / LIBERTY.name, ROOT, [PROP])
+    if change:
+        text = liberty.read_text()
+        assert text.count(change[0]) == 1, change[0]
+        liberty.write_text(text.replace(*change))
+    out = tmp_path / "models"
+    result = subprocess.run([sys.executable, "-m", "char.verilog", "--lib", str(liberty), "--cells", PROP,
+                             "--out", str(out)], cwd=ROOT, stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    return result, out / f"{PROP}.v", liberty
+
+
+def prop_paths(text):
+    return {(source, condition, sink): float(value) for condition, source, sink, value
+            in re.findall(r"^        if \((.*?)\) \((\w+) => (P_T|P_F)\) = ([\d.]+);$", text, re.MULTILINE)}
+
+
+def test_prop_primitives_follow_statetable(tmp_path):
+    result, model, _ = prop_model(tmp_path)
+    assert result.returncode == 0, result.stderr
+    text = model.read_text()
+    for node, expected in PROP_UDP.items():
+        table = re.search(rf"primitive vudra_drprop_1_{node} \({node}, A_T, A_F, B_T, B_F\);.*?table\n(.*?)\n    endtable",
+                          text, re.DOTALL)
+        assert table, f"no UDP of {node} reading the four rails alone"
+        rows = ["".join(line.split()).rstrip(";") for line in table.group(1).splitlines()
+                if not line.strip().startswith("//")]
+        assert rows == expected, node
+    assert "vudra_drprop_1_IP_T node_IP_T (IP_T, A_T, A_F, B_T, B_F);" in text
+    assert "vudra_drprop_1_IP_F node_IP_F (IP_F, A_T, A_F, B_T, B_F);" in text
+    assert "assign P_T = IP_T;" in text and "assign P_F = IP_F;" in text
+
+
+def test_prop_specify_entries(tmp_path):
+    result, model, liberty = prop_model(tmp_path)
+    assert result.returncode == 0, result.stderr
+    paths = prop_paths(model.read_text())
+
+    cell = re.search(r"\n  cell \(vudra_drprop_1\) \{(.*?)\n  \}\n", liberty.read_text(), re.DOTALL).group(1)
+    entries = {}
+    for rail, body in re.findall(r"\n    pin \((P_T|P_F)\) \{(.*?)\n    \}", cell, re.DOTALL):
+        for group in re.findall(r"timing \(\) \{(.*?)\n      \}", body, re.DOTALL):
+            source = re.search(r'related_pin : "(\w+)"', group).group(1)
+            condition = re.search(r'sdf_cond : "([^"]*)"', group).group(1)
+            kind = re.search(r"\b(cell_rise|cell_fall) \(", group).group(1)
+            entries[(source, condition, rail)] = liberty_entry(liberty.read_text(), kind, within=group)
+    assert len(paths) == 16 and set(paths) == set(entries)
+    for key, value in paths.items():
+        assert value == round(entries[key], 4), key
+    assert len(set(paths.values())) == 16
+
+
+def test_prop_udp_in_icarus(tmp_path):
+    for tool in ("iverilog", "vvp"):
+        assert shutil.which(tool), f"{tool} is not on PATH"
+    result, model, _ = prop_model(tmp_path)
+    assert result.returncode == 0, result.stderr
+    build = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(tmp_path / "bench"), str(PROP_BENCH), str(model)],
+                           capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    assert build.returncode == 0 and not build.stderr.strip(), build.stderr
+    run = subprocess.run(["vvp", "-n", str(tmp_path / "bench")], capture_output=True, text=True,
+                         stdin=subprocess.DEVNULL)
+    assert run.returncode == 0, run.stderr
+    steps = [line.split()[1:] for line in run.stdout.splitlines() if line.startswith("step ")]
+    edges = [line.split()[1:] for line in run.stdout.splitlines() if line.startswith("edge ")]
+    assert len(steps) == 45, run.stdout
+
+    # both rails against the statetable, x for an illegal pair
+    cell = Cell(ROOT, PROP)
+    table = cell.tables[0]
+    state = None
+    vectors = []
+    for *levels, p_t, p_f in steps:
+        vector = dict(zip(PROP_RAILS, map(int, levels)))
+        state = dict(vector, IP_T="X", IP_F="X") if state is None else dict(state, **vector)
+        for _ in range(3):
+            state.update(table.next(state))
+        expected = [str(state[node]).lower() for node in ("IP_T", "IP_F")]
+        assert [p_t, p_f] == expected, f"{vector}: P_T {p_t}, P_F {p_f}"
+        vectors.append(dict(vector, P_T=p_t, P_F=p_f))
+    assert ["1", "1"] in [[vector["P_T"], vector["P_F"]] for vector in vectors]
+    assert sum(vector["P_T"] == "x" for vector in vectors) == 2
+
+    # every edge between known levels comes one conditional path delay after its input
+    paths = prop_paths(model.read_text())
+    used = set()
+    for rail, level, time in edges:
+        k = int(float(time) // 5)
+        if k == 0 or level == "x" or vectors[k - 1][rail] == "x":
+            continue
+        before, after = vectors[k - 1], vectors[k]
+        moved = [pin for pin in PROP_RAILS if before[pin] != after[pin]]
+        assert len(moved) == 1 and after[rail] == level, (rail, level, time)
+        edge = "rise" if level == "1" else "fall"
+        arcs = [arc for arc in cell.arcs if arc["from"] == moved[0] and arc["to"] == rail and arc["edge"] == edge
+                and evaluate(arc["when"], before)]
+        assert len(arcs) == 1, (moved, rail, level, before)
+        key = (moved[0], verilog(arcs[0]["when"], cell.inputs), rail)
+        assert float(time) - 5 * k == pytest.approx(paths[key], abs=0.0005), (key, time)
+        used.add(key)
+    assert used == set(paths)
+
+
+@pytest.mark.parametrize("change, message", [
+    (("L L L H : - - : N N, H H - - : - - : X X", "L L L H : - - : N N, H H - - : - - : N X"),
+     r"statetable of IP_T IP_F differs"),
+    (('function : "IP_F";', 'function : "IP_T";'), r"pin P_F has function 'IP_T'"),
+    (('internal_node : "IP_F";', 'internal_node : "IP_T";'), r"internal pin IP_F does not name internal_node IP_F"),
+    (('when : "A_F";\n        sdf_cond : "A_F";\n        cell_rise (vudra_delay) {\n          values ("0.3, 0.301',
+      'when : "A_F";\n        sdf_cond : "A_T";\n        cell_rise (vudra_delay) {\n          values ("0.3, 0.301'),
+     r"arc B_T -> P_T when A_F: sdf_cond 'A_T' is not 'A_F'"),
+], ids=["statetable", "function", "internal_node", "sdf_cond"])
+def test_prop_refused(change, message, tmp_path):
+    result, model, _ = prop_model(tmp_path, change)
+    assert result.returncode == 1
+    assert "char.verilog: error:" in result.stderr
+    assert re.search(message, result.stderr), result.stderr
+    assert not model.exists()

@@ -32,6 +32,9 @@ SETUP_SLOT = 4.0
 # an output counts as settled within this share of vdd from its rail
 SETTLED = 0.1
 
+# largest solver step of a transient, ns
+MAX_STEP = 0.01
+
 
 # ----------------------------------------------------------------------------
 # Deck
@@ -120,8 +123,10 @@ def deck(cell, corner, netlist, points=None):
                     lines.append(f"alter @vin_{pin}[pwl] = [ {wave} ]")
                 for pin in cell.outputs:
                     lines.append(f"alter cload_{pin} c={load if pin == sink else grid.LOADS[0]}p")
-                # a FIND at the very last time point can fail, so the run goes a few steps past it
-                lines.append(f"tran {step}n {stop + 5 * step:.6g}n")
+                # A FIND at the very last time point can fail, so the run goes a few steps
+                # past it. Points are written at the fine step, but the solver may take up
+                # to MAX_STEP through the long set-up, where nothing moves.
+                lines.append(f"tran {step}n {stop + 5 * step:.6g}n 0 {MAX_STEP}n")
 
                 tag = f"a{a}_t{t}_{i}_{j}"
                 half, low, high = vdd / 2, 0.2 * vdd, 0.8 * vdd

@@ -521,8 +521,10 @@ loads are changed with alter between the transients.
 
 Delays are measured at 50 % of vdd and slews from 20 % to 80 %, with a
 straight input ramp whose full swing takes the slew divided by 0.6. Each
-transient sets its maximum time step to the ramp time divided by 25, and never
-above 2 ps. A delay of an arc with side inputs is that of the slowest side
+transient writes its points at the ramp time divided by 25, and never above
+2 ps, and lets the solver step by 10 ps at most. The steps at the input edge are
+set by the solver's own error control, and the long set-up of a state-holding
+cell, where nothing moves, no longer runs at the point step. A delay of an arc with side inputs is that of the slowest side
 state that its when condition allows.
 
 Every delay, slew and energy table is indexed by the grid below, which suits

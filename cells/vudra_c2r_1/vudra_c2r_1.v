@@ -36,12 +36,12 @@ module vudra_c2r_1 (
 
     // cell_rise and cell_fall at input slew 0.04 ns, load 0.002 pF
     specify
-        if (B & RESET_B) (A => Y) = 0.3911;
+        if (B & RESET_B) (A => Y) = 0.3909;
         if (~B & RESET_B) (A => Y) = 0.5330;
         if (A & RESET_B) (B => Y) = 0.4057;
-        if (~A & RESET_B) (B => Y) = 0.5005;
-        if (A & B) (RESET_B => Y) = 0.4395;
-        if (A | B) (RESET_B => Y) = 1.5790;
+        if (~A & RESET_B) (B => Y) = 0.5003;
+        if (A & B) (RESET_B => Y) = 0.4394;
+        if (A | B) (RESET_B => Y) = 1.5783;
     endspecify
 endmodule
 `endcelldefine

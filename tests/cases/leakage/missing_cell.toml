@@ -4,6 +4,10 @@ name   = "vudra_inv_1"
 states = [{A = 0, Y = 1}, {A = 1, Y = 0}]
 
 [[cell]]
+name   = "vudra_drprop_1"
+states = [{A_F = 0, A_T = 0, B_F = 0, B_T = 0, P_F = 0, P_T = 0}]
+
+[[cell]]
 name   = "vudra_tapvpwrvgnd_1"
 reason = "no devices"
 states = []

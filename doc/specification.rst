@@ -467,6 +467,13 @@ P_F high, A_T high                 XMPF4, XMPKF, XMPOT2
 P_F high, A_T low                  XMPKF, XMPOT2
 =================================  ===================================
 
+At input slew 0.12 ns and load 0.006 pF the Liberty files give a rail 0.38 to
+0.41 ns from its last input edge to valid at tt_025C_1v80 (0.58 to 0.64 ns at
+ss_100C_1v60), and 1.05 to 1.24 ns from the last input edge back to spacer
+(1.71 to 2.01 ns). The return is the slow half of the cycle, because NZ is
+raised through four pfet_01v8_hvt of 0.55 um in series. The input pins present
+4.4 to 5.2 fF.
+
 doc/comparison.rst, written by ``make compare``, sets the extracted cell beside
 the extracted sky130_fd_sc_hd__xor2_1 in the same ngspice runs. The cell takes
 4.38 times the area of xor2_1, its slowest delay is 0.404 ns at tt_025C_1v80

@@ -151,12 +151,11 @@ def test_c2r_primitive_follows_statetable(tmp_path):
                     ["0", "1", "1", ":", "?", ":", "-", ";"]]
 
 
-def test_c2r_udp_in_icarus(tmp_path):
+def icarus(tmp_path, bench, model):
+    """Steps and edges that a bench prints with one model."""
     for tool in ("iverilog", "vvp"):
         assert shutil.which(tool), f"{tool} is not on PATH"
-    result, model, _ = c2r_model(tmp_path)
-    assert result.returncode == 0, result.stderr
-    build = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(tmp_path / "bench"), str(BENCH), str(model)],
+    build = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(tmp_path / "bench"), str(bench), str(model)],
                            capture_output=True, text=True, stdin=subprocess.DEVNULL)
     assert build.returncode == 0 and not build.stderr.strip(), build.stderr
     run = subprocess.run(["vvp", "-n", str(tmp_path / "bench")], capture_output=True, text=True,
@@ -164,7 +163,14 @@ def test_c2r_udp_in_icarus(tmp_path):
     assert run.returncode == 0, run.stderr
     steps = [line.split()[1:] for line in run.stdout.splitlines() if line.startswith("step ")]
     edges = [line.split()[1:] for line in run.stdout.splitlines() if line.startswith("edge ")]
-    assert len(steps) == 16, run.stdout
+    return steps, edges, run.stdout
+
+
+def test_c2r_udp_in_icarus(tmp_path):
+    result, model, _ = c2r_model(tmp_path)
+    assert result.returncode == 0, result.stderr
+    steps, edges, printed = icarus(tmp_path, BENCH, model)
+    assert len(steps) == 16, printed
 
     # Y against the statetable, from the first reset on
     cell = Cell(ROOT, C2R)
@@ -301,19 +307,10 @@ def test_prop_specify_entries(tmp_path):
 
 
 def test_prop_udp_in_icarus(tmp_path):
-    for tool in ("iverilog", "vvp"):
-        assert shutil.which(tool), f"{tool} is not on PATH"
     result, model, _ = prop_model(tmp_path)
     assert result.returncode == 0, result.stderr
-    build = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(tmp_path / "bench"), str(PROP_BENCH), str(model)],
-                           capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    assert build.returncode == 0 and not build.stderr.strip(), build.stderr
-    run = subprocess.run(["vvp", "-n", str(tmp_path / "bench")], capture_output=True, text=True,
-                         stdin=subprocess.DEVNULL)
-    assert run.returncode == 0, run.stderr
-    steps = [line.split()[1:] for line in run.stdout.splitlines() if line.startswith("step ")]
-    edges = [line.split()[1:] for line in run.stdout.splitlines() if line.startswith("edge ")]
-    assert len(steps) == 45, run.stdout
+    steps, edges, printed = icarus(tmp_path, PROP_BENCH, model)
+    assert len(steps) == 45, printed
 
     # both rails against the statetable, x for an illegal pair
     cell = Cell(ROOT, PROP)

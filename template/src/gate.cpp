@@ -159,8 +159,12 @@ Netlist gate_netlist(const GateSpec& spec, const Context& context)
     }
 
     // keeper foot, one nfet per input rail
-    for (const std::string& input : spec.inputs)
+    const auto& foot_rails = spec.foot_rails.empty() ? spec.inputs : spec.foot_rails;
+    for (const std::string& input : foot_rails) {
+        if (!inputs.count(input))
+            throw Error(spec.cell + ": keeper foot rail " + input + " is no input");
         add("MKF_" + input, nfet_model, foot_width, short_length, spec.foot, input, "VGND");
+    }
 
     // the cell's pull-down network
     for (const Branch& branch : spec.pull_down) {
@@ -1146,6 +1150,9 @@ private:
         return false;
     }
 
+    // An output pin is li1 of its own in the band of the gate contacts. An
+    // input pin is the li1 of a middle pad of its net, or of a top pad
+    // stretched over tracks 6 and 7.
     Rect pin_box(const std::string& port) const
     {
         auto found = plan_.pins.find(port);
@@ -1153,11 +1160,12 @@ private:
             throw Error(where() + "port " + port + " has no pin");
         auto [at, to] = found->second;
         Coord half = context_.rules("li.1") / 2;
+        Coord mcon = context_.rules("ct.1") / 2;
+        if (top_pads_.count(at) && at == to)
+            return Rect{x_of(at) - half, level_y(6) - mcon, x_of(at) + half, level_y(7) + mcon};
         return Rect{x_of(at) - half, zone_bottom, x_of(to) + half, zone_top};
     }
 
-    // An output pin is li1 of its own, joined by the router; an input pin
-    // lies on a middle pad of its net.
     void pin_terminals()
     {
         for (const std::string& port : netlist_.ports) {
@@ -1168,13 +1176,15 @@ private:
                 add_terminal(port, box, (box.x0 + box.x1) / 2 / geom::grid_nm * geom::grid_nm);
                 continue;
             }
-            bool covered = false;
+            const Terminal* pad = nullptr;
             for (const Terminal& terminal : terminals_)
                 if (terminal.net == port && terminal.rect.x0 <= box.x0 && terminal.rect.x1 >= box.x1 &&
-                    terminal.rect.y0 <= box.y0 && terminal.rect.y1 >= box.y1)
-                    covered = true;
-            if (!covered)
-                throw Error(where() + "pin " + port + " lies on no middle pad of its net");
+                    terminal.rect.y0 <= box.y1 && terminal.rect.y1 >= box.y0)
+                    pad = &terminal;
+            if (!pad)
+                throw Error(where() + "pin " + port + " lies on no pad of its net");
+            if (box.y0 < pad->rect.y0 || box.y1 > pad->rect.y1)
+                add_li(port, box);
         }
     }
 

@@ -61,6 +61,9 @@ struct GateSpec {
     std::vector<OutputRail> rails;
     std::vector<Branch> pull_down;
     std::string foot = "KS";
+
+    // input rails that open the hold-valid keeper's foot; every input when empty
+    std::vector<std::string> foot_rails;
 };
 
 Netlist gate_netlist(const GateSpec& spec, const Context& context);

@@ -16,6 +16,8 @@ MACRO vudra_drcarry_1
     PORT
       LAYER li1 ;
         RECT 6.395 1.210 6.565 1.750 ;
+      LAYER met1 ;
+        RECT 6.295 1.180 6.665 1.410 ;
     END
   END A_F
   PIN A_T
@@ -24,6 +26,8 @@ MACRO vudra_drcarry_1
     PORT
       LAYER li1 ;
         RECT 3.515 1.210 3.685 1.750 ;
+      LAYER met1 ;
+        RECT 0.815 1.550 3.785 1.780 ;
     END
   END A_T
   PIN CI_F
@@ -31,11 +35,11 @@ MACRO vudra_drcarry_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
+        RECT 1.595 1.210 1.765 1.750 ;
         RECT 5.435 1.210 5.605 1.750 ;
         RECT 5.915 1.210 6.085 1.750 ;
-        RECT 10.715 1.210 10.885 1.750 ;
       LAYER met1 ;
-        RECT 5.375 1.180 10.945 1.410 ;
+        RECT 1.535 1.180 6.145 1.410 ;
     END
   END CI_F
   PIN CI_T
@@ -61,7 +65,7 @@ MACRO vudra_drcarry_1
         RECT 12.085 0.810 12.165 0.980 ;
         RECT 12.085 1.210 12.325 1.750 ;
       LAYER met1 ;
-        RECT 8.495 1.550 12.145 1.780 ;
+        RECT 8.495 1.180 12.145 1.410 ;
     END
   END CO_F
   PIN CO_T
@@ -71,11 +75,11 @@ MACRO vudra_drcarry_1
       LAYER li1 ;
         RECT 0.315 0.810 0.395 0.980 ;
         RECT 0.155 1.210 0.395 1.750 ;
-        RECT 0.395 0.810 0.565 2.735 ;
+        RECT 0.395 0.810 0.565 2.860 ;
         RECT 0.565 0.810 0.645 0.980 ;
-        RECT 2.795 1.210 2.965 1.750 ;
+        RECT 2.795 1.210 2.965 2.860 ;
       LAYER met1 ;
-        RECT 0.335 1.180 3.025 1.410 ;
+        RECT 0.335 2.660 3.025 2.890 ;
     END
   END CO_T
   PIN P_F
@@ -83,11 +87,11 @@ MACRO vudra_drcarry_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.595 1.210 1.765 1.750 ;
         RECT 3.995 1.210 4.165 1.750 ;
         RECT 6.875 1.210 7.045 1.750 ;
+        RECT 10.715 1.210 10.885 1.750 ;
       LAYER met1 ;
-        RECT 1.535 1.550 7.105 1.780 ;
+        RECT 3.935 1.550 10.945 1.780 ;
     END
   END P_F
   PIN P_T
@@ -194,7 +198,7 @@ MACRO vudra_drcarry_1
     LAYER mcon ;
       RECT 0.155 -0.085 0.325 0.085 ;
       RECT 0.155 3.245 0.325 3.415 ;
-      RECT 0.395 1.210 0.565 1.380 ;
+      RECT 0.395 2.690 0.565 2.860 ;
       RECT 0.635 -0.085 0.805 0.085 ;
       RECT 0.635 3.245 0.805 3.415 ;
       RECT 0.875 0.840 1.045 1.010 ;
@@ -202,7 +206,7 @@ MACRO vudra_drcarry_1
       RECT 1.115 -0.085 1.285 0.085 ;
       RECT 1.115 3.245 1.285 3.415 ;
       RECT 1.595 -0.085 1.765 0.085 ;
-      RECT 1.595 1.580 1.765 1.750 ;
+      RECT 1.595 1.210 1.765 1.380 ;
       RECT 1.595 3.245 1.765 3.415 ;
       RECT 1.835 0.470 2.005 0.640 ;
       RECT 2.075 -0.085 2.245 0.085 ;
@@ -211,12 +215,13 @@ MACRO vudra_drcarry_1
       RECT 2.315 1.950 2.485 2.120 ;
       RECT 2.555 -0.085 2.725 0.085 ;
       RECT 2.555 3.245 2.725 3.415 ;
-      RECT 2.795 1.210 2.965 1.380 ;
+      RECT 2.795 2.690 2.965 2.860 ;
       RECT 3.035 -0.085 3.205 0.085 ;
       RECT 3.035 3.245 3.205 3.415 ;
       RECT 3.275 0.840 3.445 1.010 ;
       RECT 3.275 2.320 3.445 2.490 ;
       RECT 3.515 -0.085 3.685 0.085 ;
+      RECT 3.515 1.580 3.685 1.750 ;
       RECT 3.515 3.245 3.685 3.415 ;
       RECT 3.755 0.470 3.925 0.640 ;
       RECT 3.995 -0.085 4.165 0.085 ;
@@ -237,6 +242,7 @@ MACRO vudra_drcarry_1
       RECT 5.915 3.245 6.085 3.415 ;
       RECT 6.155 0.840 6.325 1.010 ;
       RECT 6.395 -0.085 6.565 0.085 ;
+      RECT 6.395 1.210 6.565 1.380 ;
       RECT 6.395 3.245 6.565 3.415 ;
       RECT 6.635 0.470 6.805 0.640 ;
       RECT 6.875 -0.085 7.045 0.085 ;
@@ -251,7 +257,7 @@ MACRO vudra_drcarry_1
       RECT 8.075 0.840 8.245 1.010 ;
       RECT 8.315 -0.085 8.485 0.085 ;
       RECT 8.315 3.245 8.485 3.415 ;
-      RECT 8.555 1.580 8.725 1.750 ;
+      RECT 8.555 1.210 8.725 1.380 ;
       RECT 8.795 -0.085 8.965 0.085 ;
       RECT 8.795 3.245 8.965 3.415 ;
       RECT 9.035 0.470 9.205 0.640 ;
@@ -267,14 +273,14 @@ MACRO vudra_drcarry_1
       RECT 10.235 3.245 10.405 3.415 ;
       RECT 10.475 0.470 10.645 0.640 ;
       RECT 10.715 -0.085 10.885 0.085 ;
-      RECT 10.715 1.210 10.885 1.380 ;
+      RECT 10.715 1.580 10.885 1.750 ;
       RECT 10.715 3.245 10.885 3.415 ;
       RECT 11.195 -0.085 11.365 0.085 ;
       RECT 11.195 3.245 11.365 3.415 ;
       RECT 11.435 0.840 11.605 1.010 ;
       RECT 11.675 -0.085 11.845 0.085 ;
       RECT 11.675 3.245 11.845 3.415 ;
-      RECT 11.915 1.580 12.085 1.750 ;
+      RECT 11.915 1.210 12.085 1.380 ;
       RECT 12.155 -0.085 12.325 0.085 ;
       RECT 12.155 3.245 12.325 3.415 ;
   END

@@ -51,14 +51,14 @@ inline vudra::Plan plan()
 
     layout.strip(Row::n)
         .contact(1, "CO_T").gate(1, "NCO_T").open(2, "VGND").strap(3, "VGND")
-        .gate(3, "P_F").contact(4, "KS").gate(5, "CO_T").contact(7, "NCO_T")
+        .gate(3, "CI_F").contact(4, "KS").gate(5, "CO_T").contact(7, "NCO_T")
         .gate(7, "A_T").contact(8, "XF").gate(8, "P_F").strap(9, "VGND")
         .gate(9, "P_T").contact(10, "XT").gate(10, "CI_T").contact(11, "NCO_T", -25);
     layout.strip(Row::n)
         .contact(12, "XT", 25).gate(12, "CI_F").contact(13, "NCO_F").gate(13, "A_F").contact(14, "XF");
     layout.strip(Row::n)
         .contact(17, "NCO_F").gate(18, "CO_F").contact(20, "KS").gate(20, "P_T").strap(21, "VGND")
-        .gate(21, "CI_T").contact(22, "KS").gate(22, "CI_F").strap(23, "VGND").open(24, "VGND")
+        .gate(21, "CI_T").contact(22, "KS").gate(22, "P_F").strap(23, "VGND").open(24, "VGND")
         .gate(24, "NCO_F").contact(25, "CO_F");
 
     layout.strip(Row::p)
@@ -75,14 +75,15 @@ inline vudra::Plan plan()
     layout.middle(8).top(9).top(10).middle(11).middle(12).middle(13);
     layout.middle(14).top(15).top(16).long_gate(18, 36).middle(20).middle(21).middle(22).bar(23, 24);
 
-    layout.pin("A_T", 15).pin("A_F", 27).pin("P_T", 41).pin("CI_T", 43).pin("P_F", 7).pin("CI_F", 45);
+    layout.pin("A_T", 15).pin("A_F", 27).pin("P_T", 41).pin("CI_T", 43).pin("P_F", 45).pin("CI_F", 7);
     layout.pin("CO_T", 1, 2).pin("CO_F", 50, 51);
 
     // XT takes the li1 channel under the n row, so that the n row needs
     // only two met1 tracks; KS crosses on track 5 over the keepers
     layout.route("XT", {0}).route("XF", {1}).route("NCO_T", {2, 6}).route("NCO_F", {2});
-    layout.route("KS", {1, 5}).route("CO_T", {3}).route("CO_F", {4});
+    layout.route("KS", {1, 5}).route("CO_T", {7}).route("CO_F", {3});
     layout.route("CI_F", {3}).route("P_F", {4}).route("P_T", {6, 7}).route("CI_T", {6, 7});
+    layout.route("A_T", {4}).route("A_F", {3}).stretch("A_T", 4);
     return layout;
 }
 

@@ -284,6 +284,12 @@ Plan& Plan::route(const std::string& net, const std::vector<int>& allowed)
     return *this;
 }
 
+Plan& Plan::stretch(const std::string& net, int at)
+{
+    reach[net] = at;
+    return *this;
+}
+
 // ----------------------------------------------------------------------------
 // Layout
 // ----------------------------------------------------------------------------
@@ -701,6 +707,7 @@ private:
     };
 
     std::vector<Wire> wires_;
+    std::vector<Wire> access_;
     std::map<Node, double> history_;
     double present_ = 1.0;
 
@@ -718,6 +725,12 @@ private:
         return Rect{x - along, level_y(level) - across, x + along, level_y(level) + across};
     }
 
+    // an area rule in nm2
+    Coord area_of(const std::string& rule) const
+    {
+        return static_cast<Coord>(context_.rules.value(rule) * 1e6 + 0.5);
+    }
+
     Coord spacing(Layer layer) const
     {
         return context_.rules(layer == li ? "li.3" : layer == metal ? "met1.2" : "ct.2");
@@ -731,6 +744,9 @@ private:
             for (const auto& entry : shapes_.li)
                 if (!stacked(entry.rect, rect, entry.net == net) && clash(entry.rect, rect, spacing(li), entry.net == net))
                     return -1;
+        for (const Wire& wire : access_)
+            if (wire.layer == layer && wire.net != net && clash(wire.rect, rect, spacing(layer), false))
+                return -1;
         int count = 0;
         for (const Wire& wire : wires_) {
             if (wire.layer != layer)
@@ -1130,6 +1146,7 @@ private:
 
     void draw_wires()
     {
+        wires_.insert(wires_.end(), access_.begin(), access_.end());
         for (const Wire& wire : wires_) {
             const char* layer = wire.layer == li ? "li1" : wire.layer == metal ? "met1" : "mcon";
             cell_.add(layer, wire.rect, wire.layer == cut ? "" : wire.net);
@@ -1185,6 +1202,33 @@ private:
                 throw Error(where() + "pin " + port + " lies on no pad of its net");
             if (box.y0 < pad->rect.y0 || box.y1 > pad->rect.y1)
                 add_li(port, box);
+
+            // A pin with no wire of its own gets a met1 landing that the
+            // other nets keep clear of, so that the block router can reach it.
+            int count = 0;
+            for (const Terminal& terminal : terminals_)
+                count += terminal.net == port;
+            if (count == 1) {
+                auto listed = plan_.levels.find(port);
+                int level = listed != plan_.levels.end() && !listed->second.empty() ? listed->second.front() : 3;
+                Coord x = pad->x;
+                Coord half = context_.rules("ct.1") / 2;
+                if (level_y(level) - half < box.y0 || level_y(level) + half > box.y1)
+                    throw Error(where() + "pin " + port + " does not reach track " + std::to_string(level));
+                Rect landing = met1_box(x, level);
+                Coord grow = (area_of("met1.6") / landing.height() - landing.width()) / 2 / geom::grid_nm * geom::grid_nm +
+                             geom::grid_nm;
+                landing.x0 -= grow;
+                landing.x1 += grow;
+                auto stretched = plan_.reach.find(port);
+                if (stretched != plan_.reach.end()) {
+                    Rect far = met1_box(x_of(stretched->second), level);
+                    landing.x0 = std::min(landing.x0, far.x0);
+                    landing.x1 = std::max(landing.x1, far.x1);
+                }
+                access_.push_back(Wire{cut, mcon_box(x, level), port, {}});
+                access_.push_back(Wire{metal, landing, port, {}});
+            }
         }
     }
 

@@ -113,6 +113,7 @@ struct Plan {
     std::vector<Pad> pads;
     std::map<std::string, std::pair<int, int>> pins;
     std::map<std::string, std::vector<int>> levels;
+    std::map<std::string, int> reach;
 
     Strip& strip(Row row);
     Plan& middle(int track);
@@ -125,6 +126,11 @@ struct Plan {
     // met1 tracks (1 to 7) and the li1 channel under the n row (0) that a
     // net may run along; a net not named may use them all
     Plan& route(const std::string& net, const std::vector<int>& allowed);
+
+    // A pin with no wire of its own gets a met1 landing on its first routing
+    // level; this stretches the landing to position at, where the block's
+    // router can put a via1 beside free tracks.
+    Plan& stretch(const std::string& net, int at);
 };
 
 Cell draw_gate(const GateSpec& spec, const Plan& plan, const Context& context);

@@ -7,6 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
+import drcarry
 import keeper
 import ngspice
 
@@ -96,6 +97,76 @@ def test_pull_down_apart(measured, tmp_path):
           f"({stack:.4g} A against {opposing:.4g} A, output stage at {output:.4f} V)")
     assert abs(output - trip) < 0.05, "trip point does not hold the output stage at its input level"
     assert stack > 0 and opposing > 0
+    assert abs(ratio - apart) <= TOLERANCE * apart
+
+
+# ----------------------------------------------------------------------------
+# carry gate: legal inputs and one network written apart
+# ----------------------------------------------------------------------------
+
+CARRY = "vudra_drcarry_1"
+
+CARRY_APART = """* vudra_drcarry_1 early path P_F.A_T and hold-spacer pfet at the trip point
+vpwr vpwr 0 {vdd}
+vnode nco_t 0 {trip}
+vpath nco_t path 0
+xnat path vpwr xf 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xnpf xf vpwr 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+vkeep keep nco_t 0
+xpkt keep 0 vpwr vpwr sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1.00
+xpo1 o1 nco_t vpwr vpwr sky130_fd_pr__pfet_01v8_hvt w=1.10 l=0.15
+xpo2 co_t nco_t o1 vpwr sky130_fd_pr__pfet_01v8_hvt w=1.10 l=0.15
+xno co_t nco_t 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.control
+op
+let path = i(vpath)
+let keeper = i(vkeep)
+let output = v(co_t)
+print path keeper output
+.endc
+.end
+"""
+
+
+def illegal_networks(description):
+    """Networks whose input levels break the protocol of the carry chain."""
+    return [(network["name"], reasons) for network in description["networks"]
+            if (reasons := drcarry.illegal(network["inputs"]))]
+
+
+def carry_description(path=None):
+    schematic, description = paths(CARRY)
+    ports, devices = keeper.read_cell(schematic, CARRY)
+    return keeper.read_description(path or description, ports, devices)
+
+
+def test_carry_networks():
+    description = carry_description()
+    assert description["nodes"] == {"NCO_T": "CO_T", "NCO_F": "CO_F"}
+    assert description["inputs"] == list(drcarry.INPUTS)
+    found = {(network["node"], network["device"], network["keeper"]) for network in description["networks"]}
+    assert found == {("NCO_T", "XMPT4", "XMNKT"), ("NCO_T", "XMNCT", "XMPKT"), ("NCO_T", "XMNAT", "XMPKT"),
+                     ("NCO_F", "XMPF4", "XMNKF"), ("NCO_F", "XMNCF", "XMPKF"), ("NCO_F", "XMNAF", "XMPKF")}
+    assert not illegal_networks(description)
+
+
+def test_carry_network_with_a_without_p():
+    description = carry_description(CASES / "carry_a_without_p.toml")
+    assert illegal_networks(description) == [("NCO_T P_F.A_T", ["A valid without P"])]
+
+
+def test_carry_early_path_apart(measured, tmp_path):
+    trips, found = measured[(CARRY, BINDING)]
+    trip = trips["NCO_T"]
+    (ratio,) = [entry[1] for entry in found if entry[0] == "NCO_T P_F.A_T"]
+    text = ngspice.wrap(CARRY_APART.replace("{trip}", f"{trip:.6f}"), BINDING, [])
+    log  = ngspice.run(tmp_path, text)
+    (path,), (opposing,), (output,) = (ngspice.values(log, name) for name in ("path", "keeper", "output"))
+    apart = path / opposing
+    print(f"\nNCO_T P_F.A_T at {BINDING}: test {ratio:.4f}, apart {apart:.4f} "
+          f"({path:.4g} A against {opposing:.4g} A, output stage at {output:.4f} V)")
+    assert abs(output - trip) < 0.05, "trip point does not hold the output stage at its input level"
+    assert path > 0 and opposing > 0
     assert abs(ratio - apart) <= TOLERANCE * apart
 
 

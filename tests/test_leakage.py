@@ -3,10 +3,12 @@
 # ----------------------------------------------------------------------------
 
 import importlib.util
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
+import drcarry
 import ngspice
 
 ROOT      = ngspice.ROOT
@@ -155,3 +157,161 @@ def test_state_that_cannot_hold_stops_the_deck(tmp_path):
     with pytest.raises(ngspice.SpiceError, match="exit 1"):
         ngspice.run(tmp_path, ngspice.wrap(deck, "tt_025C_1v80", ["vudra_inv_1", "vudra_c2r_1", "vudra_drprop_1"]))
     assert "vudra_c2r_1 state 1 does not hold Y" in (tmp_path / "run.log").read_text()
+
+
+# ----------------------------------------------------------------------------
+# states of the carry gate
+# ----------------------------------------------------------------------------
+
+CARRY        = "vudra_drcarry_1"
+CARRY_CONFIG = CASES / "drcarry_config.toml"
+LIBRARY      = ROOT / "signoff" / "vudra.limits.toml"
+CARRY_HELD   = {"A_F": 0, "A_T": 0, "CI_F": 1, "CI_T": 0, "P_F": 0, "P_T": 0, "CO_F": 0, "CO_T": 1}
+
+
+def listed_states(path=writer.STATES):
+    return writer.read_states(path)[CARRY]["states"]
+
+
+def unlisted(listed, reachable):
+    """Reachable states left out, and listed states the protocol never reaches."""
+    key = lambda state: tuple(sorted((port, state[port]) for port in drcarry.INPUTS + drcarry.OUTPUTS))
+    listed_keys    = {key(state) for state in listed}
+    reachable_keys = {key(state) for state in reachable}
+    return (sorted(reachable_keys - listed_keys), sorted(listed_keys - reachable_keys))
+
+
+def test_carry_states_are_the_reachable_ones():
+    listed = listed_states()
+    for state in listed:
+        assert not drcarry.illegal(state), state
+    assert unlisted(listed, drcarry.reachable()) == ([], [])
+    assert len(listed) == 23
+
+
+def test_carry_only_the_spacer_is_driven():
+    driven = [state for state in listed_states() if not state.get("held")]
+    assert driven == [dict.fromkeys(drcarry.INPUTS + drcarry.OUTPUTS, 0)]
+
+
+def test_carry_state_left_out_and_state_never_reached():
+    reachable = drcarry.reachable()
+    listed    = [state for state in reachable if state != dict(CARRY_HELD)]
+    extra     = dict.fromkeys(drcarry.INPUTS + drcarry.OUTPUTS, 0) | {"CO_T": 1}
+    missing, never = unlisted([*listed, extra], reachable)
+    assert len(missing) == 1 and dict(missing[0]) == CARRY_HELD
+    assert len(never) == 1 and dict(never[0]) == extra
+
+
+def test_carry_states_garbled():
+    state = dict(CARRY_HELD, CI_F=2)
+    with pytest.raises(drcarry.ProtocolError, match="CI_F = 2, not 0 or 1"):
+        drcarry.illegal(state)
+    with pytest.raises(drcarry.ProtocolError, match=r"do not set \['P_T'\]"):
+        drcarry.illegal({port: 0 for port in drcarry.INPUTS if port != "P_T"})
+
+
+@pytest.mark.parametrize("change, reason", [
+    ({"A_T": 1},              "A valid without P"),
+    ({"P_F": 1},              "P valid without A"),
+    ({"CI_T": 1},             "CI_T and CI_F both high"),
+    ({"CO_F": 1},             "CO_T and CO_F both high"),
+    ({"A_T": 1, "A_F": 1, "P_T": 1}, "A_T and A_F both high"),
+])
+def test_carry_illegal_just_past(change, reason):
+    assert drcarry.illegal(dict(CARRY_HELD, **change)) == [reason]
+
+
+def test_carry_settle():
+    spacer = dict.fromkeys(drcarry.INPUTS, 0)
+    early  = dict(spacer, P_F=1, A_T=1)
+    assert drcarry.settle(early, 0, 0) == (1, 0)
+    assert drcarry.settle(dict(spacer, CI_F=1), 1, 0) == (1, 0)
+    assert drcarry.settle(dict(spacer, CI_F=1), 0, 0) == (0, 0)
+    assert drcarry.settle(spacer, 1, 0) == (0, 0)
+    assert drcarry.settle(dict(spacer, P_T=1, A_F=1), 0, 0) == (0, 0)
+    assert drcarry.settle(dict(spacer, P_T=1, A_F=1, CI_T=1), 0, 0) == (1, 0)
+
+
+# ----------------------------------------------------------------------------
+# leakage of the carry gate, from its schematic
+# ----------------------------------------------------------------------------
+
+CARRY_PLAIN = """* one vudra_drcarry_1 holding CO_T valid with CI_F high, P and A spacer
+vpwr vpwr 0 {vdd}
+vpb vpb 0 {vdd}
+vgnd vgnd 0 0
+vci_f ci_f 0 {vdd}
+xcell 0 0 ci_f 0 0 0 vgnd vgnd vpb vpwr co_f co_t vudra_drcarry_1
+.nodeset v(co_t)={vdd} v(co_f)=0
+.control
+op
+let drawn = -(i(vpwr) + i(vpb))
+let out = v(co_t)
+let other = v(co_f)
+print drawn out other
+.endc
+.end
+"""
+
+
+def ceiling(corner, path=LIBRARY):
+    """Library maximum of the carry gate's leakage at one corner, in pW."""
+    with open(path, "rb") as handle:
+        rows = [row for row in tomllib.load(handle)["spec"]
+                if row.get("figure") == "leakage.drcarry_1_pw" and corner in row.get("corners", [])]
+    if len(rows) != 1 or not isinstance(rows[0].get("max"), (int, float)):
+        raise ValueError(f"{path.name} has {len(rows)} leakage rows of {CARRY} with a maximum at {corner}")
+    return rows[0]["max"]
+
+
+def over(figures, maximum):
+    return [(number, value) for number, value in enumerate(figures, 1) if not value <= maximum]
+
+
+@pytest.fixture(scope="module")
+def carry_runs(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("carry_leakage")
+    deck   = writer.write(CARRY_CONFIG)
+    decks  = {corner: ngspice.wrap(deck, corner, [CARRY]) for corner in ("tt_025C_1v80", "ss_100C_1v60")}
+    decks["plain"] = ngspice.wrap(CARRY_PLAIN, "ss_100C_1v60", [CARRY])
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        futures = {name: pool.submit(ngspice.run, folder / name, text) for name, text in decks.items()}
+        return {name: future.result() for name, future in futures.items()}
+
+
+@pytest.mark.parametrize("corner", ["tt_025C_1v80", "ss_100C_1v60"])
+def test_carry_leakage(carry_runs, corner):
+    log     = carry_runs[corner]
+    labels  = [line.split(": ", 1)[1] for line in log.splitlines() if line.startswith(f"{CARRY} state ")]
+    figures = ngspice.values(log, "drcarry_1_pw")
+    maximum = ceiling(corner)
+    print(f"\n{CARRY} {corner}, library maximum {maximum} pW")
+    for number, (label, value) in enumerate(zip(labels, figures), 1):
+        print(f"  {number:2d}  {value:7.3f} pW  {label}")
+    assert len(figures) == len(labels) == len(listed_states())
+    assert not over(figures, maximum)
+
+
+def test_carry_bench_matches_plain_op(carry_runs):
+    vdd    = ngspice.CORNERS["ss_100C_1v60"]["vdd"]
+    number = next(number for number, state in enumerate(listed_states(), 1)
+                  if {port: state[port] for port in CARRY_HELD} == CARRY_HELD)
+    bench  = ngspice.values(carry_runs["ss_100C_1v60"], "drcarry_1_pw")[number - 1]
+    (drawn,), (out,), (other,) = (ngspice.values(carry_runs["plain"], name) for name in ("drawn", "out", "other"))
+    plain  = vdd * drawn * 1e12
+    print(f"drcarry_1_pw state {number}: bench {bench:.4g} pW, plain .op {plain:.4g} pW")
+    assert out / vdd > 0.9 and other / vdd < 0.1, f"plain run settled at CO_T {out:.3f} V, CO_F {other:.3f} V"
+    assert abs(bench - plain) <= TOLERANCE * abs(plain)
+
+
+def test_leakage_just_past_ceiling():
+    assert over([4.5, 20.0, 6.9], 20) == []
+    assert over([4.5, 20.001, 6.9], 20) == [(2, 20.001)]
+    assert over([20.001, 4.5], 20) == [(1, 20.001)]
+    assert len(over([float("nan")], 20)) == 1
+
+
+def test_ceiling_of_unknown_corner():
+    with pytest.raises(ValueError, match="0 leakage rows of vudra_drcarry_1 with a maximum at nokit"):
+        ceiling("nokit")

@@ -11,9 +11,12 @@ CONFIG  := signoff/vudra_central.toml
 BLOCK   := vudra_invchain
 STEPS   := floorplan tapcell pdn place route final
 KIT_XOR := sky130_fd_sc_hd__xor2_1
+KIT_MAJ := sky130_fd_sc_hd__maj3_1
 
-DRPROP_NETLIST ?= $(BUILD)/extracted/vudra_drprop_1.spice
-DRPROP_LEF     ?=
+DRPROP_NETLIST  ?= $(BUILD)/extracted/vudra_drprop_1.spice
+DRPROP_LEF      ?=
+DRCARRY_NETLIST ?= $(BUILD)/extracted/vudra_drcarry_1.spice
+DRCARRY_LEF     ?=
 
 .PHONY: all generators cells extract lib verilog benches device-leakage compare block test pytest signoff views clean
 
@@ -69,12 +72,14 @@ views: verilog benches
 # Kit comparison
 # ----------------------------------------------------------------------------
 
-# The schematic can stand in for the extracted netlist, and then only the kit
-# cell is extracted (DRPROP_NETLIST=cells/vudra_drprop_1/vudra_drprop_1.cdl DRPROP_LEF=none).
-compare: $(if $(filter $(BUILD)/extracted/%,$(DRPROP_NETLIST)),extract)
-	signoff extract $(CONFIG) $(KIT_XOR)
+# A schematic can stand in for an extracted netlist (DRCARRY_NETLIST=cells/vudra_drcarry_1/vudra_drcarry_1.cdl
+# DRCARRY_LEF=none), and when both cells have one only the kit cells are extracted.
+compare: $(if $(filter $(BUILD)/extracted/%,$(DRPROP_NETLIST) $(DRCARRY_NETLIST)),extract)
+	signoff extract $(CONFIG) $(KIT_XOR) $(KIT_MAJ)
 	python3 tools/compare.py --netlist $(DRPROP_NETLIST) --kit $(BUILD)/extracted/$(KIT_XOR).spice \
-	    $(if $(DRPROP_LEF),--lef $(DRPROP_LEF)) --runs $(BUILD)/compare --out doc/comparison.rst
+	    --carry-netlist $(DRCARRY_NETLIST) --carry-kit $(BUILD)/extracted/$(KIT_MAJ).spice \
+	    $(if $(DRPROP_LEF),--lef $(DRPROP_LEF)) $(if $(DRCARRY_LEF),--carry-lef $(DRCARRY_LEF)) \
+	    --runs $(BUILD)/compare --out doc/comparison.rst
 
 # ----------------------------------------------------------------------------
 # Routed block

@@ -1,20 +1,27 @@
-.. written by tools/compare.py from build/extracted/vudra_drprop_1.spice and build/extracted/sky130_fd_sc_hd__xor2_1.spice, corners tt_025C_1v80, ss_100C_1v60, do not edit
+.. written by tools/compare.py from cells/vudra_drprop_1/vudra_drprop_1.cdl, build/extracted/sky130_fd_sc_hd__xor2_1.spice, cells/vudra_drcarry_1/vudra_drcarry_1.cdl and build/extracted/sky130_fd_sc_hd__maj3_1.spice, corners tt_025C_1v80, ss_100C_1v60, do not edit
 
-=============================================
-vudra_drprop_1 beside sky130_fd_sc_hd__xor2_1
-=============================================
+====================================
+Dual-rail cells beside the kit cells
+====================================
 
 1 Conditions
 ============
 
-Both cells are simulated in one ngspice run per corner, each with its own VPWR and VPB
-sources and with VGND and VNB at 0 V. Every input is an ideal source with a straight ramp
-of 0.2 ns from rail to rail (0.12 ns from 20 to 80 %, the middle slew of the
-characteriser), and every output carries 0.006 pF. The supply is 1.8 V at tt_025C_1v80 and
-1.6 V at ss_100C_1v60. The maximum time step is 2 ps and gmin is 1e-15 S in every run.
+The cells vudra_drprop_1, sky130_fd_sc_hd__xor2_1, vudra_drcarry_1 and
+sky130_fd_sc_hd__maj3_1 are simulated together in one transient run and one
+operating-point run per corner, each cell with its own VPWR and VPB sources and with VGND
+and VNB at 0 V. Every input is an ideal source with a straight ramp of 0.2 ns from rail to
+rail (0.12 ns from 20 to 80 %, the middle slew of the characteriser), and every output
+carries 0.006 pF. The supply is 1.8 V at tt_025C_1v80 and 1.6 V at ss_100C_1v60. The
+maximum time step is 2 ps and gmin is 1e-15 S in every run. The figures of vudra_drprop_1
+and vudra_drcarry_1 are taken from the schematic, which has no wiring capacitance and no
+drain and source areas, so junction capacitance and junction leakage are left out.
 
 2 Definitions
 =============
+
+2.1 Delay
+---------
 
 The delay of vudra_drprop_1 is taken from the rail of the last input to become valid at
 vdd/2 to the output rail becoming valid at vdd/2. The slowest of the four valid codes is
@@ -22,26 +29,57 @@ listed, each code arriving with A last and with B last. The delay of
 sky130_fd_sc_hd__xor2_1 is the slowest from an input at vdd/2 to X at vdd/2 over the eight
 input edges, every one of which toggles X.
 
-The energy of vudra_drprop_1 is the charge drawn from VPWR and VPB times vdd over one
+A cycle of vudra_drcarry_1 brings P, A and CI to a valid code in that order, 1.5 ns apart,
+and returns them to spacer in the same order. The carry delay is taken from the CI rail at
+vdd/2 to the CO rail becoming valid at vdd/2 in the cycles with P 1, and the slowest of
+the four codes of A and CI is listed. The early delay is taken from the A rail at vdd/2 to
+the CO rail becoming valid at vdd/2 in the cycles with P 0, while CI is still in spacer,
+and the slowest of those four cycles is listed.
+
+Input C of sky130_fd_sc_hd__maj3_1 plays carry-in. The carry delay of
+sky130_fd_sc_hd__maj3_1 is the slowest from C at vdd/2 to X at vdd/2 over the four edges
+of C that toggle X, which are those with A and B unequal. Its early delay is the slowest
+from A to X over the two edges of A after which A equals B and X toggles (A rise with B 1
+and C 0, A fall with B 0 and C 1), which is the case of P 0.
+
+2.2 Energy
+----------
+
+The energy of a dual-rail cell is the charge drawn from VPWR and VPB times vdd over one
 four-phase cycle (spacer, valid code, spacer) less the spacer leakage over the cycle. The
-energy of sky130_fd_sc_hd__xor2_1 is the same over one input pulse that toggles X and
-returns it, less the leakage of the starting state. That pulse is the kit cell's work for
-one data change and its return, and it covers one rise and one fall of X as the dual-rail
-cycle covers one rise and one fall of an output rail. The energy stored in the load is
-included in both. The mean is taken over the eight cycles of vudra_drprop_1 (four codes,
-two arrival orders) and over the four pulses of sky130_fd_sc_hd__xor2_1. The cycles run
-one after another, codes 00, 01, 10 and 11, each with A last and then with B last, so
-every cycle but the first starts with the charge that the one before left on the floating
-internal nodes.
+energy of a kit cell is the same over one input pulse that toggles X and returns it, less
+the leakage of the starting state. That pulse is the kit cell's work for one data change
+and its return, and it covers one rise and one fall of X as the dual-rail cycle covers one
+rise and one fall of an output rail. The energy stored in the load is included in both.
+
+The mean is taken over the eight cycles of vudra_drprop_1 (four codes, two arrival
+orders), the four pulses of sky130_fd_sc_hd__xor2_1, the eight cycles of vudra_drcarry_1
+(every code of P, A and CI) and the six pulses of sky130_fd_sc_hd__maj3_1. A pulse of
+sky130_fd_sc_hd__maj3_1 starts with the pulsed input low and the other two unequal. The
+vudra_drprop_1 codes run in the order 00, 01, 10 and 11, each with A last and then with B
+last, and the vudra_drcarry_1 codes of A and CI run in the same order, each with P 1 and
+then with P 0. Every cycle but the first starts with the charge that the one before left
+on the floating internal nodes.
+
+2.3 Leakage
+-----------
 
 Leakage is vdd times the current drawn from VPWR and VPB at an operating point. A held
 state of vudra_drprop_1 has one input valid and the other in spacer, with the output in
-spacer or valid from the earlier code. In a valid state the rail that stays low is kept
-there only by its keeper, so every output of vudra_drprop_1 is tied to its level through a
-1 kohm hint in every state. A hint that carries more than 1e-09 A stops the run.
+spacer or valid from the earlier code. A valid state of vudra_drcarry_1 has P and A valid
+with CI valid or in spacer. A held state has P and A in spacer with CI valid and CO in
+spacer or valid from the earlier code, or P 1 and A valid with CI in spacer and CO valid
+from the earlier code. P and A are valid together in use, so no state has only one of them
+valid. In a valid state the rail that stays low is kept there only by its keeper, so every
+output of a dual-rail cell is tied to its level through a 1 kohm hint in every state. A
+hint that carries more than 1e-09 A stops the run. The kit cells are listed in every input
+state.
 
 3 Results
 =========
+
+3.1 vudra_drprop_1 beside sky130_fd_sc_hd__xor2_1
+-------------------------------------------------
 
 The figures of both cells are listed below, with the ratio vudra_drprop_1 to
 sky130_fd_sc_hd__xor2_1.
@@ -50,14 +88,14 @@ sky130_fd_sc_hd__xor2_1.
 Figure             Unit  Corner        vudra_drprop_1  sky130_fd_sc_hd__xor2_1  Ratio
 =================  ====  ============  ==============  =======================  =====
 Area               um2   all           38.36           8.76                     4.38
-Delay, slowest     ns    tt_025C_1v80  0.404           0.228                    1.78
-Energy, mean       fJ    tt_025C_1v80  87.6            41.0                     2.14
-Energy, greatest   fJ    tt_025C_1v80  91.8            48.0                     1.91
-Leakage, greatest  pW    tt_025C_1v80  6.80            3.13                     2.17
-Delay, slowest     ns    ss_100C_1v60  0.642           0.318                    2.02
-Energy, mean       fJ    ss_100C_1v60  69.3            33.2                     2.09
-Energy, greatest   fJ    ss_100C_1v60  71.9            38.9                     1.85
-Leakage, greatest  pW    ss_100C_1v60  30.31           17.32                    1.75
+Delay, slowest     ns    tt_025C_1v80  0.317           0.228                    1.39
+Energy, mean       fJ    tt_025C_1v80  64.7            41.0                     1.58
+Energy, greatest   fJ    tt_025C_1v80  66.8            48.0                     1.39
+Leakage, greatest  pW    tt_025C_1v80  6.98            3.13                     2.23
+Delay, slowest     ns    ss_100C_1v60  0.488           0.318                    1.53
+Energy, mean       fJ    ss_100C_1v60  50.7            33.2                     1.53
+Energy, greatest   fJ    ss_100C_1v60  52.3            38.9                     1.35
+Leakage, greatest  pW    ss_100C_1v60  12.03           17.32                    0.69
 =================  ====  ============  ==============  =======================  =====
 
 The cases that set the slowest and greatest figures are listed below.
@@ -66,12 +104,49 @@ The cases that set the slowest and greatest figures are listed below.
 Figure             Corner        vudra_drprop_1                sky130_fd_sc_hd__xor2_1
 =================  ============  ============================  =======================
 Delay, slowest     tt_025C_1v80  A 1, B 0, A last              A fall, B 1, X rise
-Energy, greatest   tt_025C_1v80  A 0, B 0, A last              A pulse from A 0, B 0
-Leakage, greatest  tt_025C_1v80  A spacer, B 1, P 1 held       A 0, B 0, X 0
+Energy, greatest   tt_025C_1v80  A 1, B 0, A last              A pulse from A 0, B 0
+Leakage, greatest  tt_025C_1v80  A 1, B 1, P 0                 A 0, B 0, X 0
 Delay, slowest     ss_100C_1v60  A 1, B 0, A last              A fall, B 1, X rise
 Energy, greatest   ss_100C_1v60  A 1, B 0, A last              A pulse from A 0, B 0
-Leakage, greatest  ss_100C_1v60  A spacer, B 0, P spacer held  A 1, B 0, X 1
+Leakage, greatest  ss_100C_1v60  A 0, B spacer, P spacer held  A 1, B 0, X 1
 =================  ============  ============================  =======================
+
+3.2 vudra_drcarry_1 beside sky130_fd_sc_hd__maj3_1
+--------------------------------------------------
+
+The figures of both cells are listed below, with the ratio vudra_drcarry_1 to
+sky130_fd_sc_hd__maj3_1.
+
+====================  ====  ============  ===============  =======================  =====
+Figure                Unit  Corner        vudra_drcarry_1  sky130_fd_sc_hd__maj3_1  Ratio
+====================  ====  ============  ===============  =======================  =====
+Area                  um2   all           no LEF           10.01
+Carry delay, slowest  ns    tt_025C_1v80  0.318            0.422                    0.75
+Early delay, slowest  ns    tt_025C_1v80  0.312            0.385                    0.81
+Energy, mean          fJ    tt_025C_1v80  66.1             46.4                     1.42
+Energy, greatest      fJ    tt_025C_1v80  67.3             47.4                     1.42
+Leakage, greatest     pW    tt_025C_1v80  6.97             12.37                    0.56
+Carry delay, slowest  ns    ss_100C_1v60  0.483            0.706                    0.68
+Early delay, slowest  ns    ss_100C_1v60  0.474            0.644                    0.74
+Energy, mean          fJ    ss_100C_1v60  51.8             37.2                     1.39
+Energy, greatest      fJ    ss_100C_1v60  52.7             37.9                     1.39
+Leakage, greatest     pW    ss_100C_1v60  12.15            12.90                    0.94
+====================  ====  ============  ===============  =======================  =====
+
+The cases that set the slowest and greatest figures are listed below.
+
+====================  ============  ==============================  ==========================
+Figure                Corner        vudra_drcarry_1                 sky130_fd_sc_hd__maj3_1
+====================  ============  ==============================  ==========================
+Carry delay, slowest  tt_025C_1v80  P 1, A 0, CI 0                  C fall, A 0, B 1, X fall
+Early delay, slowest  tt_025C_1v80  P 0, A 0, CI 1                  A fall, B 0, C 1, X fall
+Energy, greatest      tt_025C_1v80  P 1, A 1, CI 0                  A pulse from A 0, B 1, C 0
+Leakage, greatest     tt_025C_1v80  P 0, A 1, CI 0, CO 1            A 0, B 1, C 1, X 1
+Carry delay, slowest  ss_100C_1v60  P 1, A 0, CI 0                  C fall, A 0, B 1, X fall
+Early delay, slowest  ss_100C_1v60  P 0, A 0, CI 1                  A fall, B 0, C 1, X fall
+Energy, greatest      ss_100C_1v60  P 1, A 1, CI 0                  A pulse from A 0, B 1, C 0
+Leakage, greatest     ss_100C_1v60  P 1, A 1, CI spacer, CO spacer  A 0, B 1, C 1, X 1
+====================  ============  ==============================  ==========================
 
 4 Leakage by state
 ==================
@@ -81,23 +156,23 @@ The leakage of vudra_drprop_1 in pW is listed below for every state.
 ============================  ============  ============
 State                         tt_025C_1v80  ss_100C_1v60
 ============================  ============  ============
-A spacer, B spacer, P spacer  5.37          17.53
-A 0, B 0, P 0                 4.38          20.63
-A 0, B 1, P 1                 6.79          20.02
-A 1, B 0, P 1                 4.36          21.75
-A 1, B 1, P 0                 6.79          20.08
-A 0, B spacer, P spacer held  5.76          24.86
-A 0, B spacer, P 0 held       4.27          20.07
-A 0, B spacer, P 1 held       4.30          17.74
-A 1, B spacer, P spacer held  5.76          24.86
-A 1, B spacer, P 0 held       6.72          17.23
-A 1, B spacer, P 1 held       4.28          18.90
-A spacer, B 0, P spacer held  5.75          30.31
-A spacer, B 0, P 0 held       4.38          20.72
-A spacer, B 0, P 1 held       4.36          23.05
-A spacer, B 1, P spacer held  5.75          30.31
-A spacer, B 1, P 0 held       4.36          21.88
-A spacer, B 1, P 1 held       6.80          20.20
+A spacer, B spacer, P spacer  5.64          1.61
+A 0, B 0, P 0                 4.59          6.97
+A 0, B 1, P 1                 6.97          7.47
+A 1, B 0, P 1                 4.60          6.98
+A 1, B 1, P 0                 6.98          7.48
+A 0, B spacer, P spacer held  5.94          12.03
+A 0, B spacer, P 0 held       4.52          7.08
+A 0, B spacer, P 1 held       4.47          7.03
+A 1, B spacer, P spacer held  5.94          12.03
+A 1, B spacer, P 0 held       6.86          7.64
+A 1, B spacer, P 1 held       4.49          7.05
+A spacer, B 0, P spacer held  6.00          12.02
+A spacer, B 0, P 0 held       4.59          7.27
+A spacer, B 0, P 1 held       4.63          7.31
+A spacer, B 1, P spacer held  6.00          12.02
+A spacer, B 1, P 0 held       4.60          7.28
+A spacer, B 1, P 1 held       6.97          7.87
 ============================  ============  ============
 
 The leakage of sky130_fd_sc_hd__xor2_1 in pW is listed below for every state.
@@ -110,3 +185,48 @@ A 0, B 1, X 1  3.08          17.13
 A 1, B 0, X 1  0.55          17.32
 A 1, B 1, X 0  2.93          11.18
 =============  ============  ============
+
+The leakage of vudra_drcarry_1 in pW is listed below for every state.
+
+========================================  ============  ============
+State                                     tt_025C_1v80  ss_100C_1v60
+========================================  ============  ============
+P spacer, A spacer, CI spacer, CO spacer  5.64          1.61
+P 0, A 0, CI 0, CO 0                      4.51          6.84
+P 0, A 0, CI 1, CO 0                      6.97          7.48
+P 0, A 0, CI spacer, CO 0                 4.49          7.05
+P 0, A 1, CI 0, CO 1                      6.97          7.49
+P 0, A 1, CI 1, CO 1                      6.89          7.34
+P 0, A 1, CI spacer, CO 1                 6.86          7.64
+P 1, A 0, CI 0, CO 0                      4.50          6.83
+P 1, A 0, CI 1, CO 1                      4.59          6.96
+P 1, A 0, CI spacer, CO spacer            6.00          12.15
+P 1, A 1, CI 0, CO 0                      4.59          6.97
+P 1, A 1, CI 1, CO 1                      4.50          6.82
+P 1, A 1, CI spacer, CO spacer            6.00          12.15
+P spacer, A spacer, CI 0, CO spacer held  5.93          11.90
+P spacer, A spacer, CI 0, CO 0 held       4.52          7.08
+P spacer, A spacer, CI 0, CO 1 held       4.60          7.21
+P spacer, A spacer, CI 1, CO spacer held  5.93          11.90
+P spacer, A spacer, CI 1, CO 0 held       6.95          7.77
+P spacer, A spacer, CI 1, CO 1 held       4.49          7.05
+P 1, A 0, CI spacer, CO 0 held            4.50          7.13
+P 1, A 0, CI spacer, CO 1 held            4.59          7.27
+P 1, A 1, CI spacer, CO 0 held            4.59          7.27
+P 1, A 1, CI spacer, CO 1 held            4.50          7.13
+========================================  ============  ============
+
+The leakage of sky130_fd_sc_hd__maj3_1 in pW is listed below for every state.
+
+==================  ============  ============
+State               tt_025C_1v80  ss_100C_1v60
+==================  ============  ============
+A 0, B 0, C 0, X 0  2.74          7.18
+A 0, B 0, C 1, X 0  2.83          8.06
+A 0, B 1, C 0, X 0  2.82          8.89
+A 0, B 1, C 1, X 1  12.37         12.90
+A 1, B 0, C 0, X 0  2.84          7.23
+A 1, B 0, C 1, X 1  4.57          12.51
+A 1, B 1, C 0, X 1  8.47          12.71
+A 1, B 1, C 1, X 1  12.37         12.87
+==================  ============  ============

@@ -11,7 +11,8 @@ cells are given in [doc/specification.rst](doc/specification.rst).
 make          # builds the geometry core and generators, writes every cell into build/, extracts,
               # characterises and places and routes the blocks
 make test     # runs pytest and then signoff run on signoff/vudra_central.toml
-make compare  # simulates vudra_drprop_1 beside sky130_fd_sc_hd__xor2_1 into doc/comparison.rst
+make compare  # simulates vudra_drprop_1 and vudra_drcarry_1 beside sky130_fd_sc_hd__xor2_1 and
+              # sky130_fd_sc_hd__maj3_1 into doc/comparison.rst
 ```
 
 `make block` places and routes the first block, vudra_invchain, with the OpenROAD scripts in

@@ -1,13 +1,15 @@
 // ----------------------------------------------------------------------------
-// vudra_invchain.v    inverter chains, C-elements and propagate gates
+// vudra_invchain.v    inverter chains and the central cells
 // ----------------------------------------------------------------------------
-module vudra_invchain (A, RESET_B, Y, C, P_T, P_F);
+module vudra_invchain (A, RESET_B, Y, C, P_T, P_F, CO_T, CO_F);
     input  [7:0] A;
     input        RESET_B;
     output [7:0] Y;
     output [7:0] C;
     output [3:0] P_T;
     output [3:0] P_F;
+    output [1:0] CO_T;
+    output [1:0] CO_F;
 
     wire   [7:1] chain0;
     wire   [7:1] chain1;
@@ -113,5 +115,11 @@ module vudra_invchain (A, RESET_B, Y, C, P_T, P_F);
     vudra_drprop_1 prop1 (.A_T(C[4]), .A_F(C[5]), .B_T(C[6]), .B_F(C[7]), .P_T(P_T[1]), .P_F(P_F[1]));
     vudra_drprop_1 prop2 (.A_T(Y[0]), .A_F(Y[1]), .B_T(Y[2]), .B_F(Y[3]), .P_T(P_T[2]), .P_F(P_F[2]));
     vudra_drprop_1 prop3 (.A_T(Y[4]), .A_F(Y[5]), .B_T(Y[6]), .B_F(Y[7]), .P_T(P_T[3]), .P_F(P_F[3]));
+
+    // carry gates on the propagate outputs
+    vudra_drcarry_1 carry0 (.P_T(P_T[0]), .P_F(P_F[0]), .CI_T(P_T[2]), .CI_F(P_F[2]), .A_T(C[0]), .A_F(C[1]),
+                            .CO_T(CO_T[0]), .CO_F(CO_F[0]));
+    vudra_drcarry_1 carry1 (.P_T(P_T[1]), .P_F(P_F[1]), .CI_T(P_T[3]), .CI_F(P_F[3]), .A_T(C[4]), .A_F(C[5]),
+                            .CO_T(CO_T[1]), .CO_F(CO_F[1]));
 
 endmodule

@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # cells.py    cell descriptions for characterisation
 # ----------------------------------------------------------------------------
+import functools
 import itertools
 import re
 import tomllib
@@ -64,6 +65,11 @@ def parse(function, inputs):
     return tree
 
 
+@functools.lru_cache(maxsize=None)
+def parsed(function, names):
+    return parse(function, names)
+
+
 def evaluate(function, state):
     def value(tree):
         if isinstance(tree, str):
@@ -73,7 +79,7 @@ def evaluate(function, state):
         left, right = value(tree[1]), value(tree[2])
         return {"^": left != right, "&": left and right, "|": left or right}[tree[0]]
 
-    return value(parse(function, state))
+    return value(parsed(function, tuple(state)))
 
 
 def verilog(function, inputs):
@@ -92,6 +98,19 @@ def verilog(function, inputs):
 
 def when(state):
     return " & ".join(name if value else f"!{name}" for name, value in state.items())
+
+
+def named(function):
+    return set(re.findall(r"[A-Za-z_]\w*", function or ""))
+
+
+def holds(condition, state, partners=()):
+    """A when holds in the state, and none of the pins it names switches with the arc's input."""
+    return condition is None or (evaluate(condition, state) and not named(condition) & set(partners))
+
+
+def moving(pin, partners):
+    return " with ".join([pin, " ".join(partners)]) if partners else pin
 
 
 def slowest(delays):
@@ -348,37 +367,55 @@ class Cell:
             named.update(self.levels(state))
         return when(named)
 
-    def toggle(self, state, pin):
-        """State after the pin moves, or None where the move or its outcome is not legal."""
-        moved = dict(state, **{pin: 1 - state[pin]})
-        if not self.is_legal(moved):
-            return None
-        reached = self.settle(moved)
-        return reached if self.is_legal(reached) else None
+    def moves(self, state, pin):
+        """Each way the pin can move, as (partners, state after) with the state after legal.
+
+        A pin moves alone where the vector it leaves is legal. Otherwise the
+        least sets of other inputs at its level that switch with it, the same
+        way, and make the vector legal are taken, because legal pairs switch
+        together and a four-phase input never changes code without a spacer.
+        """
+        alone = dict(state, **{pin: 1 - state[pin]})
+        if self.is_legal(alone):
+            candidates = [((), alone)]
+        else:
+            others = [other for other in self.inputs if other != pin and state[other] == state[pin]]
+            candidates = []
+            for size in range(1, len(others) + 1):
+                for partners in itertools.combinations(others, size):
+                    moved = dict(alone, **{other: 1 - state[other] for other in partners})
+                    if self.is_legal(moved):
+                        candidates.append((partners, moved))
+                if candidates:
+                    break
+        found = []
+        for partners, moved in candidates:
+            reached = self.settle(moved)
+            if self.is_legal(reached):
+                found.append((partners, reached))
+        return found
 
     def check_closed(self, where):
         for state in self.stable:
             for pin in self.inputs:
-                reached = self.toggle(state, pin)
-                if reached is not None and reached not in self.stable:
-                    raise CharError(f"{where}: {pin} moving in state {when(state)} reaches {when(reached)}, "
-                                    "which is not listed as stable")
+                for partners, reached in self.moves(state, pin):
+                    if reached not in self.stable:
+                        raise CharError(f"{where}: {moving(pin, partners)} moving in state {when(state)} reaches "
+                                        f"{when(reached)}, which is not listed as stable")
 
     def check_covered(self, where):
         for state in self.stable:
             for pin in self.inputs:
-                after = self.toggle(state, pin)
-                if after is None:
-                    continue
-                for output in self.outputs:
-                    before_level, after_level = self.output(output, state), self.output(output, after)
-                    if before_level == after_level:
-                        continue
-                    edge = "rise" if after_level else "fall"
-                    if not any(arc["from"] == pin and arc["to"] == output and arc["edge"] in (None, edge)
-                               and (arc["when"] is None or evaluate(arc["when"], state)) for arc in self.arcs):
-                        raise CharError(f"{where}: {pin} moving in state {when(state)} makes {output} {edge}, "
-                                        "which no arc describes")
+                for partners, after in self.moves(state, pin):
+                    for output in self.outputs:
+                        before_level, after_level = self.output(output, state), self.output(output, after)
+                        if before_level == after_level:
+                            continue
+                        edge = "rise" if after_level else "fall"
+                        if not any(arc["from"] == pin and arc["to"] == output and arc["edge"] in (None, edge)
+                                   and holds(arc["when"], state, partners) for arc in self.arcs):
+                            raise CharError(f"{where}: {moving(pin, partners)} moving in state {when(state)} makes "
+                                            f"{output} {edge}, which no arc describes")
 
     # ------------------------------------------------------------------------
     # arcs and set-up
@@ -391,22 +428,27 @@ class Cell:
         found = []
         refused = 0
         for state in self.stable:
-            if arc["when"] is not None and not evaluate(arc["when"], state):
+            if not holds(arc["when"], state):
                 continue
-            after = self.toggle(state, source)
-            if after is None:
+            options = self.moves(state, source)
+            if not options:
                 refused += 1
                 continue
-            before_level, after_level = self.output(sink, state), self.output(sink, after)
-            if before_level == after_level:
-                continue
-            input_rises, output_rises = bool(after[source]), bool(after_level)
-            if arc["sense"] != "non_unate" and (input_rises == output_rises) != (arc["sense"] == "positive_unate"):
-                raise CharError(f"{label} is {arc['sense']}, but {source} {'rising' if input_rises else 'falling'} "
-                                f"in state {when(state)} makes {sink} {'rise' if output_rises else 'fall'}")
-            edge = "rise" if output_rises else "fall"
-            if arc["edge"] in (None, edge):
-                found.append({"before": state, "after": after, "edge": edge, "input_rises": input_rises})
+            for partners, after in options:
+                if not holds(arc["when"], state, partners):
+                    continue
+                before_level, after_level = self.output(sink, state), self.output(sink, after)
+                if before_level == after_level:
+                    continue
+                input_rises, output_rises = bool(after[source]), bool(after_level)
+                if arc["sense"] != "non_unate" and (input_rises == output_rises) != (arc["sense"] == "positive_unate"):
+                    raise CharError(f"{label} is {arc['sense']}, but {moving(source, partners)} "
+                                    f"{'rising' if input_rises else 'falling'} in state {when(state)} makes {sink} "
+                                    f"{'rise' if output_rises else 'fall'}")
+                edge = "rise" if output_rises else "fall"
+                if arc["edge"] in (None, edge):
+                    found.append({"before": state, "after": after, "edge": edge, "input_rises": input_rises,
+                                  "with": partners})
         if not found and arc["when"] is not None and not any(evaluate(arc["when"], state) for state in self.stable):
             raise CharError(f"{label}: when holds in no legal stable state")
         if not found:
@@ -440,11 +482,9 @@ class Cell:
                     key = parents[key]
                 return steps[::-1]
             for pin in self.inputs:
-                reached = self.toggle(state, pin)
-                if reached is None:
-                    continue
-                key = tuple(reached.items())
-                if key not in parents:
-                    parents[key] = tuple(state.items())
-                    queue.append(reached)
+                for _, reached in self.moves(state, pin):
+                    key = tuple(reached.items())
+                    if key not in parents:
+                        parents[key] = tuple(state.items())
+                        queue.append(reached)
         raise CharError(f"{self.name}: state {when(target)} cannot be reached from any forcing input vector")

@@ -55,8 +55,8 @@ def supply_name(supply):
     return supply.split("#")[0]
 
 
-def waves(cell, steps, source, edge_time, ramp, stop, vdd):
-    """pwl points of every input: set-up vectors one slot apart, then the measured edge."""
+def waves(cell, steps, moving, edge_time, ramp, stop, vdd):
+    """pwl points of every input: set-up vectors one slot apart, then the measured edge of the moving pins."""
     points = {}
     for pin in cell.inputs:
         level = steps[0][pin]
@@ -66,7 +66,7 @@ def waves(cell, steps, source, edge_time, ramp, stop, vdd):
                 change = change_time(k)
                 wave += [(change, level), (change + SETUP_RAMP, vector[pin])]
                 level = vector[pin]
-        if pin == source:
+        if pin in moving:
             wave += [(edge_time, level), (edge_time + ramp, 1 - level)]
             level = 1 - level
         wave.append((stop, level))
@@ -111,23 +111,32 @@ def deck(cell, corner, netlist, points=None):
         names.append(name)
 
     # transients, each from a vector that forces every node
+    # Arcs whose inputs switch together share one transient when they start from
+    # the same state and drive the same output, and each measures from its own input.
+    runs = {}
     for a, arc in enumerate(cell.arcs):
-        source, sink = arc["from"], arc["to"]
         for t, transition in enumerate(cell.transitions(arc)):
-            steps = cell.path(transition["before"])
-            edge_time = change_time(len(steps) - 1)
-            for i, j, (slew, load) in points:
-                ramp, settle, step = timing(slew)
-                stop = edge_time + ramp + settle
-                for pin, wave in waves(cell, steps, source, edge_time, ramp, stop, vdd).items():
-                    lines.append(f"alter @vin_{pin}[pwl] = [ {wave} ]")
-                for pin in cell.outputs:
-                    lines.append(f"alter cload_{pin} c={load if pin == sink else grid.LOADS[0]}p")
-                # A FIND at the very last time point can fail, so the run goes a few steps
-                # past it. Points are written at the fine step, but the solver may take up
-                # to MAX_STEP through the long set-up, where nothing moves.
-                lines.append(f"tran {step}n {stop + 5 * step:.6g}n 0 {MAX_STEP}n")
+            moving = frozenset((arc["from"], *transition["with"]))
+            key = (tuple(transition["before"].items()), moving, arc["to"])
+            runs.setdefault(key, []).append((a, t, arc["from"], transition))
 
+    for (_, moving, sink), members in runs.items():
+        transition = members[0][3]
+        steps = cell.path(transition["before"])
+        edge_time = change_time(len(steps) - 1)
+        for i, j, (slew, load) in points:
+            ramp, settle, step = timing(slew)
+            stop = edge_time + ramp + settle
+            for pin, wave in waves(cell, steps, moving, edge_time, ramp, stop, vdd).items():
+                lines.append(f"alter @vin_{pin}[pwl] = [ {wave} ]")
+            for pin in cell.outputs:
+                lines.append(f"alter cload_{pin} c={load if pin == sink else grid.LOADS[0]}p")
+            # A FIND at the very last time point can fail, so the run goes a few steps
+            # past it. Points are written at the fine step, but the solver may take up
+            # to MAX_STEP through the long set-up, where nothing moves.
+            lines.append(f"tran {step}n {stop + 5 * step:.6g}n 0 {MAX_STEP}n")
+
+            for a, t, source, transition in members:
                 tag = f"a{a}_t{t}_{i}_{j}"
                 half, low, high = vdd / 2, 0.2 * vdd, 0.8 * vdd
                 trigger = "RISE" if transition["input_rises"] else "FALL"

@@ -2,6 +2,7 @@
 # verilog.py    Verilog cell models with delays from Liberty
 # ----------------------------------------------------------------------------
 import argparse
+import itertools
 import math
 import re
 import sys
@@ -260,6 +261,31 @@ def arcs_of(cell_group, what):
     return found
 
 
+def overlap(first, second, inputs):
+    """True where some input vector enables both conditions; no condition is always enabled."""
+    vectors = (dict(zip(inputs, values)) for values in itertools.product((0, 1), repeat=len(inputs)))
+    return any(cells.evaluate(first or "1", vector) and cells.evaluate(second or "1", vector) for vector in vectors)
+
+
+def edge_sensitive(cell, arc):
+    """Input edge of a path that must be written edge-sensitive, or None.
+
+    An input that switches with a partner has the same side pins on its way up
+    and down, so its rise and fall arcs can both be enabled, and a simulator
+    then takes the smaller delay. Such arcs name the input edge instead.
+    """
+    if arc["edge"] is None or not any(item["with"] for item in cell.transitions(arc)):
+        return None
+    opposite = [other for other in cell.arcs if other["from"] == arc["from"] and other["to"] == arc["to"]
+                and other["edge"] not in (None, arc["edge"])]
+    if not any(overlap(arc["when"], other["when"], cell.inputs) for other in opposite):
+        return None
+    if arc["sense"] == "non_unate":
+        raise CharError(f"{cell.name}: arc {arc['from']} -> {arc['to']} when {arc['when']} overlaps its "
+                        "opposite edge but is non_unate, so no input edge can be written")
+    return "posedge" if (arc["edge"] == "rise") == (arc["sense"] == "positive_unate") else "negedge"
+
+
 def model(library, templates, cell, lib_path):
     what = f"{lib_path}: cell {cell.name}"
     groups = library.children("cell", cell.name)
@@ -362,7 +388,9 @@ def model(library, templates, cell, lib_path):
             point = table_point
             delays.append(f"{delay:.4f}")
         value = f"({', '.join(delays)})" if len(delays) > 1 else delays[0]
-        paths.append(f"        {condition}({source} => {sink}) = {value};")
+        edge = edge_sensitive(cell, arc)
+        path = f"{edge} {source} => ({sink} +: {source})" if edge else f"{source} => {sink}"
+        paths.append(f"        {condition}({path}) = {value};")
 
     if paths:
         lines += ["", f"    // cell_rise and cell_fall at input slew {point[0]:g} ns, load {point[1]:g} pF",

@@ -7,6 +7,7 @@ from char.cells import Cell
 
 PORTS = {
     "vudra_c2r_1": ["A", "B", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Y"],
+    "vudra_drcarry_1": ["A_F", "A_T", "CI_F", "CI_T", "P_F", "P_T", "VGND", "VNB", "VPB", "VPWR", "CO_F", "CO_T"],
     "vudra_drprop_1": ["A_F", "A_T", "B_F", "B_T", "VGND", "VNB", "VPB", "VPWR", "P_F", "P_T"],
     "vudra_inv_1": ["A", "VGND", "VNB", "VPB", "VPWR", "Y"],
 }

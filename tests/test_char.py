@@ -839,3 +839,266 @@ def test_prop_liberty_groups(tmp_path):
     assert leakage[:5] == ["!A_T & !A_F & !B_T & !B_F & !P_T & !P_F", "A_T & !A_F & !B_T & B_F & P_T & !P_F",
                            "!A_T & A_F & B_T & !B_F & P_T & !P_F", "A_T & !A_F & B_T & !B_F & !P_T & P_F",
                            "!A_T & A_F & !B_T & B_F & !P_T & P_F"]
+
+
+# ----------------------------------------------------------------------------
+# vudra_drcarry_1 description
+# ----------------------------------------------------------------------------
+
+CARRY_NAME    = "vudra_drcarry_1"
+CARRY_PORTS   = CASES / f"{CARRY_NAME}_ports.spice"
+CARRY_RAILS   = ("A_T", "A_F", "CI_T", "CI_F", "P_T", "P_F")
+CARRY_NODES   = ("ICO_T", "ICO_F")
+
+
+def carry_state(a, ci, p, co):
+    """A state from the code of each pair: T, F or - for spacer."""
+    state = {}
+    for name, code in (("A", a), ("CI", ci), ("P", p), ("ICO", co)):
+        state.update({f"{name}_T": int(code == "T"), f"{name}_F": int(code == "F")})
+    return {name: state[name] for name in CARRY_RAILS + CARRY_NODES}
+
+
+def carry_legal(a_t, a_f, ci_t, ci_f, p_t, p_f, co_t=0, co_f=0):
+    exclusive = not (a_t and a_f) and not (ci_t and ci_f) and not (p_t and p_f) and not (co_t and co_f)
+    return exclusive and bool(p_t or p_f) == bool(a_t or a_f)
+
+
+def carry_next(a_t, a_f, ci_t, ci_f, p_t, p_f, co_t, co_f):
+    """The gate written out apart from any statetable reader: a rail set by its term, cleared when P and CI are spacer."""
+    if not (ci_t or ci_f or p_t or p_f):
+        return 0, 0
+    true = (p_t and ci_t) or (p_f and a_t)
+    false = (p_t and ci_f) or (p_f and a_f)
+    return int(bool(true) or co_t), int(bool(false) or co_f)
+
+
+def carry_states():
+    for values in itertools.product((0, 1), repeat=8):
+        yield dict(zip(CARRY_RAILS + CARRY_NODES, values)), values
+
+
+def test_carry_statetable_follows_the_rails():
+    cell = Cell(ROOT, CARRY_NAME)
+    assert cell.nodes == list(CARRY_NODES) and cell.outputs == {"CO_T": "ICO_T", "CO_F": "ICO_F"}
+    table = cell.tables[0]
+    checked = 0
+    for state, values in carry_states():
+        rails = values[:6]
+        if any(rails[k] and rails[k + 1] for k in (0, 2, 4)):
+            assert table.next(state) == {"ICO_T": "X", "ICO_F": "X"}, when(state)
+        else:
+            following = table.next(state)
+            assert (following["ICO_T"], following["ICO_F"]) == carry_next(*values), when(state)
+            checked += 1
+    assert checked == 27 * 4
+
+
+def test_carry_stable_states():
+    cell = Cell(ROOT, CARRY_NAME)
+    expected = [state for state, values in carry_states() if carry_legal(*values) and carry_next(*values) == values[6:]]
+    assert sorted(map(when, cell.states())) == sorted(map(when, expected))
+    assert len(expected) == 23
+    assert [when(state) for state in cell.states() if cell.forced(cell.vector(state)) is not None] == [
+        when(carry_state("-", "-", "-", "-"))]
+
+
+def test_carry_side_states():
+    cell = Cell(ROOT, CARRY_NAME)
+    found = {(arc["from"], arc["to"], arc["edge"], arc["when"]):
+             [(item["before"], item["with"]) for item in cell.transitions(arc)] for arc in cell.arcs}
+    assert len(found) == 24 and sum(map(len, found.values())) == 40
+
+    # carry from CI under P true, early from A under P false while CI is spacer
+    assert found[("CI_T", "CO_T", "rise", "P_T")] == [(carry_state("T", "-", "T", "-"), ()),
+                                                      (carry_state("F", "-", "T", "-"), ())]
+    assert found[("A_T", "CO_T", "rise", "!P_T & !CI_T & !CI_F")] == [(carry_state("-", "-", "-", "-"), ("P_F",))]
+    assert found[("A_F", "CO_F", "rise", "!P_T & !CI_T & !CI_F")] == [(carry_state("-", "-", "-", "-"), ("P_F",))]
+    assert found[("P_F", "CO_T", "rise", "!A_F")] == [(carry_state("-", ci, "-", "-"), ("A_T",)) for ci in "-TF"]
+    assert found[("P_T", "CO_F", "rise", "CI_F")] == [(carry_state("-", "F", "-", "-"), (rail,)) for rail in ("A_T", "A_F")]
+
+    # falls from the last of P and CI, the other already spacer
+    for (source, sink, edge, condition), items in found.items():
+        if edge == "fall":
+            last = "CI" if source.startswith("CI") else "P"
+            for before, partners in items:
+                rail = source if last == "CI" else next(name for name in ("P_T", "P_F") if before[name])
+                spacer = ("P_T", "P_F", "A_T", "A_F") if last == "CI" else ("CI_T", "CI_F")
+                assert before[rail] and before["I" + sink] and not any(before[name] for name in spacer)
+
+    # the rail that moves along is never one the when names
+    for (source, _, _, condition), items in found.items():
+        for _, partners in items:
+            assert not set(partners) & set(re.findall(r"\w+", condition)), (source, condition, partners)
+
+
+def test_carry_set_up_stays_legal():
+    # every vector of a set-up, every state it passes through and every
+    # measured edge keep P valid exactly when A is
+    cell = Cell(ROOT, CARRY_NAME)
+    for arc in cell.arcs:
+        for item in cell.transitions(arc):
+            steps = cell.path(item["before"])
+            state = dict(steps[0], **cell.forced(steps[0]))
+            assert steps[0] == dict.fromkeys(CARRY_RAILS, 0)
+            for earlier, vector in zip(steps, steps[1:]):
+                moved = [pin for pin in CARRY_RAILS if earlier[pin] != vector[pin]]
+                assert len({vector[pin] for pin in moved}) == 1 and len(moved) in (1, 2), moved
+                assert len(moved) == 1 or {pin[0] for pin in moved} == {"A", "P"}, moved
+                assert carry_legal(*vector.values()), vector
+                state = cell.settle(dict(state, **vector))
+                assert carry_legal(*(state[name] for name in CARRY_RAILS + CARRY_NODES)), when(state)
+            assert state == item["before"]
+            assert carry_legal(*(item["after"][name] for name in CARRY_RAILS + CARRY_NODES))
+
+
+# ----------------------------------------------------------------------------
+# vudra_drcarry_1 transients
+# ----------------------------------------------------------------------------
+
+def carry_run(cell, order, slow_arc, monkeypatch, tmp_path):
+    """characterise at one grid point with figures in place of ngspice; the decks it wrote."""
+    decks = []
+    figures = stand_in(cell, TT["vdd"], order, slow_arc)
+
+    def run(text, folder, name):
+        decks.append(text)
+        return figures(text, folder, name)
+
+    monkeypatch.setattr(characterise, "run", run)
+    point = [(2, 2, (grid.SLEWS[2], grid.LOADS[2]))]
+    result = characterise.characterise(CARRY_NAME, "tt_025C_1v80", CARRY_PORTS, tmp_path, points=point)
+    return result, decks
+
+
+def test_carry_relation_never_driven(monkeypatch, tmp_path):
+    # no transient or leakage state drives P valid with A spacer, or the reverse,
+    # and the rail that moves along ramps with the arc's input
+    cell = Cell(ROOT, CARRY_NAME)
+    result, decks = carry_run(cell, (1.0, 1.0, 1.0), -1, monkeypatch, tmp_path)
+    vdd = TT["vdd"]
+    vectors = driven_vectors(decks[0], vdd)
+    assert len(vectors) > 40 and all(set(vector) == set(CARRY_RAILS) for vector in vectors)
+    assert not [vector for vector in vectors if not carry_legal(*(vector[name] for name in CARRY_RAILS))]
+    assert sorted(map(when, (state for state, _ in result["leakage"]))) == sorted(map(when, cell.states()))
+
+    # arcs that switch the same rails from the same state onto the same output share a transient
+    assert decks[0].count("\ntran ") == 24
+    early = next(a for a, arc in enumerate(cell.arcs) if arc["when"] == "!P_T & !CI_T & !CI_F" and arc["to"] == "CO_T")
+    ahead = decks[0][:decks[0].index(f"meas tran d_a{early}_t0_2_2 ")]
+    own = ahead.rindex("\ntran ")
+    alters = ahead[ahead.rfind("\ntran ", 0, own) + 1:own]
+    waves = dict(re.findall(r"alter @vin_(\w+)\[pwl\] = \[ (.*) \]", alters))
+    assert waves["A_T"] == waves["P_F"] != waves["P_T"]
+
+
+@pytest.mark.parametrize("order", [(1.0, 3.0, 2.0), (3.0, 2.0, 1.0), (2.0, 1.0, 3.0)], ids=["middle", "first", "last"])
+def test_carry_slowest_side_state(order, monkeypatch, tmp_path):
+    # A_T -> CO_T with CI valid rises from three states, two of them in
+    # transients shared with other arcs; the listed delay must be the largest
+    cell = Cell(ROOT, CARRY_NAME)
+    late = next(a for a, arc in enumerate(cell.arcs) if arc["when"] == "CI_T | CI_F" and arc["to"] == "CO_T")
+    assert len(cell.transitions(cell.arcs[late])) == 3
+    result, _ = carry_run(cell, order, late, monkeypatch, tmp_path)
+    tables = result["arcs"][late]["edges"]["rise"]
+    assert tables["delay"][(2, 2)] == pytest.approx(0.3)
+    assert tables["transition"][(2, 2)] == pytest.approx(0.3)
+    shared = next(a for a, arc in enumerate(cell.arcs) if arc["from"] == "P_F" and arc["to"] == "CO_T")
+    assert result["arcs"][shared]["edges"]["rise"]["delay"][(2, 2)] == pytest.approx(0.1)
+
+
+CARRY_LEGAL = ('legal = "!(A_T & A_F) & !(CI_T & CI_F) & !(P_T & P_F) & !((P_T | P_F) ^ (A_T | A_F)) '
+               '& !(ICO_T & ICO_F)"')
+CARRY_EARLY = 'from  = "A_T"\nto    = "CO_T"\nsense = "positive_unate"\nedge  = "rise"\nwhen  = "!P_T & !CI_T & !CI_F"'
+CARRY_P_T   = "    { A_T = 1, A_F = 0, CI_T = 0, CI_F = 0, P_T = 1, P_F = 0, ICO_T = 0, ICO_F = 0 },"
+
+
+@pytest.mark.parametrize("change, message", [
+    ((CARRY_LEGAL, CARRY_LEGAL.replace("^ (A_T | A_F))", "^ (A_T | A_F)")), r"legal: cannot read function"),
+    ((CARRY_LEGAL, CARRY_LEGAL.replace("(A_T | A_F))", "(A_T | A_X))")), r"legal: function .* names A_X, which is no input"),
+    ((CARRY_LEGAL, CARRY_LEGAL.replace(" & !((P_T | P_F) ^ (A_T | A_F))", "")),
+     r"state !A_T & A_F & !CI_T & !CI_F & !P_T & !P_F & !ICO_T & !ICO_F is set by its inputs but not listed"),
+    ((CARRY_LEGAL, CARRY_LEGAL.replace(" & !(ICO_T & ICO_F)", "")),
+     r"CI_F moving in state A_T & !A_F & !CI_T & !CI_F & P_T & !P_F & ICO_T & !ICO_F reaches .* ICO_T & ICO_F, "
+     r"which is not listed"),
+    ((CARRY_P_T, CARRY_P_T.replace("A_T = 1", "A_T = 0")),
+     r"stable state !A_T & !A_F & !CI_T & !CI_F & P_T & !P_F & !ICO_T & !ICO_F is not legal"),
+    (("[[arc]]\n" + CARRY_EARLY + "\n", ""),
+     r"A_T with P_F moving in state !A_T & !A_F & !CI_T & !CI_F & !P_T & !P_F & !ICO_T & !ICO_F makes CO_T rise, "
+     r"which no arc describes"),
+    ((CARRY_EARLY, CARRY_EARLY.replace('"!P_T & !CI_T', '"P_F & !CI_T')),
+     r"input A_T never moves CO_T to rise; 1 of its moves that when allows leave the legal states"),
+    ((CARRY_EARLY, CARRY_EARLY.replace('"!P_T & !CI_T', '"!P_T & !P_F & !CI_T')),
+     r"arc A_T -> CO_T when !P_T & !P_F & !CI_T & !CI_F: input A_T never moves CO_T to rise$"),
+], ids=["legal_garbled", "legal_unknown_pin", "legal_without_relation", "legal_without_output_term",
+        "stable_p_without_a", "early_arc_missing", "when_partner_valid", "when_holds_partner"])
+def test_carry_description_refused(change, message, tmp_path):
+    with pytest.raises(CharError, match=message):
+        described(tmp_path, change, CARRY_NAME)
+
+
+def test_carry_netlist_missing(tmp_path):
+    with pytest.raises(CharError, match=r"extracted netlist .*absent\.spice is missing"):
+        characterise.characterise(CARRY_NAME, "tt_025C_1v80", tmp_path / "absent.spice", tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# vudra_drcarry_1 Liberty text
+# ----------------------------------------------------------------------------
+
+def test_carry_liberty_read_without_warning(tmp_path):
+    path = synthetic.write_library(tmp_path / "carry.lib", ROOT, [CARRY_NAME])
+    cell = find(path.read_text(), r"\n  cell \(vudra_drcarry_1\) \{(.*?)\n  \}\n")
+    assert 'statetable ("A_T A_F CI_T CI_F P_T P_F", "ICO_T ICO_F") {' in cell
+    assert len(re.findall(r"\n      timing \(\) \{", cell)) == 24
+
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {path}\nreport_lib_cell vudra__tt_025C_1v80/vudra_drcarry_1\n"
+                      "puts \"arcs read\"\nexit\n")
+    sta = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True,
+                         stdin=subprocess.DEVNULL)
+    log = sta.stdout + sta.stderr
+    assert sta.returncode == 0 and "arcs read" in log, log
+    assert not re.search(r"warning|error", log, re.I), log
+    arcs = re.findall(r"^ (\w+) -> (CO_T|CO_F)\n  combinational\n  when (.*)\n  (\^ -> \^|v -> v)$", log, re.MULTILINE)
+    described = Cell(ROOT, CARRY_NAME).arcs
+    assert [(source, sink, edge) for source, sink, _, edge in arcs] == [
+        (arc["from"], arc["to"], "^ -> ^" if arc["edge"] == "rise" else "v -> v") for arc in described], log
+    assert arcs[2][2] == "(!P_T*!CI_T)*!CI_F", log
+
+    yosys = subprocess.run(["yosys", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True,
+                           stdin=subprocess.DEVNULL)
+    log = yosys.stdout + yosys.stderr
+    assert yosys.returncode == 0 and "Imported 1 cell types" in log, log
+    assert not re.search(r"warning|error", log, re.I), log
+
+
+# ----------------------------------------------------------------------------
+# inputs that switch together
+# ----------------------------------------------------------------------------
+
+TRIPLE = "case_triple"
+
+
+def test_moves_least_partners():
+    # the three inputs of the test cell need two partners, the carry gate's A needs one
+    triple = Cell(CASES, TRIPLE)
+    assert triple.moves({"A": 0, "B": 0, "C": 0}, "A") == [(("B", "C"), {"A": 1, "B": 1, "C": 1})]
+    assert triple.moves({"A": 1, "B": 1, "C": 1}, "C") == [(("A", "B"), {"A": 0, "B": 0, "C": 0})]
+
+    carry = Cell(ROOT, CARRY_NAME)
+    spacer = carry_state("-", "-", "-", "-")
+    assert [partners for partners, _ in carry.moves(spacer, "A_T")] == [("P_T",), ("P_F",)]
+    assert [partners for partners, _ in carry.moves(spacer, "P_F")] == [("A_T",), ("A_F",)]
+    assert carry.moves(spacer, "CI_T") == [((), carry_state("-", "T", "-", "-"))]
+
+
+def test_moves_same_way_only():
+    # From CO_F set early by A_F, a swap of A rails would restore the legal
+    # condition, but a four-phase input never changes code without a spacer.
+    carry = Cell(ROOT, CARRY_NAME)
+    early = carry_state("F", "-", "F", "F")
+    assert carry.moves(early, "A_T") == []
+    assert carry.moves(early, "P_T") == []
+    assert carry.moves(early, "A_F") == [(("P_F",), carry_state("-", "-", "-", "-"))]
+

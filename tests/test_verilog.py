@@ -11,7 +11,9 @@ from pathlib import Path
 import pytest
 
 import synthetic
+from char import verilog as char_verilog
 from char.cells import Cell, evaluate, verilog
+from char.spice import CharError
 
 ROOT    = Path(__file__).resolve().parents[1]
 LIBERTY = ROOT / "lib" / "vudra__tt_025C_1v80.lib"
@@ -363,3 +365,149 @@ def test_prop_refused(change, message, tmp_path):
     assert "char.verilog: error:" in result.stderr
     assert re.search(message, result.stderr), result.stderr
     assert not model.exists()
+
+
+# ----------------------------------------------------------------------------
+# two-rail model of vudra_drcarry_1
+# ----------------------------------------------------------------------------
+
+CARRY       = "vudra_drcarry_1"
+CARRY_BENCH = ROOT / "tests" / "cases" / "vudra_drcarry_1_bench.v"
+CARRY_RAILS = ("A_T", "A_F", "CI_T", "CI_F", "P_T", "P_F")
+PATH        = re.compile(r"^        if \((.*?)\) \((?:(posedge|negedge) )?(\w+) => \(?(CO_T|CO_F)(?: \+: \w+\))?\) = ([\d.]+);$",
+                         re.MULTILINE)
+
+# arcs written edge-sensitive: the A and P arcs whose rise and fall conditions overlap
+EARLY       = "!P_T & !CI_T & !CI_F"
+SPACER      = "!CI_T & !CI_F"
+CARRY_EDGES = {
+    ("A_T", "CO_T", EARLY): "posedge", ("P_F", "CO_T", "!A_F"): "posedge",
+    ("P_F", "CO_T", SPACER): "negedge", ("A_T", "CO_T", SPACER): "negedge",
+    ("A_F", "CO_F", EARLY): "posedge", ("P_F", "CO_F", "!A_T"): "posedge",
+    ("P_F", "CO_F", SPACER): "negedge", ("A_F", "CO_F", SPACER): "negedge",
+}
+
+
+def carry_model(tmp_path):
+    liberty = synthetic.write_library(tmp_path / LIBERTY.name, ROOT, [CARRY])
+    out = tmp_path / "models"
+    result = subprocess.run([sys.executable, "-m", "char.verilog", "--lib", str(liberty), "--cells", CARRY,
+                             "--out", str(out)], cwd=ROOT, stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    return result, out / f"{CARRY}.v", liberty
+
+
+def carry_paths(text):
+    return {(source, condition, sink): (edge, float(value)) for condition, edge, source, sink, value in PATH.findall(text)}
+
+
+def test_carry_primitives_follow_statetable(tmp_path):
+    result, model, _ = carry_model(tmp_path)
+    assert result.returncode == 0, result.stderr
+    text = model.read_text()
+    table = Cell(ROOT, CARRY).tables[0]
+    letters = {"L": "0", "H": "1", "-": "?", "N": "-", "X": "x"}
+    for k, node in enumerate(("ICO_T", "ICO_F")):
+        found = re.search(rf"primitive vudra_drcarry_1_{node} \({node}, {', '.join(CARRY_RAILS)}\);.*?table\n(.*?)\n    endtable",
+                          text, re.DOTALL)
+        assert found, f"no UDP of {node} reading the six rails alone"
+        rows = ["".join(line.split()).rstrip(";") for line in found.group(1).splitlines()
+                if not line.strip().startswith("//")]
+        assert rows == ["".join(letters[letter] for letter in inputs) + f":?:{letters[following[k]]}"
+                        for inputs, _, following in table.rows], node
+        assert len(rows) == 30
+
+
+def test_carry_specify_entries(tmp_path):
+    result, model, liberty = carry_model(tmp_path)
+    assert result.returncode == 0, result.stderr
+    paths = carry_paths(model.read_text())
+    cell = Cell(ROOT, CARRY)
+    assert len(paths) == 24
+
+    text = liberty.read_text()
+    group = re.search(r"\n  cell \(vudra_drcarry_1\) \{(.*?)\n  \}\n", text, re.DOTALL).group(1)
+    for arc in cell.arcs:
+        key = (arc["from"], verilog(arc["when"], cell.inputs), arc["to"])
+        edge, value = paths[key]
+        assert edge == CARRY_EDGES.get((arc["from"], arc["to"], arc["when"]), ""), key
+        body = re.search(rf"\n    pin \({arc['to']}\) \{{(.*?)\n    \}}", group, re.DOTALL).group(1)
+        timing = next(found for found in re.findall(r"timing \(\) \{(.*?)\n      \}", body, re.DOTALL)
+                      if f'related_pin : "{arc["from"]}"' in found and f'when : "{arc["when"]}"' in found)
+        assert value == round(liberty_entry(text, f"cell_{arc['edge']}", within=timing), 4), key
+    assert len({value for _, value in paths.values()}) == 24
+
+
+def test_carry_udp_in_icarus(tmp_path):
+    result, model, _ = carry_model(tmp_path)
+    assert result.returncode == 0, result.stderr
+    steps, edges, printed = icarus(tmp_path, CARRY_BENCH, model)
+    assert len(steps) == 49, printed
+
+    # both rails against the statetable, x for an illegal pair
+    cell = Cell(ROOT, CARRY)
+    table = cell.tables[0]
+    state = None
+    vectors = []
+    for *levels, co_t, co_f in steps:
+        vector = dict(zip(CARRY_RAILS, map(int, levels)))
+        state = dict(vector, ICO_T="X", ICO_F="X") if state is None else dict(state, **vector)
+        for _ in range(3):
+            state.update(table.next(state))
+        expected = [str(state[node]).lower() for node in ("ICO_T", "ICO_F")]
+        assert [co_t, co_f] == expected, f"{vector}: CO_T {co_t}, CO_F {co_f}"
+        vectors.append(dict(vector, CO_T=co_t, CO_F=co_f))
+    assert ["1", "1"] in [[vector["CO_T"], vector["CO_F"]] for vector in vectors]
+    assert sum(vector["CO_T"] == "x" for vector in vectors) == 3
+
+    # Every edge between known levels comes one path delay after its inputs. A
+    # and P move in one step, so the simulator takes the smaller of their paths.
+    paths = carry_paths(model.read_text())
+    used = set()
+    for rail, level, time in edges:
+        k = int(float(time) // 5)
+        if k == 0 or level == "x" or vectors[k - 1][rail] == "x":
+            continue
+        before, after = vectors[k - 1], vectors[k]
+        moved = [pin for pin in CARRY_RAILS if before[pin] != after[pin]]
+        assert after[rail] == level and len(moved) in (1, 2), (rail, level, time)
+        edge = "rise" if level == "1" else "fall"
+        arcs = [arc for arc in cell.arcs if arc["from"] in moved and arc["to"] == rail and arc["edge"] == edge
+                and evaluate(arc["when"], before) and not set(moved) & set(re.findall(r"\w+", arc["when"]))]
+        assert arcs, (moved, rail, level, before)
+        keys = [(arc["from"], verilog(arc["when"], cell.inputs), rail) for arc in arcs]
+        assert float(time) - 5 * k == pytest.approx(min(paths[key][1] for key in keys), abs=0.0005), (keys, time)
+        used.update(keys)
+    assert used == set(paths)
+
+
+def test_committed_dual_rail_models_are_current(tmp_path):
+    # the edge-sensitive paths of the carry gate leave the other state-holding models as written
+    cells = ("vudra_c2r_1", "vudra_drprop_1")
+    result = subprocess.run([sys.executable, "-m", "char.verilog", "--lib", str(LIBERTY), "--cells", *cells,
+                             "--out", str(tmp_path)], cwd=ROOT, stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    for cell in cells:
+        assert (tmp_path / f"{cell}.v").read_text() == (ROOT / "cells" / cell / f"{cell}.v").read_text(), cell
+
+
+@pytest.mark.parametrize("first, second, expected", [
+    ("B_F", "!B_T & !B_F", False), ("!B_T & !B_F", "B_F", False),
+    ("A & B", "A | B", True), ("A | B", "A & B", True), (None, "A", True),
+], ids=["disjoint", "disjoint_reversed", "overlap", "overlap_reversed", "no_condition"])
+def test_condition_overlap(first, second, expected):
+    assert char_verilog.overlap(first, second, ["A", "B", "B_T", "B_F"]) is expected
+
+
+def test_carry_non_unate_overlap_refused(tmp_path):
+    # a non_unate arc gives no input edge for its edge-sensitive path
+    text = (ROOT / "cells" / CARRY / f"{CARRY}.char.toml").read_text()
+    early = 'from  = "A_T"\nto    = "CO_T"\nsense = "positive_unate"\nedge  = "rise"\nwhen  = "!P_T & !CI_T & !CI_F"'
+    assert text.count(early) == 1
+    folder = tmp_path / "cells" / CARRY
+    folder.mkdir(parents=True)
+    (folder / f"{CARRY}.char.toml").write_text(text.replace(early, early.replace("positive_unate", "non_unate")))
+    liberty = synthetic.write_library(tmp_path / LIBERTY.name, tmp_path, [CARRY])
+    library, templates = char_verilog.read_library(liberty)
+    with pytest.raises(CharError, match=r"arc A_T -> CO_T when !P_T & !CI_T & !CI_F overlaps its opposite edge "
+                                        r"but is non_unate"):
+        char_verilog.model(library, templates, Cell(tmp_path, CARRY), liberty)

@@ -17,7 +17,7 @@ MACRO vudra_drcarry_1
       LAYER li1 ;
         RECT 6.395 1.210 6.565 1.750 ;
       LAYER met1 ;
-        RECT 6.295 1.180 6.665 1.410 ;
+        RECT 6.295 1.180 12.385 1.410 ;
     END
   END A_F
   PIN A_T
@@ -59,13 +59,13 @@ MACRO vudra_drcarry_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 8.555 1.210 8.725 1.750 ;
+        RECT 8.555 1.210 8.725 2.120 ;
         RECT 11.835 0.810 11.915 0.980 ;
         RECT 11.915 0.810 12.085 2.735 ;
         RECT 12.085 0.810 12.165 0.980 ;
         RECT 12.085 1.210 12.325 1.750 ;
       LAYER met1 ;
-        RECT 8.495 1.180 12.145 1.410 ;
+        RECT 8.495 1.920 12.145 2.150 ;
     END
   END CO_F
   PIN CO_T
@@ -178,12 +178,12 @@ MACRO vudra_drcarry_1
       RECT 6.555 0.810 6.635 0.980 ;
       RECT 6.635 0.470 6.805 0.980 ;
       RECT 6.805 0.810 6.885 0.980 ;
+      RECT 7.595 0.470 7.765 2.120 ;
       RECT 7.995 0.810 8.075 0.980 ;
       RECT 7.995 2.105 8.075 2.275 ;
       RECT 8.075 0.810 8.245 2.275 ;
       RECT 8.245 0.810 8.325 0.980 ;
       RECT 8.245 2.105 8.325 2.275 ;
-      RECT 9.035 0.470 9.205 2.120 ;
       RECT 9.515 0.470 9.685 1.040 ;
       RECT 10.475 0.470 10.645 1.040 ;
       RECT 11.435 0.840 11.605 1.750 ;
@@ -192,8 +192,8 @@ MACRO vudra_drcarry_1
       RECT 0.815 2.290 3.505 2.520 ;
       RECT 0.815 0.810 5.400 1.040 ;
       RECT 3.695 0.440 6.865 0.670 ;
-      RECT 2.255 1.920 9.265 2.150 ;
-      RECT 8.975 0.440 10.705 0.670 ;
+      RECT 2.255 1.920 7.825 2.150 ;
+      RECT 7.535 0.440 10.705 0.670 ;
       RECT 6.095 0.810 11.665 1.040 ;
     LAYER mcon ;
       RECT 0.155 -0.085 0.325 0.085 ;
@@ -251,17 +251,17 @@ MACRO vudra_drcarry_1
       RECT 7.355 -0.085 7.525 0.085 ;
       RECT 7.355 2.320 7.525 2.490 ;
       RECT 7.355 3.245 7.525 3.415 ;
+      RECT 7.595 0.470 7.765 0.640 ;
+      RECT 7.595 1.950 7.765 2.120 ;
       RECT 7.835 -0.085 8.005 0.085 ;
       RECT 7.835 2.690 8.005 2.860 ;
       RECT 7.835 3.245 8.005 3.415 ;
       RECT 8.075 0.840 8.245 1.010 ;
       RECT 8.315 -0.085 8.485 0.085 ;
       RECT 8.315 3.245 8.485 3.415 ;
-      RECT 8.555 1.210 8.725 1.380 ;
+      RECT 8.555 1.950 8.725 2.120 ;
       RECT 8.795 -0.085 8.965 0.085 ;
       RECT 8.795 3.245 8.965 3.415 ;
-      RECT 9.035 0.470 9.205 0.640 ;
-      RECT 9.035 1.950 9.205 2.120 ;
       RECT 9.275 -0.085 9.445 0.085 ;
       RECT 9.275 3.245 9.445 3.415 ;
       RECT 9.515 0.470 9.685 0.640 ;
@@ -280,7 +280,7 @@ MACRO vudra_drcarry_1
       RECT 11.435 0.840 11.605 1.010 ;
       RECT 11.675 -0.085 11.845 0.085 ;
       RECT 11.675 3.245 11.845 3.415 ;
-      RECT 11.915 1.210 12.085 1.380 ;
+      RECT 11.915 1.950 12.085 2.120 ;
       RECT 12.155 -0.085 12.325 0.085 ;
       RECT 12.155 3.245 12.325 3.415 ;
   END

@@ -81,9 +81,9 @@ inline vudra::Plan plan()
     // XT takes the li1 channel under the n row, so that the n row needs
     // only two met1 tracks; KS crosses on track 5 over the keepers
     layout.route("XT", {0}).route("XF", {1}).route("NCO_T", {2, 6}).route("NCO_F", {2});
-    layout.route("KS", {1, 5}).route("CO_T", {7}).route("CO_F", {3});
+    layout.route("KS", {1, 5}).route("CO_T", {7}).route("CO_F", {5});
     layout.route("CI_F", {3}).route("P_F", {4}).route("P_T", {6, 7}).route("CI_T", {6, 7});
-    layout.route("A_T", {4}).route("A_F", {3}).stretch("A_T", 4);
+    layout.route("A_T", {4}).route("A_F", {3}).stretch("A_T", 4).stretch("A_F", 51);
     return layout;
 }
 

@@ -878,20 +878,26 @@ def carry_states():
         yield dict(zip(CARRY_RAILS + CARRY_NODES, values)), values
 
 
+# Both rails of a pair high, or A valid with P and CI spacer, lasts only an
+# instant while rails move together, so the table holds there; a Verilog
+# simulator that takes the moves one by one then keeps the state.
 def test_carry_statetable_follows_the_rails():
     cell = Cell(ROOT, CARRY_NAME)
     assert cell.nodes == list(CARRY_NODES) and cell.outputs == {"CO_T": "ICO_T", "CO_F": "ICO_F"}
     table = cell.tables[0]
-    checked = 0
+    checked = held = 0
     for state, values in carry_states():
-        rails = values[:6]
-        if any(rails[k] and rails[k + 1] for k in (0, 2, 4)):
-            assert table.next(state) == {"ICO_T": "X", "ICO_F": "X"}, when(state)
+        a_t, a_f, ci_t, ci_f, p_t, p_f, co_t, co_f = values
+        passing = any(values[k] and values[k + 1] for k in (0, 2, 4))
+        passing = passing or ((a_t or a_f) and not (ci_t or ci_f or p_t or p_f))
+        following = table.next(state)
+        if passing:
+            assert following == {"ICO_T": co_t, "ICO_F": co_f}, when(state)
+            held += 1
         else:
-            following = table.next(state)
             assert (following["ICO_T"], following["ICO_F"]) == carry_next(*values), when(state)
             checked += 1
-    assert checked == 27 * 4
+    assert checked == 27 * 4 - 2 * 4 and held == 256 - checked
 
 
 def test_carry_stable_states():
@@ -1017,7 +1023,8 @@ CARRY_P_T   = "    { A_T = 1, A_F = 0, CI_T = 0, CI_F = 0, P_T = 1, P_F = 0, ICO
     ((CARRY_LEGAL, CARRY_LEGAL.replace("^ (A_T | A_F))", "^ (A_T | A_F)")), r"legal: cannot read function"),
     ((CARRY_LEGAL, CARRY_LEGAL.replace("(A_T | A_F))", "(A_T | A_X))")), r"legal: function .* names A_X, which is no input"),
     ((CARRY_LEGAL, CARRY_LEGAL.replace(" & !((P_T | P_F) ^ (A_T | A_F))", "")),
-     r"state !A_T & A_F & !CI_T & !CI_F & !P_T & !P_F & !ICO_T & !ICO_F is set by its inputs but not listed"),
+     r"A_T moving in state !A_T & !A_F & !CI_T & !CI_F & !P_T & !P_F & !ICO_T & !ICO_F reaches "
+     r"A_T & !A_F & !CI_T & !CI_F & !P_T & !P_F & !ICO_T & !ICO_F, which is not listed as stable"),
     ((CARRY_LEGAL, CARRY_LEGAL.replace(" & !(ICO_T & ICO_F)", "")),
      r"CI_F moving in state A_T & !A_F & !CI_T & !CI_F & P_T & !P_F & ICO_T & !ICO_F reaches .* ICO_T & ICO_F, "
      r"which is not listed"),

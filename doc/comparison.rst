@@ -1,4 +1,4 @@
-.. written by tools/compare.py from cells/vudra_drprop_1/vudra_drprop_1.cdl, build/extracted/sky130_fd_sc_hd__xor2_1.spice, cells/vudra_drcarry_1/vudra_drcarry_1.cdl and build/extracted/sky130_fd_sc_hd__maj3_1.spice, corners tt_025C_1v80, ss_100C_1v60, do not edit
+.. written by tools/compare.py from build/extracted/vudra_drprop_1.spice, build/extracted/sky130_fd_sc_hd__xor2_1.spice, build/extracted/vudra_drcarry_1.spice and build/extracted/sky130_fd_sc_hd__maj3_1.spice, corners tt_025C_1v80, ss_100C_1v60, do not edit
 
 ====================================
 Dual-rail cells beside the kit cells
@@ -13,9 +13,7 @@ operating-point run per corner, each cell with its own VPWR and VPB sources and 
 and VNB at 0 V. Every input is an ideal source with a straight ramp of 0.2 ns from rail to
 rail (0.12 ns from 20 to 80 %, the middle slew of the characteriser), and every output
 carries 0.006 pF. The supply is 1.8 V at tt_025C_1v80 and 1.6 V at ss_100C_1v60. The
-maximum time step is 2 ps and gmin is 1e-15 S in every run. The figures of vudra_drprop_1
-and vudra_drcarry_1 are taken from the schematic, which has no wiring capacitance and no
-drain and source areas, so junction capacitance and junction leakage are left out.
+maximum time step is 2 ps and gmin is 1e-15 S in every run.
 
 2 Definitions
 =============
@@ -88,14 +86,14 @@ sky130_fd_sc_hd__xor2_1.
 Figure             Unit  Corner        vudra_drprop_1  sky130_fd_sc_hd__xor2_1  Ratio
 =================  ====  ============  ==============  =======================  =====
 Area               um2   all           38.36           8.76                     4.38
-Delay, slowest     ns    tt_025C_1v80  0.317           0.228                    1.39
-Energy, mean       fJ    tt_025C_1v80  64.7            41.0                     1.58
-Energy, greatest   fJ    tt_025C_1v80  66.8            48.0                     1.39
-Leakage, greatest  pW    tt_025C_1v80  6.98            3.13                     2.23
-Delay, slowest     ns    ss_100C_1v60  0.488           0.318                    1.53
-Energy, mean       fJ    ss_100C_1v60  50.7            33.2                     1.53
-Energy, greatest   fJ    ss_100C_1v60  52.3            38.9                     1.35
-Leakage, greatest  pW    ss_100C_1v60  12.03           17.32                    0.69
+Delay, slowest     ns    tt_025C_1v80  0.404           0.228                    1.78
+Energy, mean       fJ    tt_025C_1v80  87.6            41.0                     2.14
+Energy, greatest   fJ    tt_025C_1v80  91.8            48.0                     1.91
+Leakage, greatest  pW    tt_025C_1v80  6.80            3.13                     2.17
+Delay, slowest     ns    ss_100C_1v60  0.642           0.318                    2.02
+Energy, mean       fJ    ss_100C_1v60  69.3            33.2                     2.09
+Energy, greatest   fJ    ss_100C_1v60  71.9            38.9                     1.85
+Leakage, greatest  pW    ss_100C_1v60  30.32           17.32                    1.75
 =================  ====  ============  ==============  =======================  =====
 
 The cases that set the slowest and greatest figures are listed below.
@@ -104,11 +102,11 @@ The cases that set the slowest and greatest figures are listed below.
 Figure             Corner        vudra_drprop_1                sky130_fd_sc_hd__xor2_1
 =================  ============  ============================  =======================
 Delay, slowest     tt_025C_1v80  A 1, B 0, A last              A fall, B 1, X rise
-Energy, greatest   tt_025C_1v80  A 1, B 0, A last              A pulse from A 0, B 0
-Leakage, greatest  tt_025C_1v80  A 1, B 1, P 0                 A 0, B 0, X 0
+Energy, greatest   tt_025C_1v80  A 0, B 0, A last              A pulse from A 0, B 0
+Leakage, greatest  tt_025C_1v80  A spacer, B 1, P 1 held       A 0, B 0, X 0
 Delay, slowest     ss_100C_1v60  A 1, B 0, A last              A fall, B 1, X rise
 Energy, greatest   ss_100C_1v60  A 1, B 0, A last              A pulse from A 0, B 0
-Leakage, greatest  ss_100C_1v60  A 0, B spacer, P spacer held  A 1, B 0, X 1
+Leakage, greatest  ss_100C_1v60  A spacer, B 0, P spacer held  A 1, B 0, X 1
 =================  ============  ============================  =======================
 
 3.2 vudra_drcarry_1 beside sky130_fd_sc_hd__maj3_1
@@ -120,17 +118,17 @@ sky130_fd_sc_hd__maj3_1.
 ====================  ====  ============  ===============  =======================  =====
 Figure                Unit  Corner        vudra_drcarry_1  sky130_fd_sc_hd__maj3_1  Ratio
 ====================  ====  ============  ===============  =======================  =====
-Area                  um2   all           no LEF           10.01
-Carry delay, slowest  ns    tt_025C_1v80  0.318            0.422                    0.75
-Early delay, slowest  ns    tt_025C_1v80  0.312            0.385                    0.81
-Energy, mean          fJ    tt_025C_1v80  66.1             46.4                     1.42
-Energy, greatest      fJ    tt_025C_1v80  67.3             47.4                     1.42
-Leakage, greatest     pW    tt_025C_1v80  6.97             12.37                    0.56
-Carry delay, slowest  ns    ss_100C_1v60  0.483            0.706                    0.68
-Early delay, slowest  ns    ss_100C_1v60  0.474            0.644                    0.74
-Energy, mean          fJ    ss_100C_1v60  51.8             37.2                     1.39
-Energy, greatest      fJ    ss_100C_1v60  52.7             37.9                     1.39
-Leakage, greatest     pW    ss_100C_1v60  12.15            12.90                    0.94
+Area                  um2   all           41.56            10.01                    4.15
+Carry delay, slowest  ns    tt_025C_1v80  0.418            0.422                    0.99
+Early delay, slowest  ns    tt_025C_1v80  0.405            0.385                    1.05
+Energy, mean          fJ    tt_025C_1v80  92.0             46.4                     1.98
+Energy, greatest      fJ    tt_025C_1v80  96.0             47.4                     2.02
+Leakage, greatest     pW    tt_025C_1v80  6.79             12.37                    0.55
+Carry delay, slowest  ns    ss_100C_1v60  0.657            0.706                    0.93
+Early delay, slowest  ns    ss_100C_1v60  0.638            0.644                    0.99
+Energy, mean          fJ    ss_100C_1v60  72.6             37.2                     1.95
+Energy, greatest      fJ    ss_100C_1v60  74.7             37.9                     1.97
+Leakage, greatest     pW    ss_100C_1v60  27.81            12.90                    2.16
 ====================  ====  ============  ===============  =======================  =====
 
 The cases that set the slowest and greatest figures are listed below.
@@ -138,14 +136,14 @@ The cases that set the slowest and greatest figures are listed below.
 ====================  ============  ==============================  ==========================
 Figure                Corner        vudra_drcarry_1                 sky130_fd_sc_hd__maj3_1
 ====================  ============  ==============================  ==========================
-Carry delay, slowest  tt_025C_1v80  P 1, A 0, CI 0                  C fall, A 0, B 1, X fall
-Early delay, slowest  tt_025C_1v80  P 0, A 0, CI 1                  A fall, B 0, C 1, X fall
-Energy, greatest      tt_025C_1v80  P 1, A 1, CI 0                  A pulse from A 0, B 1, C 0
+Carry delay, slowest  tt_025C_1v80  P 1, A 1, CI 1                  C fall, A 0, B 1, X fall
+Early delay, slowest  tt_025C_1v80  P 0, A 0, CI 0                  A fall, B 0, C 1, X fall
+Energy, greatest      tt_025C_1v80  P 0, A 1, CI 0                  A pulse from A 0, B 1, C 0
 Leakage, greatest     tt_025C_1v80  P 0, A 1, CI 0, CO 1            A 0, B 1, C 1, X 1
-Carry delay, slowest  ss_100C_1v60  P 1, A 0, CI 0                  C fall, A 0, B 1, X fall
+Carry delay, slowest  ss_100C_1v60  P 1, A 1, CI 1                  C fall, A 0, B 1, X fall
 Early delay, slowest  ss_100C_1v60  P 0, A 0, CI 1                  A fall, B 0, C 1, X fall
-Energy, greatest      ss_100C_1v60  P 1, A 1, CI 0                  A pulse from A 0, B 1, C 0
-Leakage, greatest     ss_100C_1v60  P 1, A 1, CI spacer, CO spacer  A 0, B 1, C 1, X 1
+Energy, greatest      ss_100C_1v60  P 0, A 1, CI 0                  A pulse from A 0, B 1, C 0
+Leakage, greatest     ss_100C_1v60  P 1, A 0, CI spacer, CO spacer  A 0, B 1, C 1, X 1
 ====================  ============  ==============================  ==========================
 
 4 Leakage by state
@@ -156,23 +154,23 @@ The leakage of vudra_drprop_1 in pW is listed below for every state.
 ============================  ============  ============
 State                         tt_025C_1v80  ss_100C_1v60
 ============================  ============  ============
-A spacer, B spacer, P spacer  5.64          1.61
-A 0, B 0, P 0                 4.59          6.97
-A 0, B 1, P 1                 6.97          7.47
-A 1, B 0, P 1                 4.60          6.98
-A 1, B 1, P 0                 6.98          7.48
-A 0, B spacer, P spacer held  5.94          12.03
-A 0, B spacer, P 0 held       4.52          7.08
-A 0, B spacer, P 1 held       4.47          7.03
-A 1, B spacer, P spacer held  5.94          12.03
-A 1, B spacer, P 0 held       6.86          7.64
-A 1, B spacer, P 1 held       4.49          7.05
-A spacer, B 0, P spacer held  6.00          12.02
-A spacer, B 0, P 0 held       4.59          7.27
-A spacer, B 0, P 1 held       4.63          7.31
-A spacer, B 1, P spacer held  6.00          12.02
-A spacer, B 1, P 0 held       4.60          7.28
-A spacer, B 1, P 1 held       6.97          7.87
+A spacer, B spacer, P spacer  5.36          17.53
+A 0, B 0, P 0                 4.38          20.63
+A 0, B 1, P 1                 6.79          20.02
+A 1, B 0, P 1                 4.36          21.75
+A 1, B 1, P 0                 6.79          20.08
+A 0, B spacer, P spacer held  5.76          24.86
+A 0, B spacer, P 0 held       4.28          20.07
+A 0, B spacer, P 1 held       4.30          17.74
+A 1, B spacer, P spacer held  5.76          24.86
+A 1, B spacer, P 0 held       6.72          17.23
+A 1, B spacer, P 1 held       4.28          18.90
+A spacer, B 0, P spacer held  5.75          30.32
+A spacer, B 0, P 0 held       4.38          20.72
+A spacer, B 0, P 1 held       4.36          23.05
+A spacer, B 1, P spacer held  5.75          30.32
+A spacer, B 1, P 0 held       4.36          21.88
+A spacer, B 1, P 1 held       6.80          20.20
 ============================  ============  ============
 
 The leakage of sky130_fd_sc_hd__xor2_1 in pW is listed below for every state.
@@ -191,29 +189,29 @@ The leakage of vudra_drcarry_1 in pW is listed below for every state.
 ========================================  ============  ============
 State                                     tt_025C_1v80  ss_100C_1v60
 ========================================  ============  ============
-P spacer, A spacer, CI spacer, CO spacer  5.64          1.61
-P 0, A 0, CI 0, CO 0                      4.51          6.84
-P 0, A 0, CI 1, CO 0                      6.97          7.48
-P 0, A 0, CI spacer, CO 0                 4.49          7.05
-P 0, A 1, CI 0, CO 1                      6.97          7.49
-P 0, A 1, CI 1, CO 1                      6.89          7.34
-P 0, A 1, CI spacer, CO 1                 6.86          7.64
-P 1, A 0, CI 0, CO 0                      4.50          6.83
-P 1, A 0, CI 1, CO 1                      4.59          6.96
-P 1, A 0, CI spacer, CO spacer            6.00          12.15
-P 1, A 1, CI 0, CO 0                      4.59          6.97
-P 1, A 1, CI 1, CO 1                      4.50          6.82
-P 1, A 1, CI spacer, CO spacer            6.00          12.15
-P spacer, A spacer, CI 0, CO spacer held  5.93          11.90
-P spacer, A spacer, CI 0, CO 0 held       4.52          7.08
-P spacer, A spacer, CI 0, CO 1 held       4.60          7.21
-P spacer, A spacer, CI 1, CO spacer held  5.93          11.90
-P spacer, A spacer, CI 1, CO 0 held       6.95          7.77
-P spacer, A spacer, CI 1, CO 1 held       4.49          7.05
-P 1, A 0, CI spacer, CO 0 held            4.50          7.13
-P 1, A 0, CI spacer, CO 1 held            4.59          7.27
-P 1, A 1, CI spacer, CO 0 held            4.59          7.27
-P 1, A 1, CI spacer, CO 1 held            4.50          7.13
+P spacer, A spacer, CI spacer, CO spacer  5.37          17.63
+P 0, A 0, CI 0, CO 0                      4.32          18.84
+P 0, A 0, CI 1, CO 0                      6.79          20.09
+P 0, A 0, CI spacer, CO 0                 4.28          18.90
+P 0, A 1, CI 0, CO 1                      6.79          21.93
+P 0, A 1, CI 1, CO 1                      6.76          18.93
+P 0, A 1, CI spacer, CO 1                 6.72          19.04
+P 1, A 0, CI 0, CO 0                      4.34          17.70
+P 1, A 0, CI 1, CO 1                      4.38          22.50
+P 1, A 0, CI spacer, CO spacer            5.81          27.81
+P 1, A 1, CI 0, CO 0                      4.38          20.77
+P 1, A 1, CI 1, CO 1                      4.34          19.43
+P 1, A 1, CI spacer, CO spacer            5.81          27.81
+P spacer, A spacer, CI 0, CO spacer held  5.70          27.67
+P spacer, A spacer, CI 0, CO 0 held       4.27          21.77
+P spacer, A spacer, CI 0, CO 1 held       4.31          24.85
+P spacer, A spacer, CI 1, CO spacer held  5.70          27.68
+P spacer, A spacer, CI 1, CO 0 held       6.75          20.20
+P spacer, A spacer, CI 1, CO 1 held       4.28          20.71
+P 1, A 0, CI spacer, CO 0 held            4.35          17.75
+P 1, A 0, CI spacer, CO 1 held            4.38          22.63
+P 1, A 1, CI spacer, CO 0 held            4.38          20.82
+P 1, A 1, CI spacer, CO 1 held            4.35          19.56
 ========================================  ============  ============
 
 The leakage of sky130_fd_sc_hd__maj3_1 in pW is listed below for every state.

@@ -36,8 +36,8 @@ built yet will carry its test when it is built. The findings are listed below.
        ss (limit 5 ns), in signoff run signoff/vudra_central.toml. For vudra_drprop_1 the
        same test gives each of the four pull-down paths 9.47 times the hold-spacer keeper at
        ss (14.66 at sf, 7.15 at fs), and each pull-up meets only the leakage of the
-       hold-valid keeper, whose foot is off in spacer. The other dual-rail cells are not
-       built yet.
+       hold-valid keeper, whose foot is off in spacer. vudra_drcarry_1 gives the same
+       figures, with its foot on P and CI. The other dual-rail cells are not built yet.
    * - 2
      - A pfet_01v8_hvt of W 0.42 / L 0.5 um stops ngspice at ss with a negative Dsub, and so do
        W 0.42 and 0.45 um with L from 0.45 to 0.6 um, while tt runs. Each ss run of a cell with
@@ -108,8 +108,9 @@ built yet will carry its test when it is built. The findings are listed below.
      - Area is reported as a ratio to the kit counterpart, and the goal is an adder bit within
        three times sky130_fd_sc_hd__fa_1.
      - vudra_drprop_1 is 24 sites wide (38.36 um2), 4.38 times sky130_fd_sc_hd__xor2_1, in
-       doc/comparison.rst (make compare on the extracted cells). The adder bit waits for
-       vudra_drcarry_1 and vudra_drsum_1.
+       doc/comparison.rst (make compare on the extracted cells), and vudra_drcarry_1 is
+       26 sites (41.56 um2), 4.15 times sky130_fd_sc_hd__maj3_1. The adder bit waits for
+       vudra_drsum_1.
    * - 10
      - A schematic vudra_drprop_1 in spacer leaks about 4.7 pA at tt, above the 3.2 pA of one
        fa_1 in state 000, and the datapath holds about 550 transistors against 224, so the
@@ -155,7 +156,9 @@ The findings are listed below.
      - A row with a maximum of 0 that counts, at each rise of DONE over the operand set and
        skews, the cases in which S and CO are not a valid word equal to A + B.
      - That row on the extracted vudra_rca8, not built yet and listed in signoff/pending
-       (rca8_sum).
+       (rca8_sum). In the cell itself the exchange is caught: the fault entries
+       drcarry_swapped_a_logic (generator and schematic) and drcarry_swapped_a_lvs (generator
+       alone) fail logic and lvs in signoff run signoff/vudra_central.toml.
    * - 13
      - The cell_leakage limit is the datasheet maximum, and the datasheet comes from the
        Liberty file characterised on the same netlist. A layout change that raises leakage

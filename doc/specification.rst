@@ -198,6 +198,8 @@ vudra_c2r_1          Y = C(A, B), Y = 0   12     5.76 x 3.33  13, section 5.2
                      while RESET_B = 0
 vudra_drprop_1       P = A xor B,         24     11.52 x      28, section 5.4
                      dual-rail                   3.33
+vudra_drcarry_1      CO = P ? CI : A,     26     12.48 x      28, section 5.5
+                     dual-rail                   3.33
 vudra_tapvpwrvgnd_1  ntap in the n-well   1      0.48 x 3.33  none
                      to VPWR, ptap to
                      VGND
@@ -215,6 +217,10 @@ vudra_c2r_1          A, B, RESET_B, Y, VPWR,     Y on k = 0, RESET_B on k = 3,
 vudra_drprop_1       A_T, A_F, B_T, B_F, P_T,    P_T on k = 0, B_F on k = 3,
                      P_F, VPWR, VGND, VPB, VNB   A_T on k = 18, B_T on k = 19,
                                                  A_F on k = 20, P_F on k = 23
+vudra_drcarry_1      P_T, P_F, CI_T, CI_F, A_T,  CO_T on k = 0, CI_F on k = 3,
+                     A_F, CO_T, CO_F, VPWR,      A_T on k = 7, A_F on k = 13,
+                     VGND, VPB, VNB              P_T on k = 20, CI_T on k = 21,
+                                                 P_F on k = 22, CO_F on k = 25
 vudra_tapvpwrvgnd_1  VPWR, VGND                  none
 ===================  ==========================  ==============================
 
@@ -365,6 +371,13 @@ of contested places raised until no two nets meet (negotiated congestion). A
 floorplan may name the tracks that a net can use. tests/test_gate.py holds the
 generated netlist to the structure of the table above and checks the refusals.
 
+The foot of the hold-valid keeper has one nfet for each input rail, or for the
+rails that the cell names when an input is valid only together with another.
+An input pin with a single pad and no wire of its own gets a met1 landing on
+its first routing track, which the other nets keep clear of. The block router
+puts a via1 on it only where the tracks on both sides are free, so the
+floorplan can stretch the landing along its track to such a place.
+
 5.4 vudra_drprop_1
 ------------------
 
@@ -481,7 +494,77 @@ against 0.228 ns, its four-phase cycle draws 87.6 fJ against 41.0 fJ for a
 pulse of the kit cell, and its greatest leakage is 6.80 pW at tt against
 3.13 pW.
 
-5.5 Planned cells
+5.5 vudra_drcarry_1
+-------------------
+
+vudra_drcarry_1 is the dual-rail carry gate with early evaluation,
+CO_T = P_T.CI_T + P_F.A_T and CO_F = P_T.CI_F + P_F.A_F. P is the propagate
+of the same bit and A one of its operands, so P is valid exactly when A is.
+The pull-up of each node senses the spacer of P and CI only, and the keeper's
+foot opens on the rails of P and CI. With P valid false, CO follows A at once
+and does not wait for CI. CO returns to spacer only when P and CI are both
+spacer. The pull-down is listed below.
+
+======  =====  ============  =================
+Device  Gate   Between       Term
+======  =====  ============  =================
+XMNPT   P_T    XT, VGND      P true
+XMNPF   P_F    XF, VGND      P false
+XMNCT   CI_T   NCO_T, XT     CO_T = P_T.CI_T
+XMNCF   CI_F   NCO_F, XT     CO_F = P_T.CI_F
+XMNAT   A_T    NCO_T, XF     CO_T = P_F.A_T
+XMNAF   A_F    NCO_F, XF     CO_F = P_F.A_F
+======  =====  ============  =================
+
+The floorplan is that of vudra_drprop_1, with the two A nfets on tracks of
+their own (7 and 13) that the p stacks pass without a gate, and three more
+stack tracks over an empty stretch of the n row. The cell is 26 sites wide
+(41.56 um2). The A pins have one pad each inside the stack, where met1 runs on
+both neighbouring tracks, so their landings are stretched: A_T along track 4 to
+x = 0.96 um and A_F along track 3 to x = 12.24 um. The long landing of A_F adds
+about 1.2 fF to its pin (2.9 fF against 1.7 fF for A_T at tt).
+
+The early evaluation is shown by tests/test_drcarry_early.py on the extracted
+cell, with 6 fF on each output. With P valid false, CO becomes valid
+0.40 ns at tt_025C_1v80 (0.62 to 0.64 ns at ss_100C_1v60) after the later of
+P and A while CI is still spacer, holds while either P or CI is valid, and
+returns to spacer 1.19 to 1.27 ns at tt (1.95 to 2.06 ns at ss) after the later
+of the two leaves. A second deck written apart gives the same times within
+0.3 %. The keeper ratios of tests/test_keeper.py equal those of
+vudra_drprop_1, 9.47 at ss, 14.66 at sf and 7.15 at fs for every pull-down
+path, because the devices are the same.
+
+At input slew 0.12 ns and load 0.006 pF the Liberty files give CI to CO
+0.41 to 0.42 ns at tt and 0.65 to 0.67 ns at ss, the early arc from A
+0.41 to 0.42 ns at tt and 0.64 to 0.66 ns at ss, and the return to spacer
+1.06 to 1.27 ns at tt and 1.73 to 2.08 ns at ss. Because A and P move
+together, the early arc is written as A rising with P_F and CI in spacer
+(section 6).
+
+The leakage of the drawn cell is given below in pW for each kind of stable
+state, as the bench named leakage printed it in ``signoff run
+signoff/vudra_central.toml``.
+
+==========================================  ==============  ==============
+States                                      tt_025C_1v80    ss_100C_1v60
+==========================================  ==============  ==============
+spacer                                      5.37            17.63
+P, A and CI valid (8)                       4.32 to 6.79    18.84 to 22.50
+P and A valid, CI spacer, CO valid (6)      4.28 to 6.72    17.75 to 22.63
+P and A spacer, CI valid, CO valid (4)      4.27 to 6.75    20.19 to 24.85
+P and A valid, CI spacer, CO spacer (2)     5.81            27.81
+P and A spacer, CI valid, CO spacer (2)     5.70            27.67
+==========================================  ==============  ==============
+
+doc/comparison.rst sets the extracted cell beside the extracted
+sky130_fd_sc_hd__maj3_1, with C as its carry input, in the same runs as
+vudra_drprop_1. The cell takes 4.15 times the area of maj3_1. Its slowest
+carry delay is 0.418 ns at tt_025C_1v80 against 0.422 ns (0.657 against
+0.706 ns at ss_100C_1v60), its four-phase cycle draws 92.0 fJ against 46.4 fJ,
+and its greatest leakage is 6.79 pW at tt against 12.37 pW, and 27.81 pW at ss
+against 12.90 pW.
+
+5.6 Planned cells
 -----------------
 
 The cells below are planned and not yet built.
@@ -489,7 +572,6 @@ The cells below are planned and not yet built.
 ===================  ========================================================
 Cell                 Function
 ===================  ========================================================
-vudra_drcarry_1      CO = P ? CI : A, dual-rail
 vudra_drsum_1        S = P xor CI, dual-rail
 vudra_cd2_1          D = C(valid(A), valid(B)) for two dual-rail bits
 vudra_drha_1         S = A xor CI, CO = A and CI, dual-rail
@@ -498,7 +580,7 @@ vudra_conb_1         HI = 1, LO = 0
 vudra_fill_1         rails, wells and implants only
 ===================  ========================================================
 
-5.6 Planned blocks
+5.7 Planned blocks
 ------------------
 
 The proof blocks below are planned and not yet built.
@@ -563,15 +645,21 @@ arcs in cells/CELL/CELL.char.toml. The Liberty file gives the statetable with an
 internal node, and each arc is a timing group of its own for one output edge,
 with a when condition and a matching sdf_cond. Every delay and slew entry is
 the largest over the side states that the when condition allows. Each
-transient starts from a state that the inputs force, reached one input at a
-time, and the outputs are checked at their rails before and after each edge.
+transient starts from a state that the inputs force, reached one input (or
+one tied pair) at a time, and the outputs are checked at their rails before
+and after each edge.
 Leakage is written for every stable state. A held state is bistable, so it is
 simulated in a deck of its own, with a 1 kohm hint from each output to the rail
 it is held at (section 9).
 
-A dual-rail cell also gives a legal condition on its inputs and nodes. An
+A dual-rail cell also gives a legal condition on its inputs and nodes. Its
+statetable holds in a state that lasts only an instant while paired rails move
+one at a time (both rails of a pair high, and A valid with P spacer in
+vudra_drcarry_1), because a Verilog simulator takes such moves one by one. An
 illegal state is never simulated, used as a side state or given a leakage
-figure, and a move into an illegal state is not an arc. The statetable gives
+figure, and a move into an illegal state is not an arc. Where the condition
+ties two inputs, as it ties A to P in vudra_drcarry_1, a lone move of one is
+illegal, and the partner rail moves with it at the same instant. The statetable gives
 an unknown next state (X) for an illegal input pair, and the Verilog model
 gives x.
 
@@ -611,9 +699,10 @@ detailed router runs with a fixed seed, and placement has no seed of its own.
 
 The first block, vudra_invchain, holds 64 vudra_inv_1 in eight chains of
 eight, eight vudra_c2r_1, each joining the outputs of two neighbouring chains
-under one RESET_B, and four vudra_drprop_1 that take groups of four chain or
-C-element outputs as their input rails, so that it uses every row cell. It has
-ports on all four sides and eight rows in a die of 46.08 x 39.96 um.
+under one RESET_B, four vudra_drprop_1 that take groups of four chain or
+C-element outputs as their input rails, and two vudra_drcarry_1 on the
+propagate outputs, so that it uses every row cell. It has ports on all four
+sides and eight rows in a die of 53.76 x 39.96 um.
 
 The cell LEF lists every mcon of a cell as an obstruction. The pins show li1
 and met1 only, and without the cut obstructions the router placed its own mcon

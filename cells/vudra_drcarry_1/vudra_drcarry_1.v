@@ -9,8 +9,8 @@ primitive vudra_drcarry_1_ICO_T (ICO_T, A_T, A_F, CI_T, CI_F, P_T, P_F);
     table
     //  A_T  A_F  CI_T  CI_F  P_T  P_F  :  ICO_T  :  ICO_T+
         0    0    0     0     0    0    :  ?      :  0 ;
-        1    0    0     0     0    0    :  ?      :  0 ;
-        0    1    0     0     0    0    :  ?      :  0 ;
+        1    0    0     0     0    0    :  ?      :  - ;
+        0    1    0     0     0    0    :  ?      :  - ;
         0    0    1     0     1    0    :  ?      :  1 ;
         1    0    1     0     1    0    :  ?      :  1 ;
         0    1    1     0     1    0    :  ?      :  1 ;
@@ -35,9 +35,9 @@ primitive vudra_drcarry_1_ICO_T (ICO_T, A_T, A_F, CI_T, CI_F, P_T, P_F);
         0    0    0     1     0    0    :  ?      :  - ;
         1    0    0     1     0    0    :  ?      :  - ;
         0    1    0     1     0    0    :  ?      :  - ;
-        1    1    ?     ?     ?    ?    :  ?      :  x ;
-        ?    ?    1     1     ?    ?    :  ?      :  x ;
-        ?    ?    ?     ?     1    1    :  ?      :  x ;
+        1    1    ?     ?     ?    ?    :  ?      :  - ;
+        ?    ?    1     1     ?    ?    :  ?      :  - ;
+        ?    ?    ?     ?     1    1    :  ?      :  - ;
     endtable
 endprimitive
 
@@ -49,8 +49,8 @@ primitive vudra_drcarry_1_ICO_F (ICO_F, A_T, A_F, CI_T, CI_F, P_T, P_F);
     table
     //  A_T  A_F  CI_T  CI_F  P_T  P_F  :  ICO_F  :  ICO_F+
         0    0    0     0     0    0    :  ?      :  0 ;
-        1    0    0     0     0    0    :  ?      :  0 ;
-        0    1    0     0     0    0    :  ?      :  0 ;
+        1    0    0     0     0    0    :  ?      :  - ;
+        0    1    0     0     0    0    :  ?      :  - ;
         0    0    1     0     1    0    :  ?      :  - ;
         1    0    1     0     1    0    :  ?      :  - ;
         0    1    1     0     1    0    :  ?      :  - ;
@@ -75,9 +75,9 @@ primitive vudra_drcarry_1_ICO_F (ICO_F, A_T, A_F, CI_T, CI_F, P_T, P_F);
         0    0    0     1     0    0    :  ?      :  - ;
         1    0    0     1     0    0    :  ?      :  - ;
         0    1    0     1     0    0    :  ?      :  - ;
-        1    1    ?     ?     ?    ?    :  ?      :  x ;
-        ?    ?    1     1     ?    ?    :  ?      :  x ;
-        ?    ?    ?     ?     1    1    :  ?      :  x ;
+        1    1    ?     ?     ?    ?    :  ?      :  - ;
+        ?    ?    1     1     ?    ?    :  ?      :  - ;
+        ?    ?    ?     ?     1    1    :  ?      :  - ;
     endtable
 endprimitive
 

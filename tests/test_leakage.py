@@ -117,7 +117,7 @@ print drawn out
 def tt_runs(tmp_path_factory):
     folder = tmp_path_factory.mktemp("leakage")
     corner = "tt_025C_1v80"
-    cells  = ["vudra_inv_1", "vudra_c2r_1", "vudra_drprop_1"]
+    cells  = ["vudra_inv_1", "vudra_c2r_1", "vudra_drprop_1", "vudra_drcarry_1"]
     decks  = {"bench":     ngspice.wrap(DECK.read_text(), corner, cells),
               "held_high": ngspice.wrap(HELD_HIGH, corner, cells),
               "inverter":  ngspice.wrap(INVERTER_HIGH, corner, cells)}
@@ -148,14 +148,14 @@ def test_bench_matches_plain_op(tt_runs, run, figure, state, level):
 def test_wrong_level_stops_the_deck(tmp_path):
     deck = writer.write(CONFIG, CASES / "wrong_level.toml")
     with pytest.raises(ngspice.SpiceError, match="exit 1"):
-        ngspice.run(tmp_path, ngspice.wrap(deck, "tt_025C_1v80", ["vudra_inv_1", "vudra_c2r_1", "vudra_drprop_1"]))
+        ngspice.run(tmp_path, ngspice.wrap(deck, "tt_025C_1v80", ["vudra_inv_1", "vudra_c2r_1", "vudra_drprop_1", "vudra_drcarry_1"]))
     assert "vudra_inv_1 state 1 settled with Y at" in (tmp_path / "run.log").read_text()
 
 
 def test_state_that_cannot_hold_stops_the_deck(tmp_path):
     deck = writer.write(CONFIG, CASES / "cannot_hold.toml")
     with pytest.raises(ngspice.SpiceError, match="exit 1"):
-        ngspice.run(tmp_path, ngspice.wrap(deck, "tt_025C_1v80", ["vudra_inv_1", "vudra_c2r_1", "vudra_drprop_1"]))
+        ngspice.run(tmp_path, ngspice.wrap(deck, "tt_025C_1v80", ["vudra_inv_1", "vudra_c2r_1", "vudra_drprop_1", "vudra_drcarry_1"]))
     assert "vudra_c2r_1 state 1 does not hold Y" in (tmp_path / "run.log").read_text()
 
 

@@ -8,7 +8,7 @@ PYTHON  := $(VENV)/bin/python
 CELLS   := $(notdir $(wildcard cells/*))
 JOBS    ?= $(shell nproc)
 CONFIG  := signoff/vudra_central.toml
-BLOCK   := vudra_invchain
+BLOCK   := vudra_chain8
 STEPS   := floorplan tapcell pdn place route final
 KIT_XOR := sky130_fd_sc_hd__xor2_1
 KIT_MAJ := sky130_fd_sc_hd__maj3_1
@@ -95,6 +95,8 @@ block: cells
 	python3 flow/merge_gds.py --def $(BUILD)/$(BLOCK)/6_final.def \
 	    --lef $(BUILD)/$(BLOCK)/sky130hs_wells.tlef lef/vudra_site.lef $(filter-out lef/vudra_site.lef,$(wildcard lef/*.lef)) \
 	    --gds-dir $(BUILD)/gds --out $(BUILD)/$(BLOCK)/$(BLOCK).gds
+	python3 tools/block_cdl.py blocks/$(BLOCK)/$(BLOCK).v --out $(BUILD)/$(BLOCK)/$(BLOCK).cdl
+	signoff extract $(CONFIG) $(BLOCK)
 
 # ----------------------------------------------------------------------------
 # Tests

@@ -600,7 +600,7 @@ not equal to A + B. A rail pair exchanged inside the datapath keeps both rails
 exclusive and the handshake in order, so only such a row shows a wrong sum.
 
 6 Characterisation
-=================
+==================
 
 Each cell is characterised by char/ on the netlist that ``signoff extract``
 writes (build/extracted/CELL.spice), with the device models of
@@ -697,12 +697,37 @@ vudra_tapvpwrvgnd_1 until vudra_fill_1 exists. The supply grid is the met1
 rails with met4 straps, and VPB and VNB are joined to VPWR and VGND. The
 detailed router runs with a fixed seed, and placement has no seed of its own.
 
-The first block, vudra_invchain, holds 64 vudra_inv_1 in eight chains of
-eight, eight vudra_c2r_1, each joining the outputs of two neighbouring chains
-under one RESET_B, four vudra_drprop_1 that take groups of four chain or
-C-element outputs as their input rails, and two vudra_drcarry_1 on the
-propagate outputs, so that it uses every row cell. It has ports on all four
-sides and eight rows in a die of 53.76 x 39.96 um.
+The routed block vudra_chain8 is the eight-bit carry chain of the central
+cells. Each rail of each operand bit, and each rail of the carry-in, enters
+through a vudra_c2r_1 whose second input is the enable EN, so the 34
+C-elements form the input latch. EN is the acknowledge ACK inverted by one
+vudra_inv_1, so the latch passes data while ACK is low and holds it while ACK
+is high until the inputs have returned to spacer. Each bit then has one
+vudra_drprop_1 on the latched operand rails and one vudra_drcarry_1 whose
+carry-in is the carry-out of the bit below, or the latched carry-in at bit 0.
+Every carry pair is a port. RESET_B sets every latch to spacer. The block
+holds 51 cells and uses every row cell of the library.
+
+The ports are listed below.
+
+================  =========  ======  ========================================
+Port              Direction  Side    Function
+================  =========  ======  ========================================
+A_T, A_F [7:0]    input      bottom  operand A, one rail pair per bit
+B_T, B_F [7:0]    input      bottom  operand B
+CI_T, CI_F        input      left    carry-in
+ACK               input      left    acknowledge, high closes the input latch
+RESET_B           input      left    sets the latches to spacer when low
+CO_T, CO_F [7:0]  output     top     carry-out of each bit
+================  =========  ======  ========================================
+
+The netlist and floorplan settings are in blocks/vudra_chain8/. The die is
+69.12 x 59.94 um with a core of 57.60 x 46.62 um in 14 rows, and placement
+reaches about 50 % utilisation. ``make block`` writes the routed GDS, an
+abstract LEF of the block and a schematic in build/vudra_chain8/. The
+schematic is written from the Verilog netlist by tools/block_cdl.py, never
+from the layout, and ``signoff extract`` then writes the extracted netlist
+with wiring that the chain8 benches simulate.
 
 The cell LEF lists every mcon of a cell as an obstruction. The pins show li1
 and met1 only, and without the cut obstructions the router placed its own mcon
@@ -759,16 +784,16 @@ held state, at each corner. The ceilings are set from schematic estimates and
 from the kit's full adder, never from the cell's own Liberty file. They are
 quoted below from the locked limits, in pW.
 
-=============================================  ==============  ==============
-Cell                                           tt_025C_1v80    ss_100C_1v60
-=============================================  ==============  ==============
-vudra_inv_1, vudra_conb_1                      5               15
-vudra_c2r_1                                    15              40
-vudra_drprop_1, vudra_drcarry_1, vudra_drsum_1 20              80
-vudra_cd2_1                                    15              60
-vudra_drha_1                                   25              100
-vudra_buf_4                                    25              60
-=============================================  ==============  ==============
+==============================================  ============  ============
+Cell                                            tt_025C_1v80  ss_100C_1v60
+==============================================  ============  ============
+vudra_inv_1, vudra_conb_1                       5             15
+vudra_c2r_1                                     15            40
+vudra_drprop_1, vudra_drcarry_1, vudra_drsum_1  20            80
+vudra_cd2_1                                     15            60
+vudra_drha_1                                    25            100
+vudra_buf_4                                     25            60
+==============================================  ============  ============
 
 The bench named leakage holds exactly the cells of its configuration. Its deck
 benches/leakage_vudra_central.sp is written by benches/write_leakage.py from

@@ -12,3 +12,4 @@ check_placement
 save_step 6_final
 write_def [file join $out_dir 6_final.def]
 write_verilog [file join $out_dir 6_final.v]
+write_abstract_lef -bloat_occupied_layers [file join $out_dir $block.lef]

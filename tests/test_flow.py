@@ -13,7 +13,7 @@ CASES = "tests/cases"
 
 @pytest.fixture(scope="session")
 def tech_lef(root, build):
-    path = root / "build" / "vudra_invchain" / "sky130hs_wells.tlef"
+    path = root / "build" / "vudra_chain8" / "sky130hs_wells.tlef"
     if not path.is_file():
         pytest.fail(f"{path} is missing; run make first")
     return path

@@ -15,9 +15,11 @@ make compare  # simulates vudra_drprop_1 and vudra_drcarry_1 beside sky130_fd_sc
               # sky130_fd_sc_hd__maj3_1 into doc/comparison.rst
 ```
 
-`make block` places and routes the first block, vudra_invchain, with the OpenROAD scripts in
-flow/ and writes its database, DEF, netlist and merged GDS into build/vudra_invchain/. It reads
-the technology LEF of the flow's sky130hs platform from `$FLOW_HOME` at run time. `make benches`
+`make block` places and routes the block vudra_chain8 (an eight-bit dual-rail carry chain with
+its input latches) with the OpenROAD scripts in flow/ and writes its database, DEF, netlist,
+abstract LEF and merged GDS into build/vudra_chain8/. It reads the technology LEF of the flow's
+sky130hs platform from `$FLOW_HOME` at run time. It then writes the block's schematic from its
+Verilog netlist with tools/block_cdl.py and extracts the routed layout with `signoff extract`. `make benches`
 writes the leakage deck of the central configuration from benches/leakage_states.toml. `make
 device-leakage` simulates every device of template/sky130.devices off at both corners and writes
 the body and channel leakage table doc/device_leakage.rst. `make views` copies the rebuilt LEF,

@@ -12,6 +12,7 @@ BLOCK   := vudra_invchain
 STEPS   := floorplan tapcell pdn place route final
 KIT_XOR := sky130_fd_sc_hd__xor2_1
 KIT_MAJ := sky130_fd_sc_hd__maj3_1
+KIT_FA  := sky130_fd_sc_hd__fa_1
 
 DRPROP_NETLIST  ?= $(BUILD)/extracted/vudra_drprop_1.spice
 DRPROP_LEF      ?=
@@ -39,6 +40,7 @@ cells: generators
 
 extract: cells
 	signoff extract $(CONFIG)
+	signoff extract $(CONFIG) $(KIT_FA)
 
 # ----------------------------------------------------------------------------
 # Characterisation and models

@@ -7,7 +7,7 @@ MACRO vudra_drcarry_1
   CLASS CORE ;
   FOREIGN vudra_drcarry_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 12.480 BY 3.330 ;
+  SIZE 12.960 BY 3.330 ;
   SYMMETRY X Y ;
   SITE vudra_unit ;
   PIN A_F
@@ -17,7 +17,7 @@ MACRO vudra_drcarry_1
       LAYER li1 ;
         RECT 6.395 1.210 6.565 1.750 ;
       LAYER met1 ;
-        RECT 6.295 1.180 12.385 1.410 ;
+        RECT 6.295 1.180 12.865 1.410 ;
     END
   END A_F
   PIN A_T
@@ -48,10 +48,10 @@ MACRO vudra_drcarry_1
     PORT
       LAYER li1 ;
         RECT 4.955 1.210 5.125 2.860 ;
-        RECT 7.835 2.470 8.005 2.860 ;
-        RECT 10.235 1.210 10.405 2.860 ;
+        RECT 7.355 1.210 7.525 2.860 ;
+        RECT 10.715 1.210 10.885 2.860 ;
       LAYER met1 ;
-        RECT 4.895 2.660 10.465 2.890 ;
+        RECT 4.895 2.660 10.945 2.890 ;
     END
   END CI_T
   PIN CO_F
@@ -59,13 +59,13 @@ MACRO vudra_drcarry_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 8.555 1.210 8.725 2.120 ;
-        RECT 11.835 0.810 11.915 0.980 ;
-        RECT 11.915 0.810 12.085 2.735 ;
-        RECT 12.085 0.810 12.165 0.980 ;
-        RECT 12.085 1.210 12.325 1.750 ;
+        RECT 9.515 1.210 9.685 2.120 ;
+        RECT 12.315 0.810 12.395 0.980 ;
+        RECT 12.395 0.810 12.565 2.735 ;
+        RECT 12.565 0.810 12.645 0.980 ;
+        RECT 12.565 1.210 12.805 1.750 ;
       LAYER met1 ;
-        RECT 8.495 1.920 12.145 2.150 ;
+        RECT 9.455 1.920 12.625 2.150 ;
     END
   END CO_F
   PIN CO_T
@@ -88,10 +88,10 @@ MACRO vudra_drcarry_1
     PORT
       LAYER li1 ;
         RECT 3.995 1.210 4.165 1.750 ;
-        RECT 6.875 1.210 7.045 1.750 ;
-        RECT 10.715 1.210 10.885 1.750 ;
+        RECT 7.835 1.210 8.005 1.750 ;
+        RECT 11.195 1.210 11.365 1.750 ;
       LAYER met1 ;
-        RECT 3.935 1.550 10.945 1.780 ;
+        RECT 3.935 1.550 11.425 1.780 ;
     END
   END P_F
   PIN P_T
@@ -99,11 +99,11 @@ MACRO vudra_drcarry_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 4.475 1.210 4.645 2.800 ;
-        RECT 7.355 2.320 7.525 2.800 ;
-        RECT 9.755 1.210 9.925 2.490 ;
+        RECT 4.475 1.210 4.645 2.490 ;
+        RECT 6.875 1.210 7.045 2.490 ;
+        RECT 10.235 1.210 10.405 2.490 ;
       LAYER met1 ;
-        RECT 4.415 2.290 9.985 2.520 ;
+        RECT 4.415 2.290 10.465 2.520 ;
     END
   END P_T
   PIN VGND
@@ -116,13 +116,13 @@ MACRO vudra_drcarry_1
         RECT 1.355 -0.085 1.525 1.040 ;
         RECT 1.525 -0.085 4.235 0.085 ;
         RECT 4.235 -0.085 4.405 1.040 ;
-        RECT 4.405 -0.085 9.995 0.085 ;
-        RECT 9.995 -0.085 10.165 1.040 ;
-        RECT 10.165 -0.085 10.955 0.085 ;
-        RECT 10.955 -0.085 11.125 1.040 ;
-        RECT 11.125 -0.085 12.480 0.085 ;
+        RECT 4.405 -0.085 10.475 0.085 ;
+        RECT 10.475 -0.085 10.645 1.040 ;
+        RECT 10.645 -0.085 11.435 0.085 ;
+        RECT 11.435 -0.085 11.605 1.040 ;
+        RECT 11.605 -0.085 12.960 0.085 ;
       LAYER met1 ;
-        RECT 0.000 -0.240 12.480 0.240 ;
+        RECT 0.000 -0.240 12.960 0.240 ;
     END
   END VGND
   PIN VNB
@@ -138,7 +138,7 @@ MACRO vudra_drcarry_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.530 12.670 3.520 ;
+        RECT -0.190 1.530 13.150 3.520 ;
     END
   END VPB
   PIN VPWR
@@ -150,12 +150,12 @@ MACRO vudra_drcarry_1
         RECT 0.000 3.245 1.355 3.415 ;
         RECT 1.355 2.065 1.525 3.415 ;
         RECT 1.525 3.245 5.675 3.415 ;
-        RECT 5.675 2.025 5.845 3.415 ;
-        RECT 5.845 3.245 10.955 3.415 ;
-        RECT 10.955 2.065 11.125 3.415 ;
-        RECT 11.125 3.245 12.480 3.415 ;
+        RECT 5.675 2.015 5.845 3.415 ;
+        RECT 5.845 3.245 11.435 3.415 ;
+        RECT 11.435 2.065 11.605 3.415 ;
+        RECT 11.605 3.245 12.960 3.415 ;
       LAYER met1 ;
-        RECT 0.000 3.090 12.480 3.570 ;
+        RECT 0.000 3.090 12.960 3.570 ;
     END
   END VPWR
   OBS
@@ -164,7 +164,7 @@ MACRO vudra_drcarry_1
       RECT 1.835 0.470 2.005 1.040 ;
       RECT 2.315 0.470 2.485 2.120 ;
       RECT 3.275 0.710 3.445 1.040 ;
-      RECT 3.275 2.025 3.445 2.490 ;
+      RECT 3.275 2.015 3.445 2.685 ;
       RECT 3.755 0.470 3.925 1.040 ;
       RECT 4.715 0.300 4.885 1.040 ;
       RECT 5.090 0.810 5.170 0.980 ;
@@ -178,23 +178,21 @@ MACRO vudra_drcarry_1
       RECT 6.555 0.810 6.635 0.980 ;
       RECT 6.635 0.470 6.805 0.980 ;
       RECT 6.805 0.810 6.885 0.980 ;
-      RECT 7.595 0.470 7.765 2.120 ;
-      RECT 7.995 0.810 8.075 0.980 ;
-      RECT 7.995 2.105 8.075 2.275 ;
-      RECT 8.075 0.810 8.245 2.275 ;
-      RECT 8.245 0.810 8.325 0.980 ;
-      RECT 8.245 2.105 8.325 2.275 ;
-      RECT 9.515 0.470 9.685 1.040 ;
-      RECT 10.475 0.470 10.645 1.040 ;
-      RECT 11.435 0.840 11.605 1.750 ;
+      RECT 8.475 0.810 8.555 0.980 ;
+      RECT 8.555 0.810 8.725 2.685 ;
+      RECT 8.725 0.810 8.805 0.980 ;
+      RECT 9.035 0.470 9.205 2.120 ;
+      RECT 9.995 0.470 10.165 1.040 ;
+      RECT 10.955 0.470 11.125 1.040 ;
+      RECT 11.915 0.840 12.085 1.750 ;
     LAYER met1 ;
       RECT 1.775 0.440 2.545 0.670 ;
       RECT 0.815 2.290 3.505 2.520 ;
       RECT 0.815 0.810 5.400 1.040 ;
       RECT 3.695 0.440 6.865 0.670 ;
-      RECT 2.255 1.920 7.825 2.150 ;
-      RECT 7.535 0.440 10.705 0.670 ;
-      RECT 6.095 0.810 11.665 1.040 ;
+      RECT 2.255 1.920 9.265 2.150 ;
+      RECT 8.975 0.440 11.185 0.670 ;
+      RECT 6.095 0.810 12.145 1.040 ;
     LAYER mcon ;
       RECT 0.155 -0.085 0.325 0.085 ;
       RECT 0.155 3.245 0.325 3.415 ;
@@ -246,43 +244,45 @@ MACRO vudra_drcarry_1
       RECT 6.395 3.245 6.565 3.415 ;
       RECT 6.635 0.470 6.805 0.640 ;
       RECT 6.875 -0.085 7.045 0.085 ;
-      RECT 6.875 1.580 7.045 1.750 ;
+      RECT 6.875 2.320 7.045 2.490 ;
       RECT 6.875 3.245 7.045 3.415 ;
       RECT 7.355 -0.085 7.525 0.085 ;
-      RECT 7.355 2.320 7.525 2.490 ;
+      RECT 7.355 2.690 7.525 2.860 ;
       RECT 7.355 3.245 7.525 3.415 ;
-      RECT 7.595 0.470 7.765 0.640 ;
-      RECT 7.595 1.950 7.765 2.120 ;
       RECT 7.835 -0.085 8.005 0.085 ;
-      RECT 7.835 2.690 8.005 2.860 ;
+      RECT 7.835 1.580 8.005 1.750 ;
       RECT 7.835 3.245 8.005 3.415 ;
-      RECT 8.075 0.840 8.245 1.010 ;
       RECT 8.315 -0.085 8.485 0.085 ;
       RECT 8.315 3.245 8.485 3.415 ;
-      RECT 8.555 1.950 8.725 2.120 ;
+      RECT 8.555 0.840 8.725 1.010 ;
       RECT 8.795 -0.085 8.965 0.085 ;
       RECT 8.795 3.245 8.965 3.415 ;
+      RECT 9.035 0.470 9.205 0.640 ;
+      RECT 9.035 1.950 9.205 2.120 ;
       RECT 9.275 -0.085 9.445 0.085 ;
       RECT 9.275 3.245 9.445 3.415 ;
-      RECT 9.515 0.470 9.685 0.640 ;
+      RECT 9.515 1.950 9.685 2.120 ;
       RECT 9.755 -0.085 9.925 0.085 ;
-      RECT 9.755 2.320 9.925 2.490 ;
       RECT 9.755 3.245 9.925 3.415 ;
+      RECT 9.995 0.470 10.165 0.640 ;
       RECT 10.235 -0.085 10.405 0.085 ;
-      RECT 10.235 2.690 10.405 2.860 ;
+      RECT 10.235 2.320 10.405 2.490 ;
       RECT 10.235 3.245 10.405 3.415 ;
-      RECT 10.475 0.470 10.645 0.640 ;
       RECT 10.715 -0.085 10.885 0.085 ;
-      RECT 10.715 1.580 10.885 1.750 ;
+      RECT 10.715 2.690 10.885 2.860 ;
       RECT 10.715 3.245 10.885 3.415 ;
+      RECT 10.955 0.470 11.125 0.640 ;
       RECT 11.195 -0.085 11.365 0.085 ;
+      RECT 11.195 1.580 11.365 1.750 ;
       RECT 11.195 3.245 11.365 3.415 ;
-      RECT 11.435 0.840 11.605 1.010 ;
       RECT 11.675 -0.085 11.845 0.085 ;
       RECT 11.675 3.245 11.845 3.415 ;
-      RECT 11.915 1.950 12.085 2.120 ;
+      RECT 11.915 0.840 12.085 1.010 ;
       RECT 12.155 -0.085 12.325 0.085 ;
       RECT 12.155 3.245 12.325 3.415 ;
+      RECT 12.395 1.950 12.565 2.120 ;
+      RECT 12.635 -0.085 12.805 0.085 ;
+      RECT 12.635 3.245 12.805 3.415 ;
   END
 END vudra_drcarry_1
 

@@ -5,16 +5,16 @@
 *.PININFO A_F:I A_T:I CI_F:I CI_T:I P_F:I P_T:I VGND:I VNB:I VPB:I VPWR:I CO_F:O CO_T:O
 
 * spacer-sensing pull-up of NCO_T, on P and CI only
-XMPT1 UT1 CI_F VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.55 l=0.15
-XMPT2 UT2 CI_T UT1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.55 l=0.15
-XMPT3 UT3 P_T UT2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.55 l=0.15
-XMPT4 NCO_T P_F UT3 VPB sky130_fd_pr__pfet_01v8_hvt w=0.55 l=0.15
+XMPT1 UT1 CI_F VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.00 l=0.15
+XMPT2 UT2 CI_T UT1 VPB sky130_fd_pr__pfet_01v8_hvt w=1.00 l=0.15
+XMPT3 UT3 P_T UT2 VPB sky130_fd_pr__pfet_01v8_hvt w=1.00 l=0.15
+XMPT4 NCO_T P_F UT3 VPB sky130_fd_pr__pfet_01v8_hvt w=1.00 l=0.15
 
 * spacer-sensing pull-up of NCO_F
-XMPF1 UF1 CI_F VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.55 l=0.15
-XMPF2 UF2 P_F UF1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.55 l=0.15
-XMPF3 UF3 P_T UF2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.55 l=0.15
-XMPF4 NCO_F CI_T UF3 VPB sky130_fd_pr__pfet_01v8_hvt w=0.55 l=0.15
+XMPF1 UF1 CI_F VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.00 l=0.15
+XMPF2 UF2 P_T UF1 VPB sky130_fd_pr__pfet_01v8_hvt w=1.00 l=0.15
+XMPF3 UF3 CI_T UF2 VPB sky130_fd_pr__pfet_01v8_hvt w=1.00 l=0.15
+XMPF4 NCO_F P_F UF3 VPB sky130_fd_pr__pfet_01v8_hvt w=1.00 l=0.15
 
 * pull-down: P to VGND, CI steering under P true, A under P false
 XMNPT XT P_T VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15

@@ -15,10 +15,11 @@ inline vudra::GateSpec spec()
 {
     vudra::GateSpec gate;
     gate.cell   = "vudra_drcarry_1";
+    gate.pull_up_width = 1000;
     gate.inputs = {"A_T", "A_F", "CI_T", "CI_F", "P_T", "P_F"};
     gate.rails  = {
         {"CO_T", "NCO_T", {"CI_F", "CI_T", "P_T", "P_F"}},
-        {"CO_F", "NCO_F", {"CI_F", "P_F", "P_T", "CI_T"}},
+        {"CO_F", "NCO_F", {"CI_F", "P_T", "CI_T", "P_F"}},
     };
 
     // A is valid whenever P is, so only P and CI open the foot
@@ -47,7 +48,7 @@ inline vudra::Plan plan()
 {
     using vudra::Row;
     vudra::Plan layout;
-    layout.sites = 26;
+    layout.sites = 27;
 
     layout.strip(Row::n)
         .contact(1, "CO_T").gate(1, "NCO_T").open(2, "VGND").strap(3, "VGND")
@@ -57,33 +58,33 @@ inline vudra::Plan plan()
     layout.strip(Row::n)
         .contact(12, "XT", 25).gate(12, "CI_F").contact(13, "NCO_F").gate(13, "A_F").contact(14, "XF");
     layout.strip(Row::n)
-        .contact(17, "NCO_F").gate(18, "CO_F").contact(20, "KS").gate(20, "P_T").strap(21, "VGND")
-        .gate(21, "CI_T").contact(22, "KS").gate(22, "P_F").strap(23, "VGND").open(24, "VGND")
-        .gate(24, "NCO_F").contact(25, "CO_F");
+        .contact(18, "NCO_F").gate(19, "CO_F").contact(21, "KS").gate(21, "P_T").strap(22, "VGND")
+        .gate(22, "CI_T").contact(23, "KS").gate(23, "P_F").strap(24, "VGND").open(25, "VGND")
+        .gate(25, "NCO_F").contact(26, "CO_F");
 
     layout.strip(Row::p)
         .contact(1, "CO_T").gate(1, "NCO_T").open(2, "NCO_T_O").gate(2, "NCO_T").strap(3, "VPWR")
         .gate(5, "CO_T").contact(7, "NCO_T")
         .gate(8, "P_F").open(9, "NCO_T_U3").gate(9, "P_T").open(10, "NCO_T_U2")
         .gate(10, "CI_T").open(11, "NCO_T_U1").gate(11, "CI_F").strap(12, "VPWR")
-        .gate(12, "CI_F").open(13, "NCO_F_U1").gate(14, "P_F").open(15, "NCO_F_U2")
-        .gate(15, "P_T").open(16, "NCO_F_U3").gate(16, "CI_T").contact(17, "NCO_F")
-        .gate(18, "CO_F").open(20, "VPWR").strap(23, "VPWR")
-        .gate(23, "NCO_F").open(24, "NCO_F_O").gate(24, "NCO_F").contact(25, "CO_F");
+        .gate(12, "CI_F").open(13, "NCO_F_U1").gate(14, "P_T").open(15, "NCO_F_U2")
+        .gate(15, "CI_T").open(16, "NCO_F_U3").gate(16, "P_F").contact(18, "NCO_F")
+        .gate(19, "CO_F").open(21, "VPWR").strap(24, "VPWR")
+        .gate(24, "NCO_F").open(25, "NCO_F_O").gate(25, "NCO_F").contact(26, "CO_F");
 
     layout.bar(1, 2).middle(3).long_gate(5, 12).middle(7);
-    layout.middle(8).top(9).top(10).middle(11).middle(12).middle(13);
-    layout.middle(14).top(15).top(16).long_gate(18, 36).middle(20).middle(21).middle(22).bar(23, 24);
+    layout.middle(8).middle(9).middle(10).middle(11).middle(12).middle(13);
+    layout.middle(14).middle(15).middle(16).long_gate(19, 40).middle(21).middle(22).middle(23).bar(24, 25);
 
-    layout.pin("A_T", 15).pin("A_F", 27).pin("P_T", 41).pin("CI_T", 43).pin("P_F", 45).pin("CI_F", 7);
-    layout.pin("CO_T", 1, 2).pin("CO_F", 50, 51);
+    layout.pin("A_T", 15).pin("A_F", 27).pin("P_T", 43).pin("CI_T", 45).pin("P_F", 47).pin("CI_F", 7);
+    layout.pin("CO_T", 1, 2).pin("CO_F", 52, 53);
 
     // XT takes the li1 channel under the n row, so that the n row needs
     // only two met1 tracks; KS crosses on track 5 over the keepers
     layout.route("XT", {0}).route("XF", {1}).route("NCO_T", {2, 6}).route("NCO_F", {2});
     layout.route("KS", {1, 5}).route("CO_T", {7}).route("CO_F", {5});
     layout.route("CI_F", {3}).route("P_F", {4}).route("P_T", {6, 7}).route("CI_T", {6, 7});
-    layout.route("A_T", {4}).route("A_F", {3}).stretch("A_T", 4).stretch("A_F", 51);
+    layout.route("A_T", {4}).route("A_F", {3}).stretch("A_T", 4).stretch("A_F", 53);
     return layout;
 }
 

@@ -29,7 +29,6 @@ const std::string pfet_model = "sky130_fd_pr__pfet_01v8_hvt";
 
 constexpr Coord short_length   = 150;
 constexpr Coord long_length    = 1000;
-constexpr Coord pull_up_width  = 550;
 constexpr Coord keeper_p_width = 420;
 constexpr Coord keeper_n_width = 420;
 constexpr Coord foot_width     = 420;
@@ -142,7 +141,7 @@ Netlist gate_netlist(const GateSpec& spec, const Context& context)
                 throw Error(spec.cell + ": pull-up of " + rail.node + " is gated by " + signal + ", which is no input");
             bool last = i + 1 == rail.pull_up.size();
             std::string next = last ? rail.node : stack_net(rail, static_cast<int>(i) + 1);
-            add("MPU_" + rail.node + "_" + std::to_string(i + 1), pfet_model, pull_up_width, short_length, next,
+            add("MPU_" + rail.node + "_" + std::to_string(i + 1), pfet_model, spec.pull_up_width, short_length, next,
                 signal, previous);
             previous = next;
         }

@@ -62,6 +62,9 @@ struct GateSpec {
     std::vector<Branch> pull_down;
     std::string foot = "KS";
 
+    // width of the spacer-sensing pull-up pfets, in nm
+    Coord pull_up_width = 550;
+
     // input rails that open the hold-valid keeper's foot; every input when empty
     std::vector<std::string> foot_rails;
 };

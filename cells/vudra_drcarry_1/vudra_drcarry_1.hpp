@@ -44,6 +44,11 @@ inline vudra::GateSpec spec()
 // The floorplan is that of vudra_drprop_1 with the A nfets on n-only tracks
 // (7 and 13) that the p stacks run past, and three more stack tracks (14 to
 // 16) over an empty n row.
+//
+// The 1.00 um stack pfets leave no room for top pads, so every stack gate has
+// a middle pad. The NCO_F stack therefore ends on P_F, which is routed inside
+// the pad band, and NCO_F drops to the n row one site further on. The CO_F
+// keeper pad sits right of its gate, so that KS comes down at x = 9.12 um.
 inline vudra::Plan plan()
 {
     using vudra::Row;

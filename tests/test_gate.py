@@ -247,6 +247,45 @@ def test_table_copy(run_program, generated, tmp_path):
         assert ours.read_bytes() == theirs.read_bytes(), f"{ours.name} changed with an unused row removed"
 
 
+# ----------------------------------------------------------------------------
+# pull-up width of each gate
+# ----------------------------------------------------------------------------
+
+CARRY      = "vudra_drcarry_1"
+CARRY_ROW  = ("sky130_fd_pr__pfet_01v8_hvt", 1.00, 0.15)
+
+
+def pull_up_widths(folder, cell):
+    netlist = dualrail.read_netlist(folder / "netlist" / f"{cell}.spice")
+    return sorted(device.w_nm for device in netlist.devices if device.name.startswith("XMPU_"))
+
+
+def test_pull_up_widths(run_program, generated, tmp_path):
+    result = run_program(CARRY, "--out", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert pull_up_widths(tmp_path, CARRY) == [1000] * 8
+    assert pull_up_widths(generated, CELL) == [550] * 8
+
+
+def test_carry_row_not_in_table(run_program, tmp_path):
+    table = tmp_path / "cut.devices"
+    table.write_text(table_without(*CARRY_ROW))
+    result = run_program(CARRY, "--out", tmp_path / "out", "--devices", table)
+    assert result.returncode == 1
+    assert result.stderr == (f"{CARRY}: error: {CARRY} device MPU_NCO_T_1: sky130_fd_pr__pfet_01v8_hvt "
+                             f"W 1.000 L 0.150 um is not in {table}\n")
+    assert not any(path.exists() for path in outputs(tmp_path / "out", CARRY))
+
+
+def test_carry_row_unused_by_drprop(run_program, generated, tmp_path):
+    table = tmp_path / "cut.devices"
+    table.write_text(table_without(*CARRY_ROW))
+    result = run_program(CELL, "--out", tmp_path, "--devices", table)
+    assert result.returncode == 0, result.stderr
+    for ours, theirs in zip(outputs(tmp_path), outputs(generated)):
+        assert ours.read_bytes() == theirs.read_bytes(), f"{ours.name} changed without the carry row"
+
+
 @pytest.mark.parametrize("row, message", [
     ("sky130_fd_pr__nfet_01v8  0.42  wide  hold-valid keeper", "line {line}: 'wide' is not a number"),
     ("sky130_fd_pr__nfet_01v8  0.42  1.00",                    "line {line}: expected model, width, length and use"),

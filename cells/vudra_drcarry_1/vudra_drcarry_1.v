@@ -107,30 +107,30 @@ module vudra_drcarry_1 (
 
     // cell_rise and cell_fall at input slew 0.04 ns, load 0.002 pF
     specify
-        if (P_T) (CI_T => CO_T) = 0.3316;
-        if (CI_T) (P_T => CO_T) = 0.3352;
-        if ((~P_T & ~CI_T) & ~CI_F) (posedge A_T => (CO_T +: A_T)) = 0.3163;
-        if (CI_T | CI_F) (A_T => CO_T) = 0.3352;
-        if (CI_T) (A_F => CO_T) = 0.3310;
-        if (~A_F) (posedge P_F => (CO_T +: P_F)) = 0.3318;
-        if (~P_T & ~P_F) (CI_T => CO_T) = 1.1661;
-        if (~P_T & ~P_F) (CI_F => CO_T) = 1.1960;
-        if (~CI_T & ~CI_F) (P_T => CO_T) = 1.2053;
-        if (~CI_T & ~CI_F) (negedge P_F => (CO_T +: P_F)) = 1.1503;
-        if (~CI_T & ~CI_F) (negedge A_T => (CO_T +: A_T)) = 1.2053;
-        if (~CI_T & ~CI_F) (A_F => CO_T) = 1.1381;
-        if (P_T) (CI_F => CO_F) = 0.3213;
-        if (CI_F) (P_T => CO_F) = 0.3298;
-        if ((~P_T & ~CI_T) & ~CI_F) (posedge A_F => (CO_F +: A_F)) = 0.3297;
-        if (CI_T | CI_F) (A_F => CO_F) = 0.3480;
-        if (CI_F) (A_T => CO_F) = 0.3148;
-        if (~A_T) (posedge P_F => (CO_F +: P_F)) = 0.3480;
-        if (~P_T & ~P_F) (CI_T => CO_F) = 0.9874;
-        if (~P_T & ~P_F) (CI_F => CO_F) = 1.1227;
-        if (~CI_T & ~CI_F) (P_T => CO_F) = 1.1752;
-        if (~CI_T & ~CI_F) (negedge P_F => (CO_F +: P_F)) = 1.2083;
-        if (~CI_T & ~CI_F) (A_T => CO_F) = 1.0913;
-        if (~CI_T & ~CI_F) (negedge A_F => (CO_F +: A_F)) = 1.2083;
+        if (P_T) (CI_T => CO_T) = 0.3461;
+        if (CI_T) (P_T => CO_T) = 0.3535;
+        if ((~P_T & ~CI_T) & ~CI_F) (posedge A_T => (CO_T +: A_T)) = 0.3258;
+        if (CI_T | CI_F) (A_T => CO_T) = 0.3535;
+        if (CI_T) (A_F => CO_T) = 0.3494;
+        if (~A_F) (posedge P_F => (CO_T +: P_F)) = 0.3414;
+        if (~P_T & ~P_F) (CI_T => CO_T) = 0.7191;
+        if (~P_T & ~P_F) (CI_F => CO_T) = 0.7385;
+        if (~CI_T & ~CI_F) (P_T => CO_T) = 0.7355;
+        if (~CI_T & ~CI_F) (negedge P_F => (CO_T +: P_F)) = 0.6819;
+        if (~CI_T & ~CI_F) (negedge A_T => (CO_T +: A_T)) = 0.7355;
+        if (~CI_T & ~CI_F) (A_F => CO_T) = 0.6995;
+        if (P_T) (CI_F => CO_F) = 0.3532;
+        if (CI_F) (P_T => CO_F) = 0.3680;
+        if ((~P_T & ~CI_T) & ~CI_F) (posedge A_F => (CO_F +: A_F)) = 0.3223;
+        if (CI_T | CI_F) (A_F => CO_F) = 0.3680;
+        if (CI_F) (A_T => CO_F) = 0.3520;
+        if (~A_T) (posedge P_F => (CO_F +: P_F)) = 0.3392;
+        if (~P_T & ~P_F) (CI_T => CO_F) = 0.6527;
+        if (~P_T & ~P_F) (CI_F => CO_F) = 0.7128;
+        if (~CI_T & ~CI_F) (P_T => CO_F) = 0.7651;
+        if (~CI_T & ~CI_F) (negedge P_F => (CO_F +: P_F)) = 0.6841;
+        if (~CI_T & ~CI_F) (A_T => CO_F) = 0.7168;
+        if (~CI_T & ~CI_F) (negedge A_F => (CO_F +: A_F)) = 0.7651;
     endspecify
 endmodule
 `endcelldefine

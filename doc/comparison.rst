@@ -118,16 +118,16 @@ sky130_fd_sc_hd__maj3_1.
 ====================  ====  ============  ===============  =======================  =====
 Figure                Unit  Corner        vudra_drcarry_1  sky130_fd_sc_hd__maj3_1  Ratio
 ====================  ====  ============  ===============  =======================  =====
-Area                  um2   all           41.56            10.01                    4.15
-Carry delay, slowest  ns    tt_025C_1v80  0.418            0.422                    0.99
-Early delay, slowest  ns    tt_025C_1v80  0.405            0.385                    1.05
-Energy, mean          fJ    tt_025C_1v80  92.0             46.4                     1.98
-Energy, greatest      fJ    tt_025C_1v80  96.0             47.4                     2.02
-Leakage, greatest     pW    tt_025C_1v80  6.79             12.37                    0.55
-Carry delay, slowest  ns    ss_100C_1v60  0.657            0.706                    0.93
-Early delay, slowest  ns    ss_100C_1v60  0.638            0.644                    0.99
-Energy, mean          fJ    ss_100C_1v60  72.6             37.2                     1.95
-Energy, greatest      fJ    ss_100C_1v60  74.7             37.9                     1.97
+Area                  um2   all           43.16            10.01                    4.31
+Carry delay, slowest  ns    tt_025C_1v80  0.443            0.422                    1.05
+Early delay, slowest  ns    tt_025C_1v80  0.398            0.385                    1.03
+Energy, mean          fJ    tt_025C_1v80  96.6             46.4                     2.08
+Energy, greatest      fJ    tt_025C_1v80  101.7            47.4                     2.15
+Leakage, greatest     pW    tt_025C_1v80  6.95             12.37                    0.56
+Carry delay, slowest  ns    ss_100C_1v60  0.706            0.706                    1.00
+Early delay, slowest  ns    ss_100C_1v60  0.627            0.644                    0.97
+Energy, mean          fJ    ss_100C_1v60  76.9             37.2                     2.07
+Energy, greatest      fJ    ss_100C_1v60  81.0             37.9                     2.14
 Leakage, greatest     pW    ss_100C_1v60  27.81            12.90                    2.16
 ====================  ====  ============  ===============  =======================  =====
 
@@ -136,14 +136,14 @@ The cases that set the slowest and greatest figures are listed below.
 ====================  ============  ==============================  ==========================
 Figure                Corner        vudra_drcarry_1                 sky130_fd_sc_hd__maj3_1
 ====================  ============  ==============================  ==========================
-Carry delay, slowest  tt_025C_1v80  P 1, A 1, CI 1                  C fall, A 0, B 1, X fall
-Early delay, slowest  tt_025C_1v80  P 0, A 0, CI 0                  A fall, B 0, C 1, X fall
+Carry delay, slowest  tt_025C_1v80  P 1, A 0, CI 0                  C fall, A 0, B 1, X fall
+Early delay, slowest  tt_025C_1v80  P 0, A 1, CI 0                  A fall, B 0, C 1, X fall
 Energy, greatest      tt_025C_1v80  P 0, A 1, CI 0                  A pulse from A 0, B 1, C 0
 Leakage, greatest     tt_025C_1v80  P 0, A 1, CI 0, CO 1            A 0, B 1, C 1, X 1
-Carry delay, slowest  ss_100C_1v60  P 1, A 1, CI 1                  C fall, A 0, B 1, X fall
-Early delay, slowest  ss_100C_1v60  P 0, A 0, CI 1                  A fall, B 0, C 1, X fall
+Carry delay, slowest  ss_100C_1v60  P 1, A 0, CI 0                  C fall, A 0, B 1, X fall
+Early delay, slowest  ss_100C_1v60  P 0, A 1, CI 0                  A fall, B 0, C 1, X fall
 Energy, greatest      ss_100C_1v60  P 0, A 1, CI 0                  A pulse from A 0, B 1, C 0
-Leakage, greatest     ss_100C_1v60  P 1, A 0, CI spacer, CO spacer  A 0, B 1, C 1, X 1
+Leakage, greatest     ss_100C_1v60  P 1, A 1, CI spacer, CO spacer  A 0, B 1, C 1, X 1
 ====================  ============  ==============================  ==========================
 
 4 Leakage by state
@@ -154,7 +154,7 @@ The leakage of vudra_drprop_1 in pW is listed below for every state.
 ============================  ============  ============
 State                         tt_025C_1v80  ss_100C_1v60
 ============================  ============  ============
-A spacer, B spacer, P spacer  5.36          17.53
+A spacer, B spacer, P spacer  5.37          17.53
 A 0, B 0, P 0                 4.38          20.63
 A 0, B 1, P 1                 6.79          20.02
 A 1, B 0, P 1                 4.36          21.75
@@ -168,7 +168,7 @@ A 1, B spacer, P 1 held       4.28          18.90
 A spacer, B 0, P spacer held  5.75          30.32
 A spacer, B 0, P 0 held       4.38          20.72
 A spacer, B 0, P 1 held       4.36          23.05
-A spacer, B 1, P spacer held  5.75          30.32
+A spacer, B 1, P spacer held  5.75          30.31
 A spacer, B 1, P 0 held       4.36          21.88
 A spacer, B 1, P 1 held       6.80          20.20
 ============================  ============  ============
@@ -190,28 +190,28 @@ The leakage of vudra_drcarry_1 in pW is listed below for every state.
 State                                     tt_025C_1v80  ss_100C_1v60
 ========================================  ============  ============
 P spacer, A spacer, CI spacer, CO spacer  5.37          17.63
-P 0, A 0, CI 0, CO 0                      4.32          18.84
-P 0, A 0, CI 1, CO 0                      6.79          20.09
-P 0, A 0, CI spacer, CO 0                 4.28          18.90
-P 0, A 1, CI 0, CO 1                      6.79          21.93
-P 0, A 1, CI 1, CO 1                      6.76          18.93
-P 0, A 1, CI spacer, CO 1                 6.72          19.04
-P 1, A 0, CI 0, CO 0                      4.34          17.70
-P 1, A 0, CI 1, CO 1                      4.38          22.50
+P 0, A 0, CI 0, CO 0                      6.91          19.61
+P 0, A 0, CI 1, CO 0                      6.94          22.41
+P 0, A 0, CI spacer, CO 0                 6.87          19.69
+P 0, A 1, CI 0, CO 1                      6.95          22.64
+P 0, A 1, CI 1, CO 1                      6.91          19.63
+P 0, A 1, CI spacer, CO 1                 6.87          19.79
+P 1, A 0, CI 0, CO 0                      4.31          21.46
+P 1, A 0, CI 1, CO 1                      4.37          23.37
 P 1, A 0, CI spacer, CO spacer            5.81          27.81
-P 1, A 1, CI 0, CO 0                      4.38          20.77
-P 1, A 1, CI 1, CO 1                      4.34          19.43
+P 1, A 1, CI 0, CO 0                      4.35          24.53
+P 1, A 1, CI 1, CO 1                      4.34          20.31
 P 1, A 1, CI spacer, CO spacer            5.81          27.81
 P spacer, A spacer, CI 0, CO spacer held  5.70          27.67
-P spacer, A spacer, CI 0, CO 0 held       4.27          21.77
-P spacer, A spacer, CI 0, CO 1 held       4.31          24.85
+P spacer, A spacer, CI 0, CO 0 held       4.26          24.44
+P spacer, A spacer, CI 0, CO 1 held       4.30          25.80
 P spacer, A spacer, CI 1, CO spacer held  5.70          27.68
-P spacer, A spacer, CI 1, CO 0 held       6.75          20.20
-P spacer, A spacer, CI 1, CO 1 held       4.28          20.71
-P 1, A 0, CI spacer, CO 0 held            4.35          17.75
-P 1, A 0, CI spacer, CO 1 held            4.38          22.63
-P 1, A 1, CI spacer, CO 0 held            4.38          20.82
-P 1, A 1, CI spacer, CO 1 held            4.35          19.56
+P spacer, A spacer, CI 1, CO 0 held       4.33          23.35
+P spacer, A spacer, CI 1, CO 1 held       4.27          21.65
+P 1, A 0, CI spacer, CO 0 held            4.32          21.56
+P 1, A 0, CI spacer, CO 1 held            4.37          23.56
+P 1, A 1, CI spacer, CO 0 held            4.35          24.63
+P 1, A 1, CI spacer, CO 1 held            4.34          20.49
 ========================================  ============  ============
 
 The leakage of sky130_fd_sc_hd__maj3_1 in pW is listed below for every state.

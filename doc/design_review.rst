@@ -109,7 +109,7 @@ built yet will carry its test when it is built. The findings are listed below.
        three times sky130_fd_sc_hd__fa_1.
      - vudra_drprop_1 is 24 sites wide (38.36 um2), 4.38 times sky130_fd_sc_hd__xor2_1, in
        doc/comparison.rst (make compare on the extracted cells), and vudra_drcarry_1 is
-       26 sites (41.56 um2), 4.15 times sky130_fd_sc_hd__maj3_1. The adder bit waits for
+       27 sites (43.16 um2), 4.31 times sky130_fd_sc_hd__maj3_1. The adder bit waits for
        vudra_drsum_1.
    * - 10
      - A schematic vudra_drprop_1 in spacer leaks about 4.7 pA at tt, above the 3.2 pA of one

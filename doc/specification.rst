@@ -198,7 +198,7 @@ vudra_c2r_1          Y = C(A, B), Y = 0   12     5.76 x 3.33  13, section 5.2
                      while RESET_B = 0
 vudra_drprop_1       P = A xor B,         24     11.52 x      28, section 5.4
                      dual-rail                   3.33
-vudra_drcarry_1      CO = P ? CI : A,     26     12.48 x      28, section 5.5
+vudra_drcarry_1      CO = P ? CI : A,     27     12.96 x      28, section 5.5
                      dual-rail                   3.33
 vudra_tapvpwrvgnd_1  ntap in the n-well   1      0.48 x 3.33  none
                      to VPWR, ptap to
@@ -219,8 +219,8 @@ vudra_drprop_1       A_T, A_F, B_T, B_F, P_T,    P_T on k = 0, B_F on k = 3,
                                                  A_F on k = 20, P_F on k = 23
 vudra_drcarry_1      P_T, P_F, CI_T, CI_F, A_T,  CO_T on k = 0, CI_F on k = 3,
                      A_F, CO_T, CO_F, VPWR,      A_T on k = 7, A_F on k = 13,
-                     VGND, VPB, VNB              P_T on k = 20, CI_T on k = 21,
-                                                 P_F on k = 22, CO_F on k = 25
+                     VGND, VPB, VNB              P_T on k = 21, CI_T on k = 22,
+                                                 P_F on k = 23, CO_F on k = 26
 vudra_tapvpwrvgnd_1  VPWR, VGND                  none
 ===================  ==========================  ==============================
 
@@ -322,8 +322,9 @@ node NZ and the parts below. Sizes are W / L in um.
 ==================  ==========================================  ===================
 Part                Devices                                     Conducts when
 ==================  ==========================================  ===================
-Spacer-sensing      pfet_01v8_hvt 0.55 / 0.15, one for each     every input rail
-pull-up             input rail, in series from VPWR to NZ       is low
+Spacer-sensing      pfet_01v8_hvt 0.55 / 0.15 (1.00 / 0.15 in   every input rail
+pull-up             vudra_drcarry_1), one for each input rail,  is low
+                    in series from VPWR to NZ
 Pull-down           the cell's own nfet_01v8 0.42 / 0.15        the inputs are
                     network                                     valid and Z is true
 Hold-valid keeper   nfet_01v8 0.42 / 1.00 gated by Z from NZ    Z is high and an
@@ -337,14 +338,14 @@ Output              two pfet_01v8_hvt 1.10 / 0.15 in series     always
 ==================  ==========================================  ===================
 
 The sizes follow the off-state currents of doc/device_leakage.rst, written by
-``make device-leakage`` for every entry of the device table at both corners.
-At tt_025C_1v80 an off pfet_01v8_hvt with its gate high and its drain low draws
-2.26 pA from drain to body at 0.42 / 0.15, 1.43 pA at 0.55 / 0.15, 1.48 pA at
-1.10 / 0.15 and 0.68 pA at 0.42 / 1.00, against a few fA of channel current. No
-pfet of the gate is therefore drawn at 0.42 / 0.15, and the hold-spacer keeper
-takes the smallest entry. At ss_100C_1v60 the channel current of an off nfet
-dominates, and the 0.42 / 0.15 nfet draws 0.095 pA against 2.86 pA at
-0.55 / 0.15, so every short nfet is 0.42 um wide.
+``make device-leakage`` for every entry of the device table at both corners. At
+tt_025C_1v80 an off pfet_01v8_hvt with its gate high and its drain low draws
+2.26 pA from drain to body at 0.42 / 0.15, 1.43 pA at 0.55 / 0.15, 1.51 pA at
+1.00 / 0.15, 1.48 pA at 1.10 / 0.15 and 0.68 pA at 0.42 / 1.00, against a few
+fA of channel current. No pfet of the gate is therefore drawn at 0.42 / 0.15,
+and the hold-spacer keeper takes the smallest entry. At ss_100C_1v60 the
+channel current of an off nfet dominates, and the 0.42 / 0.15 nfet draws
+0.095 pA against 2.86 pA at 0.55 / 0.15, so every short nfet is 0.42 um wide.
 
 The devices that sit with their gate high and their drain low follow from the
 structure. In spacer both output rails are low, so the lower pfet of each
@@ -355,13 +356,15 @@ pull-up pfet next to NZ sees the full swing, while one higher in the stack sees
 its drain float up to the node between the devices above it.
 
 The builder writes the netlist of its networks to build/netlist/CELL.spice and
-refuses a size that the device table does not hold. The generator gives a
+refuses a size that the device table does not hold. The pull-up width is
+0.55 um unless the generator names another. The generator gives a
 floorplan of n and p strips in which gates sit on the routing tracks
 (x = 0.24 + 0.48 k) and diffusion contacts on the site edges, and the builder
 refuses a floorplan whose gates are not exactly the devices of that netlist. A
 gate contact sits in the band from y = 1.21 to 1.75 um, or, where both p
-neighbours of the gate are uncontacted stack nodes, above the p diffusion,
-which leaves the band free for an n contact to rise to the tracks above.
+neighbours of the gate are uncontacted stack nodes and the p diffusion is no
+wider than 0.55 um, above the p diffusion, which leaves the band free for an n
+contact to rise to the tracks above.
 Where two strips end one track apart, the floorplan moves each end contact
 0.025 um towards its gate so that the strips keep difftap.3, and the licon of
 an n contact at a strip end sits 0.06 um above the diffusion edge (licon.5c). The builder routes every
@@ -516,30 +519,40 @@ XMNAT   A_T    NCO_T, XF     CO_T = P_F.A_T
 XMNAF   A_F    NCO_F, XF     CO_F = P_F.A_F
 ======  =====  ============  =================
 
-The floorplan is that of vudra_drprop_1, with the two A nfets on tracks of
-their own (7 and 13) that the p stacks pass without a gate, and three more
-stack tracks over an empty stretch of the n row. The cell is 26 sites wide
-(41.56 um2). The A pins have one pad each inside the stack, where met1 runs on
-both neighbouring tracks, so their landings are stretched: A_T along track 4 to
-x = 0.96 um and A_F along track 3 to x = 12.24 um. The long landing of A_F adds
-about 1.2 fF to its pin (2.9 fF against 1.7 fF for A_T at tt).
+The spacer-sensing pull-up is a stack of four pfet_01v8_hvt 1.00 / 0.15 for
+each node, which shortens the return to spacer along a carry chain. The stack
+of NCO_T is gated by CI_F, CI_T, P_T and P_F from VPWR to the node, and that of
+NCO_F by CI_F, P_T, CI_T and P_F. The floorplan is that of vudra_drprop_1, with
+the two A nfets on tracks of their own (7 and 13) that the p stacks pass
+without a gate, and three more stack tracks over an empty stretch of the n row.
+The p diffusion of the stacks is too wide for a gate contact above it, so every
+stack gate has its contact in the band of section 5.3. The stack of NCO_F
+therefore ends on P_F, which is routed in that band, and its NCO_F contact lies
+one site beyond the last stack gate, where the node drops to the n row. The
+gate contact of the CO_F keeper sits right of its gate, which leaves
+x = 9.12 um for KS to come down from track 5. The cell is 27 sites wide
+(43.16 um2, the area figure of signoff's lvs check). The A pins have one pad
+each inside the stack, where met1 runs on both neighbouring tracks, so their
+landings are stretched: A_T along track 4 to x = 0.96 um and A_F along track 3
+to x = 12.72 um. The long landing of A_F adds about 1.3 fF to its pin (3.0 fF
+against 1.7 fF for A_T at tt), and the P and CI pins, each on two stack gates,
+take 5.1 to 5.9 fF at tt.
 
 The early evaluation is shown by tests/test_drcarry_early.py on the extracted
-cell, with 6 fF on each output. With P valid false, CO becomes valid
-0.40 ns at tt_025C_1v80 (0.62 to 0.64 ns at ss_100C_1v60) after the later of
-P and A while CI is still spacer, holds while either P or CI is valid, and
-returns to spacer 1.19 to 1.27 ns at tt (1.95 to 2.06 ns at ss) after the later
-of the two leaves. A second deck written apart gives the same times within
-0.3 %. The keeper ratios of tests/test_keeper.py equal those of
-vudra_drprop_1, 9.47 at ss, 14.66 at sf and 7.15 at fs for every pull-down
-path, because the devices are the same.
+cell, with 6 fF on each output. With P valid false, CO becomes valid 0.40 ns at
+tt_025C_1v80 (0.63 to 0.64 ns at ss_100C_1v60) after the later of P and A while
+CI is still spacer, holds while either P or CI is valid, and returns to spacer
+0.70 to 0.81 ns at tt (1.11 to 1.25 ns at ss) after the later of the two
+leaves. A second deck written apart gives the same times within 0.3 %. The
+keeper ratios of tests/test_keeper.py equal those of vudra_drprop_1, 9.47 at
+ss, 14.66 at sf and 7.15 at fs for every pull-down path, because the pull-down
+and keeper devices are the same.
 
-At input slew 0.12 ns and load 0.006 pF the Liberty files give CI to CO
-0.41 to 0.42 ns at tt and 0.65 to 0.67 ns at ss, the early arc from A
-0.41 to 0.42 ns at tt and 0.64 to 0.66 ns at ss, and the return to spacer
-1.06 to 1.27 ns at tt and 1.73 to 2.08 ns at ss. Because A and P move
-together, the early arc is written as A rising with P_F and CI in spacer
-(section 6).
+At input slew 0.12 ns and load 0.006 pF the Liberty files of ``make lib`` give
+CI to CO 0.44 ns at tt and 0.70 to 0.71 ns at ss, the early arc from A 0.41 to
+0.42 ns at tt and 0.65 to 0.66 ns at ss, and the return to spacer 0.72 to
+0.83 ns at tt and 1.13 to 1.29 ns at ss. Because A and P move together, the
+early arc is written as A rising with P_F and CI in spacer (section 6).
 
 The leakage of the drawn cell is given below in pW for each kind of stable
 state, as the bench named leakage printed it in ``signoff run
@@ -549,20 +562,20 @@ signoff/vudra_central.toml``.
 States                                      tt_025C_1v80    ss_100C_1v60
 ==========================================  ==============  ==============
 spacer                                      5.37            17.63
-P, A and CI valid (8)                       4.32 to 6.79    18.84 to 22.50
-P and A valid, CI spacer, CO valid (6)      4.28 to 6.72    17.75 to 22.63
-P and A spacer, CI valid, CO valid (4)      4.27 to 6.75    20.19 to 24.85
+P, A and CI valid (8)                       4.31 to 6.95    19.61 to 24.53
+P and A valid, CI spacer, CO valid (6)      4.32 to 6.87    19.69 to 24.63
+P and A spacer, CI valid, CO valid (4)      4.26 to 4.33    21.65 to 25.80
 P and A valid, CI spacer, CO spacer (2)     5.81            27.81
 P and A spacer, CI valid, CO spacer (2)     5.70            27.67
 ==========================================  ==============  ==============
 
 doc/comparison.rst sets the extracted cell beside the extracted
 sky130_fd_sc_hd__maj3_1, with C as its carry input, in the same runs as
-vudra_drprop_1. The cell takes 4.15 times the area of maj3_1. Its slowest
-carry delay is 0.418 ns at tt_025C_1v80 against 0.422 ns (0.657 against
-0.706 ns at ss_100C_1v60), its four-phase cycle draws 92.0 fJ against 46.4 fJ,
-and its greatest leakage is 6.79 pW at tt against 12.37 pW, and 27.81 pW at ss
-against 12.90 pW.
+vudra_drprop_1 (``make compare``). The cell takes 4.31 times the area of
+maj3_1. Its slowest carry delay is 0.443 ns at tt_025C_1v80 against 0.422 ns
+(0.706 against 0.706 ns at ss_100C_1v60), its four-phase cycle draws 96.6 fJ
+against 46.4 fJ at tt, and its greatest leakage is 6.95 pW at tt against
+12.37 pW, and 27.81 pW at ss against 12.90 pW.
 
 5.6 Planned cells
 -----------------

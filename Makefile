@@ -39,8 +39,7 @@ cells: generators
 	$(CMAKE)/template/vudra_site --out $(BUILD)
 
 extract: cells
-	signoff extract $(CONFIG)
-	signoff extract $(CONFIG) $(KIT_FA)
+	signoff extract $(CONFIG) $(CELLS) $(KIT_FA)
 
 # ----------------------------------------------------------------------------
 # Characterisation and models

@@ -60,6 +60,7 @@ device-leakage:
 benches:
 	mkdir -p $(BUILD)/benches
 	python3 benches/write_leakage.py $(CONFIG) --out $(BUILD)/benches/leakage_$(notdir $(basename $(CONFIG))).sp
+	python3 benches/write_chain8.py --out $(BUILD)/benches/chain8.sp
 
 # committed views are refreshed only on request
 views: verilog benches

@@ -1,0 +1,21 @@
+# CO[7] returns to spacer 10 ps ahead of the spacer deadline
+stop = 105
+
+[[operand]]
+a         = 0x06
+b         = 0x02
+ci        = 0
+start     = 5
+ack       = 28
+release   = 53
+co_spacer = {7 = 19.99}
+
+[[operand]]
+a         = 0xff
+b         = 0x00
+ci        = 1
+start     = 55
+ack       = 78
+release   = 103
+rise      = {ci_t = 1.5}
+latency   = true

@@ -199,8 +199,8 @@ def both_high(times, true, false, level):
                 starts.append(max(ups))
             elif ups and downs and ups[0] < downs[0]:
                 starts.append(ups[0])
-        elif now and not before:
-            starts.append(times[index])
+        elif now and not index:
+            starts.append(times[0])
         before = now
     return starts
 
@@ -263,7 +263,7 @@ def count(folder, out=sys.stdout):
     wrong, latency = 0, None
     for operand in operands:
         which = operand["number"]
-        for rising, key, other in ((True, "valid", "spacer"), (False, "spacer", "valid")):
+        for rising, key in ((True, "valid"), (False, "spacer")):
             when, name = last_edge(data, operand, half, rising)
             if abs(when - operand[key]) > TOLERANCE:
                 raise CountError(f"operand {which}: last input {key} edge {name} at {when:.3f} ns, "
@@ -275,19 +275,19 @@ def count(folder, out=sys.stdout):
             sample = operand[f"{key}_edge"] + deadline
             check_inputs(data, operand, sample, half, key == "valid")
             for bit, (label, true, false) in enumerate(OUTPUTS):
-                high_t = level_at(times, data[true], sample)
-                high_f = level_at(times, data[false], sample)
+                level_t = level_at(times, data[true], sample)
+                level_f = level_at(times, data[false], sample)
                 if key == "valid":
                     expected = operand["carries"][bit]
-                    rail, other = (high_t, high_f) if expected else (high_f, high_t)
+                    rail, other = (level_t, level_f) if expected else (level_f, level_t)
                     good = rail > half and other < half
                     state = f"valid {expected}"
                 else:
-                    good = high_t < half and high_f < half
+                    good = level_t < half and level_f < half
                     state = "spacer"
                 if not good:
                     print(f"wrong: operand {which} {label} not {state} at {sample:.3f} ns "
-                          f"(T {high_t:.3f} V, F {high_f:.3f} V)", file=out)
+                          f"(T {level_t:.3f} V, F {level_f:.3f} V)", file=out)
                     wrong += 1
 
         if operand["latency"]:

@@ -116,6 +116,11 @@ def test_both_high_spans_samples():
     assert counter.both_high(times, true, false, 0.9) == [pytest.approx(1.5), pytest.approx(4.5)]
 
 
+def test_both_high_from_the_start():
+    times = [0.0, 1.0, 2.0]
+    assert counter.both_high(times, [1.8, 1.8, 0.0], [1.8, 1.8, 1.8], 0.9) == [0.0]
+
+
 def test_vdd_from_environment(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     folder = damaged(written("clean", tmp_path), drop_column("v(vpwr)"))

@@ -259,7 +259,7 @@ def test_counter_agrees_with_meas(runs, corner):
 
 
 # The bench's step of 0.2 ns read the schematic stand-in up to 8 % slow at
-# tt, and the extracted block 1.2 %.
+# tt, and the extracted block up to 2 %.
 @pytest.mark.parametrize("corner", CORNERS)
 def test_step_near_fine_run(runs, corner):
     figures = runs[corner]

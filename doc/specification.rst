@@ -527,16 +527,16 @@ the two A nfets on tracks of their own (7 and 13) that the p stacks pass
 without a gate, and three more stack tracks over an empty stretch of the n row.
 The p diffusion of the stacks is too wide for a gate contact above it, so every
 stack gate has its contact in the band of section 5.3. The stack of NCO_F
-therefore ends on P_F, which is routed in that band, and its NCO_F contact lies
-one site beyond the last stack gate, where the node drops to the n row. The
-gate contact of the CO_F keeper sits right of its gate, which leaves
-x = 9.12 um for KS to come down from track 5. The cell is 27 sites wide
-(43.16 um2, the area figure of signoff's lvs check). The A pins have one pad
-each inside the stack, where met1 runs on both neighbouring tracks, so their
-landings are stretched: A_T along track 4 to x = 0.96 um and A_F along track 3
-to x = 12.72 um. The long landing of A_F adds about 1.3 fF to its pin (3.0 fF
-against 1.7 fF for A_T at tt), and the P and CI pins, each on two stack gates,
-take 5.1 to 5.9 fF at tt.
+therefore ends on P_F, which is routed in that band, and its NCO_F contact sits
+at x = 8.64 um, past an empty track after the last stack gate, so that the node
+can drop to the n row between gate contacts. The gate contact of the CO_F
+keeper sits right of its gate, which leaves x = 9.12 um for KS to come down
+from track 5. The cell is 27 sites wide (43.16 um2, the area figure of
+signoff's lvs check). The A pins have one pad each inside the stack, where met1
+runs on both neighbouring tracks, so their landings are stretched: A_T along
+track 4 to x = 0.96 um and A_F along track 3 to x = 12.72 um. The long landing
+of A_F adds about 1.3 fF to its pin (3.0 fF against 1.7 fF for A_T at tt), and
+the P and CI pins, each on two stack gates, take 5.1 to 5.9 fF at tt.
 
 The early evaluation is shown by tests/test_drcarry_early.py on the extracted
 cell, with 6 fF on each output. With P valid false, CO becomes valid 0.40 ns at

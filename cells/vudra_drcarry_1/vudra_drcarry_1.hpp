@@ -47,7 +47,7 @@ inline vudra::GateSpec spec()
 //
 // The 1.00 um stack pfets leave no room for top pads, so every stack gate has
 // a middle pad. The NCO_F stack therefore ends on P_F, which is routed inside
-// the pad band, and NCO_F drops to the n row one site further on. The CO_F
+// the pad band, and NCO_F drops to the n row past an empty track. The CO_F
 // keeper pad sits right of its gate, so that KS comes down at x = 9.12 um.
 inline vudra::Plan plan()
 {

@@ -98,8 +98,8 @@ built yet will carry its test when it is built. The findings are listed below.
        breaks nwell.2a and leaves a well without a tap, so the routed block fails DRC.
      - serious
      - vudra_tapvpwrvgnd_1 fills gaps until vudra_fill_1 exists.
-     - signoff's routed check on vudra_invchain, whose empty sites flow/place.tcl fills with
-       vudra_tapvpwrvgnd_1, and later on vudra_chain8.
+     - signoff's routed check on vudra_chain8, whose empty sites flow/place.tcl fills with
+       vudra_tapvpwrvgnd_1. It passes in signoff run signoff/vudra_central.toml.
    * - 9
      - The area goal of twice the kit cell cannot be met. vudra_drprop_1 has 14 pfets and needs
        14 to 16 sites (22 to 26 um2) against 17.5 um2, and a 72-transistor adder bit needs 36
@@ -120,7 +120,10 @@ built yet will carry its test when it is built. The findings are listed below.
        miss. The levers are diffusion area, shared diffusion and fewer devices per rail.
      - The chain_leak bench on the extracted vudra_rca8 at both corners, not built yet. The
        drawn vudra_drprop_1 leaks 5.36 pW in spacer at tt_025C_1v80 and 17.53 pW at
-       ss_100C_1v60 in the leakage bench of signoff run signoff/vudra_central.toml.
+       ss_100C_1v60 in the leakage bench of signoff run signoff/vudra_central.toml. The
+       routed vudra_chain8 in spacer leaks 1.80 times eight extracted fa_1 at their worst
+       state at tt and 3.87 times at ss (185.8 against 103.4 pW, 641.2 against 165.8 pW,
+       chain8_leakage bench of signoff sim), so the stretch row chain8_leak is missed.
    * - 11
      - With a very weak keeper (L about 8 um, which finding 1 would otherwise have needed) the
        fall of B lifted the internal node of vudra_c2r_1 to 0.43 V and pulled Y down to
@@ -158,7 +161,9 @@ The findings are listed below.
      - That row on the extracted vudra_rca8, not built yet and listed in signoff/pending
        (rca8_sum). In the cell itself the exchange is caught: the fault entries
        drcarry_swapped_a_logic (generator and schematic) and drcarry_swapped_a_lvs (generator
-       alone) fail logic and lvs in signoff run signoff/vudra_central.toml.
+       alone) fail logic and lvs in signoff run signoff/vudra_central.toml. In the central
+       block the fault entry chain8_swapped_a exchanges the rails at the carry gate of bit 3
+       in the vudra_chain8 netlist, and so in its schematic, and must fail chain8_carry.
    * - 13
      - The cell_leakage limit is the datasheet maximum, and the datasheet comes from the
        Liberty file characterised on the same netlist. A layout change that raises leakage

@@ -596,12 +596,12 @@ vudra_fill_1         rails, wells and implants only
 5.7 Planned blocks
 ------------------
 
-The proof blocks below are planned and not yet built.
+The proof block vudra_chain8 is built (section 7). The block below is planned
+and not yet built.
 
 =============  ===============================================================
 Block          Contents
 =============  ===============================================================
-vudra_chain8   8-bit dual-rail carry chain with input C-element latches
 vudra_rca8     8-bit dual-rail ripple-carry adder with completion detection
                and an acknowledge loop
 =============  ===============================================================
@@ -736,7 +736,7 @@ CO_T, CO_F [7:0]  output     top     carry-out of each bit
 
 The netlist and floorplan settings are in blocks/vudra_chain8/. The die is
 69.12 x 59.94 um with a core of 57.60 x 46.62 um in 14 rows, and placement
-reaches about 50 % utilisation. ``make block`` writes the routed GDS, an
+reaches 50.4 % utilisation in ``make block``. ``make block`` writes the routed GDS, an
 abstract LEF of the block and a schematic in build/vudra_chain8/. The
 schematic is written from the Verilog netlist by tools/block_cdl.py, never
 from the layout, and ``signoff extract`` then writes the extracted netlist
@@ -837,3 +837,101 @@ The locked hold rows run at tt and ss only. tests/test_c2r_skewed.py runs the
 same bench on the extracted vudra_c2r_1 at sf and fs at 100 C and 1.60 V and
 holds it to the same limits, because without its keeper the drawn cell holds at
 tt and ss by the leakage of its own junctions but not at the skewed corners.
+
+9.1 Carry chain
+---------------
+
+The locked rows below hold the extracted vudra_chain8, with the wiring of the
+routed block, at both corners.
+
+================  =============================================================  =====
+Row               Figure                                                         Limit
+================  =============================================================  =====
+chain8_exclusive  times that any dual-rail pair of the block, at its ports or    0
+                  inside, has both rails above vdd/2
+chain8_carry      carry pairs not valid and equal to the carries of A + B + CI   0
+                  20 ns after the last input becomes valid, or not in spacer
+                  20 ns after the last input returns to spacer
+================  =============================================================  =====
+
+The deck benches/chain8.sp is written by benches/write_chain8.py and runs the
+16 operands below, each in a 50 ns window. The input rails rise with delays
+drawn from a fixed seed (8) between 0 and 2 ns, ACK rises 23 ns into the
+window and closes the latch, the rails fall 25 ns in with new delays, and ACK
+falls at 48 ns. The block has no completion detector, so the bench drives ACK
+itself. Each CO rail carries 5 fF, and the edges take 0.2 ns.
+
+================  ===========  ===========================================
+A + B + CI        Carry run    Purpose
+================  ===========  ===========================================
+00 + 00 + 0       0            no carry
+55 + AA + 0       0            CO false through all eight bits
+10 + 10 + 0       1            each carry length from 1 to 8
+06 + 02 + 0       2
+07 + 00 + 1       3
+78 + 08 + 0       4
+1F + 01 + 0       5
+FC + 04 + 0       6
+7F + 00 + 1       7
+FF + 00 + 1       8            CI rises last, at 2.0 ns, for the latency
+00 + FF + 1       8
+FF + 01 + 0       8            all ones plus one
+5A + 3C + 1       3
+AA + 55 + 1       8
+FF + FF + 1       1            carry generated in every bit
+80 + 80 + 0       1
+================  ===========  ===========================================
+
+The post script benches/chain8_count.py reads every pair of the block from
+the waveform. A both-high event is an interval in which both rails of one pair
+are above vdd/2, with the rails taken as straight lines between samples. The
+carries are sampled 20 ns after the last input edge of each phase, so a carry
+that arrives late counts as wrong. The script also prints the forward carry
+latency of the operand FF + 00 + 1, from CI_T at vdd/2 to CO_T[7] at vdd/2,
+and the mean step per bit from CO_T[0] to CO_T[7].
+
+The figures below come from ``signoff sim signoff/vudra_central.toml chain8``
+on the routed block.
+
+===============  =======  ==============  ==============
+Figure           Unit     tt_025C_1v80    ss_100C_1v60
+===============  =======  ==============  ==============
+both_high_count  events   0               0
+wrong_count      results  0               0
+CI to CO[7]      ns       6.76            10.97
+Step per bit     ns       0.765           1.252
+===============  =======  ==============  ==============
+
+The step per bit is the carry delay of vudra_drcarry_1 loaded by the next
+carry gate and its wiring. Beside it, the slowest carry delay of
+sky130_fd_sc_hd__maj3_1 in doc/comparison.rst is 0.422 ns at tt and 0.706 ns
+at ss, at 6 fF. tests/test_chain8_latency.py compares the latency with a
+measure of a separate run and with a sum of the Liberty delays along the
+chain. With the 0.55 um pull-up stacks of the first carry gate the chain
+returned to spacer about 2.3 ns per bit at ss, 20.5 to 22.1 ns after the last
+input, and chain8_carry counted 17 late results, which is why the stacks were
+widened (section 5.5).
+
+The bench chain8_leakage (benches/chain8_leakage.py) sets the block in the
+state in which it waits between operands, with every input pair in spacer,
+RESET_B high and ACK low, so every latch is open and low. In the same ngspice
+run it holds eight extracted sky130_fd_sc_hd__fa_1 in a ripple chain, each
+CIN fed from the COUT below, at the input state of greatest leakage. That
+state is chosen by dynamic programming over the carry from the leakage of one
+fa_1 in each of its eight states, and it is A = B = CIN = 1 in every bit at
+both corners. Leakage is vdd times the current from VPWR, and the current into
+VGND must agree within 5 %. The figures below are in pW, from ``signoff sim
+signoff/vudra_central.toml chain8_leakage``.
+
+======================  ==============  ==============
+Figure                  tt_025C_1v80    ss_100C_1v60
+======================  ==============  ==============
+vudra_chain8 in spacer  185.8           641.2
+eight fa_1, worst       103.4           165.8
+Ratio                   1.80            3.87
+======================  ==============  ==============
+
+The ratio is the stretch row chain8_leak of signoff/vudra_central.toml, whose
+limit is 1.0. It is printed and gates nothing, and the miss is listed in
+signoff/pending. tests/test_chain8_leakage.py compares the ratio with a sum of
+the leakage of the single extracted cells in the same states.

@@ -261,6 +261,7 @@ def count(folder, out=sys.stdout):
 
     # carries at the deadlines
     wrong, latency = 0, None
+    settle = {"valid": 0.0, "spacer": 0.0}
     for operand in operands:
         which = operand["number"]
         for rising, key in ((True, "valid"), (False, "spacer")):
@@ -274,6 +275,8 @@ def count(folder, out=sys.stdout):
         for key in ("valid", "spacer"):
             sample = operand[f"{key}_edge"] + deadline
             check_inputs(data, operand, sample, half, key == "valid")
+            settle[key] = max(settle[key], last_output_edge(data, operand[f"{key}_edge"], sample, half)
+                              - operand[f"{key}_edge"])
             for bit, (label, true, false) in enumerate(OUTPUTS):
                 level_t = level_at(times, data[true], sample)
                 level_f = level_at(times, data[false], sample)
@@ -293,8 +296,19 @@ def count(folder, out=sys.stdout):
         if operand["latency"]:
             latency = operand
 
-    figures = [("both_high_count", events), ("wrong_count", wrong), ("operand_count", len(operands))]
+    figures = [("both_high_count", events), ("wrong_count", wrong), ("operand_count", len(operands)),
+               ("valid_settle_ns", settle["valid"]), ("spacer_settle_ns", settle["spacer"])]
     return figures + forward(data, latency, half)
+
+
+def last_output_edge(data, start, end, level):
+    """Latest crossing of any carry rail from start to end, or start if none."""
+    latest = start
+    for _, true, false in OUTPUTS:
+        for name in (true, false):
+            for rising in (True, False):
+                latest = max([latest] + crossings(data["time"], data[name], level, start, end, rising))
+    return latest
 
 
 def forward(data, operand, level):

@@ -75,6 +75,29 @@ def test_forward_latency(tmp_path):
     assert found["per_bit_ns"] == pytest.approx(0.5, abs=1e-6)
 
 
+@pytest.mark.parametrize("case, valid, spacer", [
+    ("clean",             4.5,   4.5),
+    ("valid_just_early",  19.99, 4.5),
+    ("spacer_just_early", 4.5,   19.99),
+])
+def test_settle(tmp_path, case, valid, spacer):
+    # defaults put CO[7] 1 ns plus 0.5 ns per bit after the last input edge
+    found = figures(written(case, tmp_path))
+    assert found["valid_settle_ns"] == pytest.approx(valid, abs=1e-6)
+    assert found["spacer_settle_ns"] == pytest.approx(spacer, abs=1e-6)
+
+
+@pytest.mark.parametrize("late", [0, 1])
+def test_settle_takes_the_latest_operand(tmp_path, late):
+    case = chain8_waves.load(CASES / "clean.toml")
+    case["operand"][late]["co_valid"] = {3: 12.0}
+    case["operand"][1 - late]["co_valid"] = {5: 9.0}
+    case["operand"][late]["co_spacer"] = {6: 11.0}
+    found = figures(chain8_waves.write(case, tmp_path))
+    assert found["valid_settle_ns"] == pytest.approx(12.0, abs=1e-6)
+    assert found["spacer_settle_ns"] == pytest.approx(11.0, abs=1e-6)
+
+
 def test_single_operand(tmp_path):
     found = figures(written("single", tmp_path))
     assert (found["both_high_count"], found["wrong_count"], found["operand_count"]) == (0, 0, 1)
@@ -250,7 +273,8 @@ def test_script_prints_figures(tmp_path):
     assert result.returncode == 0, result.stderr
     found = ngspice.figures(result.stdout)
     assert [name for name, _ in found] == ["both_high_count", "wrong_count", "operand_count",
-                                           "ci_to_co7_ns", "per_bit_ns"]
+                                           "valid_settle_ns", "spacer_settle_ns", "ci_to_co7_ns",
+                                           "per_bit_ns"]
     assert dict(found)["wrong_count"] == 1
 
 

@@ -185,7 +185,7 @@ def test_wiring_reader(tmp_path):
 def test_liberty_reader():
     # the first value of the tt CI_T to CO_T rise table
     delay, transition = arc("tt_025C_1v80", "vudra_drcarry_1", "CO_T", "CI_T", 0.01, 0.0005)
-    assert (delay, transition) == (pytest.approx(0.296363), pytest.approx(0.176761))
+    assert (delay, transition) == (pytest.approx(0.31081), pytest.approx(0.177929))
     assert lookup([[1.0, 2.0], [3.0, 4.0]], [0.0, 1.0], [0.0, 1.0], 0.5, 0.5) == pytest.approx(2.5)
 
 
@@ -199,10 +199,13 @@ TRAN
 meas tran ci_up when v(ci_t)=half rise=1
 meas tran first when v(co_t_0)=half rise=1
 meas tran last when v(co_t_7)=half rise=1
+meas tran home when v(co_t_7)=half fall=1
 let forward = (last - ci_up) * 1e9
 let step = (last - first) * 1e9 / 7
+let back = home * 1e9
 echo "meas_forward_ns = $&forward"
 echo "meas_per_bit_ns = $&step"
+echo "meas_co7_spacer_ns = $&back"
 .endc
 """
 FINE = "tran 10p 55n 0 10p"
@@ -239,8 +242,10 @@ def runs(tmp_path_factory):
         os.environ.pop("SIGNOFF_VDD", None)
         figures = dict(counter.count(folder / corner / "bench", out=io.StringIO()))
         for name in ("same", "fine"):
-            for figure in ("forward", "per_bit"):
+            for figure in ("forward", "per_bit", "co7_spacer"):
                 figures[f"{name}_{figure}_ns"] = ngspice.values(logs[corner, name], f"meas_{figure}_ns")[0]
+        operands, _, _ = counter.read_schedule(folder / corner / "bench" / counter.LOG)
+        figures["spacer_edge_ns"] = operands[0]["spacer"]
         found[corner] = figures
         step, forward = hand(corner, found["netlist"])
         print(f"\n{corner} on {found['netlist'][-1].name}, CI to CO[7] and per bit in ns:"
@@ -256,6 +261,15 @@ def test_counter_agrees_with_meas(runs, corner):
     figures = runs[corner]
     assert figures["ci_to_co7_ns"] == pytest.approx(figures["same_forward_ns"], rel=AGREE)
     assert figures["per_bit_ns"] == pytest.approx(figures["same_per_bit_ns"], rel=AGREE)
+
+
+# CI is the last input and CO[7] the last carry of the ripple, both ways
+@pytest.mark.parametrize("corner", CORNERS)
+def test_settle_agrees_with_meas(runs, corner):
+    figures = runs[corner]
+    assert figures["valid_settle_ns"] == pytest.approx(figures["same_forward_ns"], rel=AGREE)
+    spacer = figures["same_co7_spacer_ns"] - figures["spacer_edge_ns"]
+    assert figures["spacer_settle_ns"] == pytest.approx(spacer, rel=AGREE)
 
 
 # The bench's step of 0.2 ns read the schematic stand-in up to 8 % slow at

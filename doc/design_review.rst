@@ -163,7 +163,8 @@ The findings are listed below.
        drcarry_swapped_a_logic (generator and schematic) and drcarry_swapped_a_lvs (generator
        alone) fail logic and lvs in signoff run signoff/vudra_central.toml. In the central
        block the fault entry chain8_swapped_a exchanges the rails at the carry gate of bit 3
-       in the vudra_chain8 netlist, and so in its schematic, and must fail chain8_carry.
+       in the vudra_chain8 netlist, and so in its schematic, and must fail chain8_carry. In
+       signoff run signoff/vudra_central.toml it gave 11 wrong results at both corners.
    * - 13
      - The cell_leakage limit is the datasheet maximum, and the datasheet comes from the
        Liberty file characterised on the same netlist. A layout change that raises leakage

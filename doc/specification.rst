@@ -886,21 +886,27 @@ The post script benches/chain8_count.py reads every pair of the block from
 the waveform. A both-high event is an interval in which both rails of one pair
 are above vdd/2, with the rails taken as straight lines between samples. The
 carries are sampled 20 ns after the last input edge of each phase, so a carry
-that arrives late counts as wrong. The script also prints the forward carry
-latency of the operand FF + 00 + 1, from CI_T at vdd/2 to CO_T[7] at vdd/2,
-and the mean step per bit from CO_T[0] to CO_T[7].
+that arrives late counts as wrong. The latest carry of a phase is the last
+crossing of vdd/2 by any CO rail before that sample, timed from the last input
+edge and worst over the operands, and it gives the margin to the deadline.
+The script also prints the forward carry latency of the operand FF + 00 + 1,
+from CI_T at vdd/2 to CO_T[7] at vdd/2, and the mean step per bit from
+CO_T[0] to CO_T[7].
 
 The figures below come from ``signoff sim signoff/vudra_central.toml chain8``
-on the routed block.
+on the routed block. ``signoff run signoff/vudra_central.toml`` gave the same
+counts and latency.
 
-===============  =======  ==============  ==============
-Figure           Unit     tt_025C_1v80    ss_100C_1v60
-===============  =======  ==============  ==============
-both_high_count  events   0               0
-wrong_count      results  0               0
-CI to CO[7]      ns       6.76            10.97
-Step per bit     ns       0.765           1.252
-===============  =======  ==============  ==============
+====================  =======  ==============  ==============
+Figure                Unit     tt_025C_1v80    ss_100C_1v60
+====================  =======  ==============  ==============
+both_high_count       events   0               0
+wrong_count           results  0               0
+Latest carry, valid   ns       7.27            11.84
+Latest carry, spacer  ns       9.60            15.30
+CI to CO[7]           ns       6.76            10.97
+Step per bit          ns       0.765           1.252
+====================  =======  ==============  ==============
 
 The step per bit is the carry delay of vudra_drcarry_1 loaded by the next
 carry gate and its wiring. Beside it, the slowest carry delay of

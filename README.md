@@ -19,8 +19,9 @@ make compare  # simulates vudra_drprop_1 and vudra_drcarry_1 beside sky130_fd_sc
 its input latches) with the OpenROAD scripts in flow/ and writes its database, DEF, netlist,
 abstract LEF and merged GDS into build/vudra_chain8/. It reads the technology LEF of the flow's
 sky130hs platform from `$FLOW_HOME` at run time. It then writes the block's schematic from its
-Verilog netlist with tools/block_cdl.py and extracts the routed layout with `signoff extract`. `make benches`
-writes the leakage deck of the central configuration from benches/leakage_states.toml. `make
+Verilog netlist with tools/block_cdl.py and extracts the routed layout with `signoff extract`.
+`make benches` writes the leakage deck of the central configuration from
+benches/leakage_states.toml and the operand deck of vudra_chain8 (benches/write_chain8.py). `make
 device-leakage` simulates every device of template/sky130.devices off at both corners and writes
 the body and channel leakage table doc/device_leakage.rst. `make views` copies the rebuilt LEF,
 Liberty, Verilog and leakage deck over the committed ones after a change to a cell.
@@ -68,7 +69,8 @@ The repository is laid out as below.
 | char/       | characteriser, Liberty and Verilog writers                  |
 | flow/       | OpenROAD scripts and the GDS merge script                   |
 | blocks/     | netlists and floorplans of the routed blocks                |
-| benches/    | ngspice benches and the leakage deck writer                 |
+| benches/    | ngspice benches, deck writers and post scripts              |
+| tools/      | kit comparison, device leakage and block schematic scripts  |
 | tests/      | pytest tests                                                |
 | doc/        | specification and design review                             |
 | build/      | built GDS, .mag and LEF, extracted netlists (not committed) |

@@ -2,7 +2,6 @@
 # test_chain8_count.py    counter of the chain8 bench on written waveforms
 # ----------------------------------------------------------------------------
 
-import importlib.util
 import io
 import os
 import subprocess
@@ -12,20 +11,14 @@ import pytest
 
 import chain8_waves
 import ngspice
+import scripts
 
 ROOT   = ngspice.ROOT
 SCRIPT = ROOT / "benches" / "chain8_count.py"
 CASES  = ROOT / "tests" / "cases" / "chain8"
 
 
-def load_counter():
-    spec   = importlib.util.spec_from_file_location("chain8_count", SCRIPT)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-counter = load_counter()
+counter = scripts.load("benches/chain8_count.py")
 
 
 @pytest.fixture(autouse=True)

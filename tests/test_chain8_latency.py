@@ -2,7 +2,6 @@
 # test_chain8_latency.py    forward carry latency against meas and Liberty
 # ----------------------------------------------------------------------------
 
-import importlib.util
 import io
 import os
 import re
@@ -12,6 +11,7 @@ from pathlib import Path
 import pytest
 
 import ngspice
+import scripts
 
 ROOT      = ngspice.ROOT
 EXTRACTED = ROOT / "build" / "extracted" / "vudra_chain8.spice"
@@ -25,15 +25,8 @@ FACTOR    = 1.5
 LOAD      = 0.005
 
 
-def load(name):
-    spec   = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-writer  = load("write_chain8")
-counter = load("chain8_count")
+writer  = scripts.load("benches/write_chain8.py")
+counter = scripts.load("benches/chain8_count.py")
 
 
 # ----------------------------------------------------------------------------

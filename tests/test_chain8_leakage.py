@@ -2,7 +2,6 @@
 # test_chain8_leakage.py    chain8 spacer leakage beside the kit's fa_1
 # ----------------------------------------------------------------------------
 
-import importlib.util
 import itertools
 import random
 import subprocess
@@ -14,6 +13,7 @@ import pytest
 
 import chain8_standin
 import ngspice
+import scripts
 
 ROOT      = ngspice.ROOT
 BENCH     = ROOT / "benches" / "chain8_leakage.py"
@@ -26,14 +26,7 @@ CORNERS   = ("tt_025C_1v80", "ss_100C_1v60")
 HAND      = 0.3
 
 
-def load_bench():
-    spec   = importlib.util.spec_from_file_location("chain8_leakage", BENCH)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-bench = load_bench()
+bench = scripts.load("benches/chain8_leakage.py")
 STATES = bench.STATES
 
 

@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 
 import dataclasses
-import importlib.util
 import os
 import re
 from concurrent.futures import ThreadPoolExecutor
@@ -12,6 +11,7 @@ from pathlib import Path
 import pytest
 
 import ngspice
+import scripts
 
 ROOT      = ngspice.ROOT
 CASES     = ROOT / "tests" / "cases" / "compare"
@@ -21,14 +21,7 @@ CORNER    = "tt_025C_1v80"
 TOLERANCE = 0.02
 
 
-def load_compare():
-    spec   = importlib.util.spec_from_file_location("compare", ROOT / "tools" / "compare.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-compare = load_compare()
+compare = scripts.load("tools/compare.py")
 
 
 # ----------------------------------------------------------------------------

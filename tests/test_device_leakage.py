@@ -2,13 +2,13 @@
 # test_device_leakage.py    device leakage table and a plain operating point
 # ----------------------------------------------------------------------------
 
-import importlib.util
 import math
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
 import ngspice
+import scripts
 
 ROOT      = ngspice.ROOT
 CASES     = ROOT / "tests" / "cases" / "device_leakage"
@@ -18,14 +18,7 @@ ENTRY     = ("sky130_fd_pr__pfet_01v8_hvt", 0.42, 0.15)
 TOLERANCE = 0.02
 
 
-def load_tool():
-    spec   = importlib.util.spec_from_file_location("device_leakage", ROOT / "tools" / "device_leakage.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-tool = load_tool()
+tool = scripts.load("tools/device_leakage.py")
 
 
 def entry_number(devices):

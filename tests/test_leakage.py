@@ -2,7 +2,6 @@
 # test_leakage.py    leakage deck writer and a plain operating point
 # ----------------------------------------------------------------------------
 
-import importlib.util
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
@@ -10,6 +9,7 @@ import pytest
 
 import drcarry
 import ngspice
+import scripts
 
 ROOT      = ngspice.ROOT
 CONFIG    = ROOT / "signoff" / "vudra_central.toml"
@@ -18,14 +18,7 @@ CASES     = ROOT / "tests" / "cases" / "leakage"
 TOLERANCE = 0.02
 
 
-def load_writer():
-    spec   = importlib.util.spec_from_file_location("write_leakage", ROOT / "benches" / "write_leakage.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-writer = load_writer()
+writer = scripts.load("benches/write_leakage.py")
 
 
 # ----------------------------------------------------------------------------

@@ -2,12 +2,12 @@
 # test_write_chain8.py    operand deck of vudra_chain8
 # ----------------------------------------------------------------------------
 
-import importlib.util
 import re
 
 import pytest
 
 import ngspice
+import scripts
 
 ROOT = ngspice.ROOT
 DECK = ROOT / "benches" / "chain8.sp"
@@ -16,14 +16,7 @@ SKEW = 2.0
 RAMP = 0.2
 
 
-def load_writer():
-    spec   = importlib.util.spec_from_file_location("write_chain8", ROOT / "benches" / "write_chain8.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-writer = load_writer()
+writer = scripts.load("benches/write_chain8.py")
 
 
 def sum_carries(a, b, ci):

@@ -92,3 +92,9 @@ def test_main_fails_on_missing_file(tmp_path):
         sys.argv = ["block_cdl.py", str(tmp_path / "none.v"), "--out", str(tmp_path / "x.cdl")]
         block_cdl.main()
     assert not (tmp_path / "x.cdl").exists()
+
+
+def test_standin_edit_must_change_the_block():
+    import chain8_standin
+    with pytest.raises(ValueError, match="unchanged"):
+        chain8_standin.subckt(lambda text: text.replace("no such text", "x"))

@@ -10,12 +10,12 @@ from pathlib import Path
 
 import pytest
 
+import chain8_standin
 import ngspice
 import scripts
 
 ROOT      = ngspice.ROOT
 EXTRACTED = ROOT / "build" / "extracted" / "vudra_chain8.spice"
-CELLS     = ("vudra_inv_1", "vudra_c2r_1", "vudra_drprop_1", "vudra_drcarry_1")
 CORNERS   = ("tt_025C_1v80", "ss_100C_1v60")
 BITS      = 8
 INPUT     = 0.12
@@ -29,49 +29,6 @@ writer  = scripts.load("benches/write_chain8.py")
 counter = scripts.load("benches/chain8_count.py")
 
 
-# ----------------------------------------------------------------------------
-# stand-in from the cell schematics
-# ----------------------------------------------------------------------------
-
-def subckt_ports(cell):
-    text = re.sub(r"\n\+", " ", ngspice.schematic(cell).read_text())
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == cell:
-            return words[2:]
-    raise ngspice.SpiceError(f"no .subckt {cell} in its schematic")
-
-
-def standin():
-    """vudra_chain8 as its Verilog connects the cells, from their schematics."""
-    supplies = {"VGND": "VGND", "VNB": "VGND", "VPB": "VPWR", "VPWR": "VPWR"}
-    ports = ([f"A_F[{bit}]" for bit in range(BITS)] + [f"A_T[{bit}]" for bit in range(BITS)]
-             + [f"B_F[{bit}]" for bit in range(BITS)] + [f"B_T[{bit}]" for bit in range(BITS)]
-             + ["CI_F", "CI_T", "ACK", "RESET_B", "VGND", "VPWR"]
-             + [f"CO_F[{bit}]" for bit in range(BITS)] + [f"CO_T[{bit}]" for bit in range(BITS)])
-    lines = [f".subckt vudra_chain8 {' '.join(ports)}"]
-
-    def place(name, cell, **pins):
-        pins = dict(supplies, **pins)
-        lines.append(f"x{name} {' '.join(pins[port] for port in subckt_ports(cell))} {cell}")
-
-    place("ack_inv", "vudra_inv_1", A="ACK", Y="en")
-    for sense in ("T", "F"):
-        place(f"lat_ci_{sense.lower()}", "vudra_c2r_1", A=f"CI_{sense}", B="en", RESET_B="RESET_B",
-              Y=f"lci_{sense.lower()}")
-    for bit in range(BITS):
-        for word in ("A", "B"):
-            for sense in ("T", "F"):
-                place(f"lat_{word.lower()}_{sense.lower()}{bit}", "vudra_c2r_1", A=f"{word}_{sense}[{bit}]",
-                      B="en", RESET_B="RESET_B", Y=f"l{word.lower()}_{sense.lower()}_{bit}")
-        place(f"prop{bit}", "vudra_drprop_1", A_T=f"la_t_{bit}", A_F=f"la_f_{bit}", B_T=f"lb_t_{bit}",
-              B_F=f"lb_f_{bit}", P_T=f"p_t_{bit}", P_F=f"p_f_{bit}")
-        carry_t, carry_f = ("lci_t", "lci_f") if bit == 0 else (f"CO_T[{bit - 1}]", f"CO_F[{bit - 1}]")
-        place(f"carry{bit}", "vudra_drcarry_1", A_T=f"la_t_{bit}", A_F=f"la_f_{bit}", P_T=f"p_t_{bit}",
-              P_F=f"p_f_{bit}", CI_T=carry_t, CI_F=carry_f, CO_T=f"CO_T[{bit}]", CO_F=f"CO_F[{bit}]")
-    return "\n".join(lines + [".ends vudra_chain8"]) + "\n"
-
-
 def netlist(folder):
     """The extracted block, or the stand-in until it is extracted."""
     chosen = os.environ.get("CHAIN8_NETLIST")
@@ -80,8 +37,7 @@ def netlist(folder):
     if EXTRACTED.is_file():
         return [EXTRACTED]
     path = Path(folder) / "vudra_chain8.standin.spice"
-    path.write_text(standin())
-    return [ngspice.schematic(cell) for cell in CELLS] + [path]
+    return [chain8_standin.write(path, [ngspice.schematic(cell) for cell in chain8_standin.CELLS])]
 
 
 # ----------------------------------------------------------------------------

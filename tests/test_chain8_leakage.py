@@ -21,7 +21,7 @@ EXTRACTED = ROOT / "build" / "extracted"
 BLOCK     = EXTRACTED / "vudra_chain8.spice"
 KIT       = EXTRACTED / "sky130_fd_sc_hd__fa_1.spice"
 DECK      = ROOT / "benches" / "leakage_vudra_central.sp"
-CELLS     = ("vudra_inv_1", "vudra_c2r_1", "vudra_drprop_1", "vudra_drcarry_1")
+CELLS     = chain8_standin.CELLS
 CORNERS   = ("tt_025C_1v80", "ss_100C_1v60")
 HAND      = 0.3
 
@@ -172,7 +172,8 @@ def test_block_nodes_follow_the_port_order():
 @pytest.fixture(scope="module")
 def standin(tmp_path_factory):
     need(*(EXTRACTED / f"{cell}.spice" for cell in CELLS))
-    return chain8_standin.write(tmp_path_factory.mktemp("standin") / "standin.spice", EXTRACTED)
+    return chain8_standin.write(tmp_path_factory.mktemp("standin") / "standin.spice",
+                                [EXTRACTED / f"{cell}.spice" for cell in CELLS])
 
 
 def test_missing_kit_netlist(tmp_path, standin):
@@ -208,7 +209,8 @@ def test_latch_out_of_spacer(tmp_path):
     """A data latch fed from RESET_B closes with en and leaves spacer. The
     operating point may then find any state, so the net is not named."""
     need(KIT, *(EXTRACTED / f"{cell}.spice" for cell in CELLS))
-    netlist = chain8_standin.write(tmp_path / "broken.spice", EXTRACTED, {"lat_a_t3": "RESET_B"})
+    netlist = chain8_standin.write(tmp_path / "broken.spice", [EXTRACTED / f"{cell}.spice" for cell in CELLS],
+                                   lambda text: text.replace(".A(A_T[3]), .B(en)", ".A(RESET_B), .B(en)"))
     code, figures, error = run_bench(tmp_path, "tt_025C_1v80", netlist)
     assert code == 1 and not figures
     assert "settled at" in error and "of vdd, not low" in error

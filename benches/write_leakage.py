@@ -12,9 +12,9 @@ from pathlib import Path
 ROOT     = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from char.spice import HINT_MAX_AMPS, HINT_OHMS  # noqa: E402
+from char.cells import Cell                                 # noqa: E402
+from char.spice import HINT_MAX_AMPS, HINT_OHMS, CharError  # noqa: E402
 
-STATES   = ROOT / "benches" / "leakage_states.toml"
 POWER    = ("VPWR", "VPB")
 GROUND   = ("VGND", "VNB")
 PREFIX   = "vudra_"
@@ -71,48 +71,45 @@ def read_pins(path, cell):
     return ports, directions
 
 
-def read_states(path):
-    cells = {}
-    for entry in read_toml(path).get("cell", []):
-        name = entry.get("name")
-        if not isinstance(name, str) or not isinstance(entry.get("states"), list):
-            raise LeakageError(f"{shown(path)}: a [[cell]] lacks a name or a states list")
-        if name in cells:
-            raise LeakageError(f"{shown(path)}: {name} is listed twice")
-        unknown = set(entry) - {"name", "states", "reason"}
-        if unknown:
-            raise LeakageError(f"{shown(path)}: {name} has unknown keys {sorted(unknown)}")
-        if not entry["states"] and not entry.get("reason"):
-            raise LeakageError(f"{shown(path)}: {name} has no states and no reason")
-        cells[name] = entry
-    if not cells:
-        raise LeakageError(f"{shown(path)} lists no cells")
-    return cells
+def read_cell(root, cell):
+    try:
+        return Cell(root, cell)
+    except CharError as error:
+        raise LeakageError(f"{cell}: {error}")
 
 
-def check_state(cell, number, state, inputs, outputs):
-    where = f"{cell} state {number}"
-    if not isinstance(state, dict):
-        raise LeakageError(f"{where} is not a table")
-    unknown = set(state) - set(inputs) - set(outputs) - {"held"}
-    if unknown:
-        raise LeakageError(f"{where} names {sorted(unknown)}, which are no signal ports")
-    missing = [port for port in inputs + outputs if port not in state]
-    if missing:
-        raise LeakageError(f"{where} does not set {missing}")
-    for port in inputs + outputs:
-        value = state[port]
-        if type(value) is not int or value not in (0, 1):
-            raise LeakageError(f"{where}: {port} = {value!r}, not 0 or 1")
-    if type(state.get("held", False)) is not bool:
-        raise LeakageError(f"{where}: held = {state['held']!r}, not true or false")
+def check_pins(cell, directions):
+    """The description's pins against the schematic's signal ports."""
+    signals = {port: kind for port, kind in directions.items() if port not in POWER + GROUND}
+    inputs  = sorted(port for port, kind in signals.items() if kind == "I")
+    outputs = sorted(port for port, kind in signals.items() if kind == "O")
+    if len(inputs) + len(outputs) != len(signals):
+        raise LeakageError(f"{cell.name}: every signal port of the schematic must be an input or an output")
+    if inputs != sorted(cell.inputs) or outputs != sorted(cell.outputs):
+        raise LeakageError(f"{cell.name}: the description has inputs {sorted(cell.inputs)} and outputs "
+                           f"{sorted(cell.outputs)}, the schematic {inputs} and {outputs}")
+
+
+def entries(cell):
+    """Each stable state as its pin levels, and whether an output is held."""
+    found = []
+    for number, state in enumerate(cell.states(), 1):
+        levels = dict(cell.vector(state), **cell.levels(state))
+        if any(levels == earlier for earlier, _ in found):
+            raise LeakageError(f"{cell.name}: stable state {number} has the pin levels of an earlier one")
+        try:
+            held = any(cell.held(pin, state) for pin in cell.outputs)
+        except CharError as error:
+            raise LeakageError(f"{cell.name}: {error}")
+        found.append((levels, held))
+    return found
 
 
 # ----------------------------------------------------------------------------
 # deck
 # ----------------------------------------------------------------------------
 
-def instance_lines(short, number, ports, inputs, outputs, state):
+def instance_lines(short, number, ports, inputs, outputs, state, held):
     tag   = f"{short}_{number}"
     power = f"pwr_{tag}"
     nets  = []
@@ -127,7 +124,7 @@ def instance_lines(short, number, ports, inputs, outputs, state):
             nets.append(f"{tag}_{port.lower()}")
     lines = [f"vpwr_{tag} {power} 0 {{vdd}}",
              f"x{tag} {' '.join(nets)} {PREFIX}{short}"]
-    if state.get("held"):
+    if held:
         for port in outputs:
             net = f"{tag}_{port.lower()}"
             rail = power if state[port] else "vgnd"
@@ -136,7 +133,7 @@ def instance_lines(short, number, ports, inputs, outputs, state):
     return lines
 
 
-def control_lines(cell, short, number, outputs, state, label):
+def control_lines(cell, short, number, outputs, state, held, label):
     tag   = f"{short}_{number}"
     lines = [f"* {cell} state {number}: {label}"]
     for port in outputs:
@@ -146,7 +143,7 @@ def control_lines(cell, short, number, outputs, state, label):
                   f'  echo "Error: {cell} state {number} settled with {port} at $&level of vdd"',
                   "  quit 1",
                   "end"]
-        if state.get("held"):
+        if held:
             net = f"{tag}_{port.lower()}"
             lines += [f"let hint = abs(i(vhint_{net}))",
                       f"if hint gt {HINT_MAX_AMPS}",
@@ -160,19 +157,20 @@ def control_lines(cell, short, number, outputs, state, label):
     return lines
 
 
-def write(config, states=STATES):
+def write(config, root=ROOT):
     cells, pattern = read_config(config)
-    listed = read_states(states)
+    root = Path(root)
 
-    missing = [cell for cell in cells if cell not in listed]
-    if missing:
-        raise LeakageError(f"{shown(states)} does not list {missing} of {shown(config)}")
-    for cell in listed:
+    described = {}
+    for cell in cells:
         if not cell.startswith(PREFIX):
-            raise LeakageError(f"{shown(states)}: {cell} is not a {PREFIX} cell")
-        read_pins(ROOT / pattern.format(cell=cell), cell)
+            raise LeakageError(f"{shown(config)}: {cell} is not a {PREFIX} cell")
+        described[cell] = read_cell(root, cell)
+        _, directions = read_pins(root / pattern.format(cell=cell), cell)
+        if not described[cell].physical:
+            check_pins(described[cell], directions)
 
-    title = (f"* leakage: written by benches/write_leakage.py from {shown(states)} "
+    title = (f"* leakage: written by benches/write_leakage.py from the cell descriptions cells/*/*.char.toml "
              f"for {shown(config)}, do not edit")
     netlist = ["* rails and input levels",
                "vgnd vgnd 0 0",
@@ -182,29 +180,21 @@ def write(config, states=STATES):
     control = [".control", "op", ""]
 
     for cell in cells:
-        entry = listed[cell]
-        if not entry["states"]:
+        description = described[cell]
+        if description.physical:
+            netlist += [f"* {cell} is a physical cell and has no stable states", ""]
             continue
-        ports, directions = read_pins(ROOT / pattern.format(cell=cell), cell)
-        signals = [port for port in ports if port not in POWER + GROUND]
-        inputs  = [port for port in signals if directions[port] == "I"]
-        outputs = [port for port in signals if directions[port] == "O"]
-        if not outputs or len(inputs) + len(outputs) != len(signals):
-            raise LeakageError(f"{cell}: every signal port must be an input or an output, and one an output")
+        ports, _ = read_pins(root / pattern.format(cell=cell), cell)
+        inputs   = description.inputs
+        outputs  = list(description.outputs)
 
         short = cell[len(PREFIX):]
-        seen  = set()
         netlist.append(f"* {cell}")
-        for number, state in enumerate(entry["states"], 1):
-            check_state(cell, number, state, inputs, outputs)
-            key = tuple(sorted(state.items()))
-            if key in seen:
-                raise LeakageError(f"{cell} state {number} repeats an earlier state")
-            seen.add(key)
-            label = ", ".join(f"{port} {state[port]}" for port in inputs + outputs)
-            label += " held" if state.get("held") else ""
-            netlist += instance_lines(short, number, ports, inputs, outputs, state)
-            control += control_lines(cell, short, number, outputs, state, label)
+        for number, (levels, held) in enumerate(entries(description), 1):
+            label = ", ".join(f"{port} {levels[port]}" for port in inputs + outputs)
+            label += " held" if held else ""
+            netlist += instance_lines(short, number, ports, inputs, outputs, levels, held)
+            control += control_lines(cell, short, number, outputs, levels, held, label)
         netlist.append("")
 
     banner = "* " + "-" * 76
@@ -215,11 +205,11 @@ def write(config, states=STATES):
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="write the leakage deck of one configuration")
     parser.add_argument("config", help="signoff configuration, e.g. signoff/vudra_central.toml")
-    parser.add_argument("--states", default=str(STATES), help="cell and state list")
+    parser.add_argument("--root", default=str(ROOT), help="folder holding cells/ and the schematics")
     parser.add_argument("--out", help="deck to write; standard output if left out")
     options = parser.parse_args(arguments)
     try:
-        deck = write(options.config, options.states)
+        deck = write(options.config, options.root)
     except LeakageError as error:
         print(f"write_leakage: {error}", file=sys.stderr)
         return 1

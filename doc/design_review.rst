@@ -211,10 +211,10 @@ findings are listed below.
      - moderate
      - Each configuration has its own bench named leakage whose deck holds exactly that
        configuration's cells. Both decks are written from one list of cells and states.
-     - benches/write_leakage.py writes benches/leakage_vudra_central.sp from
-       benches/leakage_states.toml, a test compares the committed deck with a fresh one,
-       and the four central leakage rows of vudra_inv_1 and vudra_c2r_1 pass in the
-       signoff run of section 4.
+     - benches/write_leakage.py writes benches/leakage_vudra_central.sp from the stable
+       states of the cell descriptions cells/*/*.char.toml, which the characteriser reads
+       too, a test compares the committed deck with a fresh one, and the four central
+       leakage rows of vudra_inv_1 and vudra_c2r_1 pass in the signoff run of section 4.
    * - 16
      - A schematic C-element of the planned topology without its keeper held Y high at tt
        and held Y low at both corners, but at ss Y fell through 0.9 vdd after 0.96 ms.

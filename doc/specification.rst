@@ -810,15 +810,23 @@ vudra_buf_4                                     25            60
 
 The bench named leakage holds exactly the cells of its configuration. Its deck
 benches/leakage_vudra_central.sp is written by benches/write_leakage.py from
-the one list of cells and states in benches/leakage_states.toml, and the
-deck of the full configuration will be written from the same list. Leakage is
-vdd times the current drawn from VPWR and VPB. A plain operating point of a
-deck with several bistable states was seen to settle a held-high vudra_c2r_1
-low at ss_100C_1v60, so each held output gets a 1 kohm resistor to the rail it
-is held at, from the instance's own supply or from ground. In the held state
-the output already sits on that rail, so the supply current is unchanged, and
-a run stops when the resistor carries more than 1 nA, which means that the
-cell cannot hold the state.
+the stable states of the cell descriptions (cells/CELL/CELL.char.toml), which
+are also the characteriser's leakage states, and the deck of the full
+configuration will be written from the same descriptions. A state is held
+where the statetable leaves the node of an output as it is (N). A physical
+cell has no stable states and no place in the deck. Leakage is vdd times the
+current drawn from VPWR and VPB. A plain operating point of a deck with
+several bistable states was seen to settle a held-high vudra_c2r_1 low at
+ss_100C_1v60, so each held output gets a 1 kohm resistor to the rail it is
+held at, from the instance's own supply or from ground. In the held state the
+output already sits on that rail, so the supply current is unchanged, and a
+run stops when the resistor carries more than 1 nA, which means that the cell
+cannot hold the state.
+
+Every leakage_power value of the committed Liberty files must lie within 2% of
+the leakage bench's figure for the same cell, state and corner, with the bench
+run on the extracted cells. The bench is matched to the Liberty when condition
+through its inputs, and through its outputs where the cell holds state.
 
 The project adds the rows below to signoff/vudra_central.toml. The reset row
 covers design review finding 1. Its limit is 1.7 times the slowest figure of

@@ -6,7 +6,6 @@ import itertools
 import random
 import subprocess
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
@@ -14,6 +13,7 @@ import pytest
 import chain8_standin
 import ngspice
 import scripts
+from char.cells import Cell
 
 ROOT      = ngspice.ROOT
 BENCH     = ROOT / "benches" / "chain8_leakage.py"
@@ -26,7 +26,8 @@ CORNERS   = ("tt_025C_1v80", "ss_100C_1v60")
 HAND      = 0.3
 
 
-bench = scripts.load("benches/chain8_leakage.py")
+bench  = scripts.load("benches/chain8_leakage.py")
+writer = scripts.load("benches/write_leakage.py")
 STATES = bench.STATES
 
 
@@ -238,7 +239,7 @@ print fa{a}{b}{c}
 # cells of vudra_chain8 with ACK low and every input in spacer: the latches
 # hold low with A low and B (en) high
 BLOCK_CELLS = (("vudra_inv_1",     "inv_1_pw",     {"A": 0, "Y": 1},                                      1),
-               ("vudra_c2r_1",     "c2r_1_pw",     {"A": 0, "B": 1, "RESET_B": 1, "Y": 0, "held": True}, 34),
+               ("vudra_c2r_1",     "c2r_1_pw",     {"A": 0, "B": 1, "RESET_B": 1, "Y": 0},               34),
                ("vudra_drprop_1",  "drprop_1_pw",  dict.fromkeys(("A_F", "A_T", "B_F", "B_T", "P_F", "P_T"), 0), 8),
                ("vudra_drcarry_1", "drcarry_1_pw", dict.fromkeys(("A_F", "A_T", "CI_F", "CI_T", "P_F", "P_T",
                                                                  "CO_F", "CO_T"), 0), 8))
@@ -257,12 +258,10 @@ def leakage_deck(corner):
 
 def block_hand_pw(log):
     """Sum of the cells of the block, each from the leakage bench in its spacer state."""
-    with open(ROOT / "benches" / "leakage_states.toml", "rb") as handle:
-        listed = {entry["name"]: entry["states"] for entry in tomllib.load(handle)["cell"]}
     total = 0.0
     for cell, figure, state, count in BLOCK_CELLS:
-        number = listed[cell].index(state)
-        total += count * ngspice.values(log, figure)[number]
+        listed = [levels for levels, _ in writer.entries(Cell(ROOT, cell))]
+        total += count * ngspice.values(log, figure)[listed.index(state)]
     return total
 
 

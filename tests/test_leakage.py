@@ -2,6 +2,8 @@
 # test_leakage.py    leakage deck writer and a plain operating point
 # ----------------------------------------------------------------------------
 
+import re
+import shutil
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
@@ -10,15 +12,45 @@ import pytest
 import drcarry
 import ngspice
 import scripts
+from char.cells import Cell, Statetable
+from char.spice import CharError
+from leakage_liberty import label_levels
 
 ROOT      = ngspice.ROOT
 CONFIG    = ROOT / "signoff" / "vudra_central.toml"
 DECK      = ROOT / "benches" / "leakage_vudra_central.sp"
 CASES     = ROOT / "tests" / "cases" / "leakage"
 TOLERANCE = 0.02
+CELLS     = ["vudra_inv_1", "vudra_c2r_1", "vudra_drprop_1", "vudra_drcarry_1"]
 
 
 writer = scripts.load("benches/write_leakage.py")
+
+
+def cells_copy(folder, cell=None, changes=(), case=None):
+    """A copy of cells/ with text changes to one description, or a case's descriptions over it."""
+    shutil.copytree(ROOT / "cells", folder / "cells")
+    if cell:
+        path = folder / "cells" / cell / f"{cell}.char.toml"
+        text = path.read_text()
+        for old, new in changes:
+            assert old in text, f"{cell} description no longer holds {old!r}"
+            text = text.replace(old, new, 1)
+        path.write_text(text)
+    if case:
+        for description in (CASES / case).glob("*.char.toml"):
+            name = description.name.removesuffix(".char.toml")
+            shutil.copy(description, folder / "cells" / name / description.name)
+    return folder
+
+
+def deck_states(text):
+    """Pin levels and held flag of every state label of a deck, by cell."""
+    found = {}
+    for match in re.finditer(r'^echo "(vudra_\w+) state (\d+): (.*)"$', text, re.M):
+        cell, number, label = match.groups()
+        found.setdefault(cell, []).append(label_levels(label, f"{cell} state {number}"))
+    return found
 
 
 # ----------------------------------------------------------------------------
@@ -27,7 +59,7 @@ writer = scripts.load("benches/write_leakage.py")
 
 def test_committed_deck_is_fresh():
     assert DECK.read_text() == writer.write(CONFIG), \
-        f"{DECK.name} differs from a fresh write; run benches/write_leakage.py {CONFIG.relative_to(ROOT)} --out ..."
+        f"{DECK.name} differs from a fresh write; run make benches and copy the deck from build/benches/"
 
 
 def test_deck_holds_only_configuration_cells():
@@ -36,26 +68,135 @@ def test_deck_holds_only_configuration_cells():
     assert named and named <= set(cells)
 
 
-@pytest.mark.parametrize("case, message", [
-    ("unknown_cell",   "vudra_nand9_1: no schematic"),
-    ("missing_cell",   r"does not list \['vudra_c2r_1'\]"),
-    ("level_two",      "A = 2, not 0 or 1"),
-    ("level_text",     "A = '1', not 0 or 1"),
-    ("unknown_port",   r"names \['C'\], which are no signal ports"),
-    ("unset_input",    r"does not set \['RESET_B'\]"),
-    ("held_text",      "held = 'yes', not true or false"),
-    ("repeated_state", "state 2 repeats an earlier state"),
-    ("no_reason",      "vudra_tapvpwrvgnd_1 has no states and no reason"),
-    ("broken",         "broken.toml: "),
+def test_deck_states_are_the_descriptions():
+    """Each cell's deck states are its stable states, held exactly where the characteriser holds them."""
+    cells, _ = writer.read_config(CONFIG)
+    listed   = deck_states(DECK.read_text())
+    for name in cells:
+        cell = Cell(ROOT, name)
+        if cell.physical:
+            assert name not in listed
+            continue
+        stable = [(dict(cell.vector(state), **cell.levels(state)), cell.forced(cell.vector(state)) is None)
+                  for state in cell.states()]
+        assert len(listed[name]) == len(stable) == len(cell.states())
+        assert sorted(map(repr, listed[name])) == sorted(map(repr, stable)), name
+    assert sorted(listed) == sorted(CELLS)
+
+
+@pytest.mark.parametrize("cell, state, held", [
+    ("vudra_inv_1",    {"A": 1},                                                               False),
+    ("vudra_c2r_1",    {"A": 0, "B": 0, "RESET_B": 1, "IQ": 0},                                False),
+    ("vudra_c2r_1",    {"A": 1, "B": 0, "RESET_B": 1, "IQ": 1},                                True),
+    ("vudra_c2r_1",    {"A": 1, "B": 0, "RESET_B": 0, "IQ": 0},                                False),
+    ("vudra_drprop_1", {"A_T": 1, "A_F": 0, "B_T": 0, "B_F": 1, "IP_T": 1, "IP_F": 0},         True),
+    ("vudra_drprop_1", {"A_T": 0, "A_F": 0, "B_T": 0, "B_F": 0, "IP_T": 0, "IP_F": 0},         False),
 ])
-def test_garbled_states(case, message):
-    with pytest.raises(writer.LeakageError, match=message):
-        writer.write(CONFIG, CASES / f"{case}.toml")
+def test_held_where_a_node_is_left_as_it_is(cell, state, held):
+    description = Cell(ROOT, cell)
+    assert any(description.held(pin, state) for pin in description.outputs) == held
 
 
-def test_missing_states():
-    with pytest.raises(writer.LeakageError, match="absent.toml is missing"):
-        writer.write(CONFIG, CASES / "absent.toml")
+def test_held_rows_that_disagree():
+    table = Statetable(["A"], ["Q"], ["L : - : L", "H : - : N", "H : H : H"], "made-up")
+    assert table.kept({"A": 1, "Q": 0}) == ["Q"]
+    with pytest.raises(CharError, match="rows disagree on which nodes state A & Q leaves as they are"):
+        table.kept({"A": 1, "Q": 1})
+
+
+C2R_FIRST = "{ A = 0, B = 0, RESET_B = 1, IQ = 0 },"
+C2R_HELD  = "{ A = 1, B = 0, RESET_B = 1, IQ = 1 },"
+
+
+@pytest.mark.parametrize("cell, changes, message", [
+    ("vudra_c2r_1", [(C2R_FIRST, "{ A = 2, B = 0, RESET_B = 1, IQ = 0 },")], "must give every level as 0 or 1"),
+    ("vudra_c2r_1", [(C2R_FIRST, '{ A = "0", B = 0, RESET_B = 1, IQ = 0 },')], "must give every level as 0 or 1"),
+    ("vudra_c2r_1", [(C2R_FIRST, "{ A = 0, B = 0, RESET_B = 1, IQ = 0, C = 1 },")],
+     "must give exactly A, B, RESET_B, IQ"),
+    ("vudra_c2r_1", [(C2R_FIRST, "{ A = 0, B = 0, IQ = 0 },")], "must give exactly A, B, RESET_B, IQ"),
+    ("vudra_c2r_1", [(C2R_FIRST, "7,")], "stable state 7 must give exactly"),
+    ("vudra_c2r_1", [(C2R_HELD, C2R_FIRST)], "stable state !A & !B & RESET_B & !IQ is listed twice"),
+    ("vudra_c2r_1", [(C2R_HELD, "")], "reaches A & !B & RESET_B & IQ, which is not listed as stable"),
+    ("vudra_c2r_1", [(C2R_FIRST, "")], "state !A & !B & RESET_B & !IQ is set by its inputs but not listed"),
+    ("vudra_c2r_1", [(C2R_HELD, "{ A = 1, B = 1, RESET_B = 1, IQ = 0 },")], "is not stable"),
+    ("vudra_c2r_1", [("stable = [", "unstable = [")], "unknown entries unstable"),
+    ("vudra_c2r_1", [(C2R_FIRST, "{ A = 0, B = 0, RESET_B = ")], "vudra_c2r_1.char.toml: "),
+    ("vudra_drcarry_1", [("{ A_T = 0, A_F = 0, CI_T = 0, CI_F = 0, P_T = 0, P_F = 0, ICO_T = 0, ICO_F = 0 },",
+                          "{ A_T = 0, A_F = 0, CI_T = 0, CI_F = 0, P_T = 0, P_F = 0, ICO_T = 0 },")],
+     "must give exactly"),
+    ("vudra_inv_1", [('name = "A"', 'name = "B"'), ('"!A"', '"!B"'), ('from  = "A"', 'from  = "B"')],
+     r"the description has inputs \['B'\] and outputs \['Y'\], the schematic \['A'\] and \['Y'\]"),
+], ids=["level_two", "level_text", "unknown_port", "unset_input", "not_table", "repeated_state",
+        "missing_held_state", "missing_forced_state", "unstable_state", "no_list", "broken",
+        "drcarry_unset_node", "schematic_pins"])
+def test_garbled_description(tmp_path, cell, changes, message):
+    root = cells_copy(tmp_path, cell, changes)
+    with pytest.raises(writer.LeakageError, match=f"^{cell}: .*{message}"):
+        writer.write(CONFIG, root)
+
+
+def test_stable_states_missing(tmp_path):
+    path = ROOT / "cells" / "vudra_c2r_1" / "vudra_c2r_1.char.toml"
+    text = path.read_text()
+    start, end = text.index("stable = ["), text.index("]\n", text.index("stable = [")) + 2
+    root = cells_copy(tmp_path, "vudra_c2r_1", [(text[start:end], "")])
+    with pytest.raises(writer.LeakageError, match="^vudra_c2r_1: .*must list its stable states"):
+        writer.write(CONFIG, root)
+
+
+def test_description_missing(tmp_path):
+    root = cells_copy(tmp_path)
+    (root / "cells" / "vudra_drprop_1" / "vudra_drprop_1.char.toml").unlink()
+    with pytest.raises(writer.LeakageError, match="^vudra_drprop_1: no description"):
+        writer.write(CONFIG, root)
+
+
+def test_schematic_missing(tmp_path):
+    root = cells_copy(tmp_path)
+    (root / "cells" / "vudra_inv_1" / "vudra_inv_1.cdl").unlink()
+    with pytest.raises(writer.LeakageError, match="^vudra_inv_1: no schematic"):
+        writer.write(CONFIG, root)
+
+
+def test_schematic_port_of_no_direction(tmp_path):
+    root = cells_copy(tmp_path)
+    path = root / "cells" / "vudra_inv_1" / "vudra_inv_1.cdl"
+    path.write_text(path.read_text().replace("Y:O", "Y:B"))
+    with pytest.raises(writer.LeakageError, match="^vudra_inv_1: every signal port of the schematic must be"):
+        writer.write(CONFIG, root)
+
+
+def test_held_rows_that_disagree_stop_the_writer():
+    class Disagreeing:
+        name    = "vudra_odd_1"
+        inputs  = ["A"]
+        outputs = {"Y": "Q"}
+        table   = Statetable(["A"], ["Q"], ["L : - : L", "H : - : N", "H : H : H"], "made-up")
+
+        def states(self):
+            return [{"A": 1, "Q": 1}]
+
+        def vector(self, state):
+            return {"A": state["A"]}
+
+        def levels(self, state):
+            return {"Y": state["Q"]}
+
+        def held(self, pin, state):
+            return bool(self.table.kept(state, "made-up"))
+
+    with pytest.raises(writer.LeakageError, match="^vudra_odd_1: made-up: rows disagree"):
+        writer.entries(Disagreeing())
+
+
+def test_unknown_cell():
+    with pytest.raises(writer.LeakageError, match="^vudra_nand9_1: no description"):
+        writer.write(CASES / "unknown_cell.toml")
+
+
+def test_foreign_cell():
+    with pytest.raises(writer.LeakageError, match="nokit_inv_1 is not a vudra_ cell"):
+        writer.write(CASES / "foreign_cell.toml")
 
 
 def test_configuration_without_library():
@@ -63,9 +204,38 @@ def test_configuration_without_library():
         writer.write(CASES / "no_library.toml")
 
 
-def test_command_fails_on_garbled_states(capsys):
-    assert writer.main([str(CONFIG), "--states", str(CASES / "level_two.toml")]) == 1
-    assert "not 0 or 1" in capsys.readouterr().err
+def test_states_with_equal_pins():
+    class Twin:
+        name    = "vudra_twin_1"
+        inputs  = ["A"]
+        outputs = {"Y": "IQ"}
+
+        def states(self):
+            return [{"A": 0, "IQ": 0, "IK": 0}, {"A": 0, "IQ": 0, "IK": 1}]
+
+        def vector(self, state):
+            return {"A": state["A"]}
+
+        def levels(self, state):
+            return {"Y": state["IQ"]}
+
+        def held(self, pin, state):
+            return True
+
+    with pytest.raises(writer.LeakageError, match="vudra_twin_1: stable state 2 has the pin levels of an earlier one"):
+        writer.entries(Twin())
+
+
+def test_command_fails_on_garbled_description(tmp_path, capsys):
+    root = cells_copy(tmp_path, "vudra_c2r_1", [(C2R_FIRST, "{ A = 2, B = 0, RESET_B = 1, IQ = 0 },")])
+    assert writer.main([str(CONFIG), "--root", str(root), "--out", str(tmp_path / "deck.sp")]) == 1
+    assert "write_leakage: vudra_c2r_1: " in capsys.readouterr().err
+    assert not (tmp_path / "deck.sp").exists()
+
+
+def test_command_writes_the_deck(tmp_path):
+    assert writer.main([str(CONFIG), "--out", str(tmp_path / "deck.sp")]) == 0
+    assert (tmp_path / "deck.sp").read_text() == DECK.read_text()
 
 
 # ----------------------------------------------------------------------------
@@ -110,10 +280,9 @@ print drawn out
 def tt_runs(tmp_path_factory):
     folder = tmp_path_factory.mktemp("leakage")
     corner = "tt_025C_1v80"
-    cells  = ["vudra_inv_1", "vudra_c2r_1", "vudra_drprop_1", "vudra_drcarry_1"]
-    decks  = {"bench":     ngspice.wrap(DECK.read_text(), corner, cells),
-              "held_high": ngspice.wrap(HELD_HIGH, corner, cells),
-              "inverter":  ngspice.wrap(INVERTER_HIGH, corner, cells)}
+    decks  = {"bench":     ngspice.wrap(DECK.read_text(), corner, CELLS),
+              "held_high": ngspice.wrap(HELD_HIGH, corner, CELLS),
+              "inverter":  ngspice.wrap(INVERTER_HIGH, corner, CELLS)}
     with ThreadPoolExecutor(max_workers=2) as pool:
         futures = {name: pool.submit(ngspice.run, folder / name, deck) for name, deck in decks.items()}
         return {name: future.result() for name, future in futures.items()}
@@ -126,30 +295,29 @@ def plain_pw(log):
     return out / vdd, vdd * drawn * 1e12
 
 
-@pytest.mark.parametrize("run, figure, state, level", [
-    ("held_high", "c2r_1_pw", 5, 1),
-    ("inverter",  "inv_1_pw", 1, 0),
+@pytest.mark.parametrize("run, cell, levels, level", [
+    ("held_high", "vudra_c2r_1", {"A": 0, "B": 1, "RESET_B": 1, "Y": 1}, 1),
+    ("inverter",  "vudra_inv_1", {"A": 1, "Y": 0},                       0),
 ], ids=["c2r_1_held_high", "inv_1_a_high"])
-def test_bench_matches_plain_op(tt_runs, run, figure, state, level):
-    bench = ngspice.values(tt_runs["bench"], figure)[state]
+def test_bench_matches_plain_op(tt_runs, run, cell, levels, level):
+    figure = f"{cell.removeprefix(writer.PREFIX)}_pw"
+    state  = [listed for listed, _ in deck_states(DECK.read_text())[cell]].index(levels)
+    bench  = ngspice.values(tt_runs["bench"], figure)[state]
     out, plain = plain_pw(tt_runs[run])
     print(f"{figure} state {state + 1}: bench {bench:.4g} pW, plain .op {plain:.4g} pW")
     assert abs(out - level) < 0.1, f"plain run settled at {out:.3f} of vdd"
     assert abs(bench - plain) <= TOLERANCE * abs(plain)
 
 
-def test_wrong_level_stops_the_deck(tmp_path):
-    deck = writer.write(CONFIG, CASES / "wrong_level.toml")
+@pytest.mark.parametrize("case, message", [
+    ("wrong_level", "vudra_inv_1 state 1 settled with Y at"),
+    ("cannot_hold", "vudra_c2r_1 state 1 does not hold Y"),
+])
+def test_description_the_schematic_breaks_stops_the_deck(tmp_path, case, message):
+    deck = writer.write(CONFIG, cells_copy(tmp_path / "root", case=case))
     with pytest.raises(ngspice.SpiceError, match="exit 1"):
-        ngspice.run(tmp_path, ngspice.wrap(deck, "tt_025C_1v80", ["vudra_inv_1", "vudra_c2r_1", "vudra_drprop_1", "vudra_drcarry_1"]))
-    assert "vudra_inv_1 state 1 settled with Y at" in (tmp_path / "run.log").read_text()
-
-
-def test_state_that_cannot_hold_stops_the_deck(tmp_path):
-    deck = writer.write(CONFIG, CASES / "cannot_hold.toml")
-    with pytest.raises(ngspice.SpiceError, match="exit 1"):
-        ngspice.run(tmp_path, ngspice.wrap(deck, "tt_025C_1v80", ["vudra_inv_1", "vudra_c2r_1", "vudra_drprop_1", "vudra_drcarry_1"]))
-    assert "vudra_c2r_1 state 1 does not hold Y" in (tmp_path / "run.log").read_text()
+        ngspice.run(tmp_path / "run", ngspice.wrap(deck, "tt_025C_1v80", CELLS))
+    assert message in (tmp_path / "run" / "run.log").read_text()
 
 
 # ----------------------------------------------------------------------------
@@ -162,8 +330,8 @@ LIBRARY      = ROOT / "signoff" / "vudra.limits.toml"
 CARRY_HELD   = {"A_F": 0, "A_T": 0, "CI_F": 1, "CI_T": 0, "P_F": 0, "P_T": 0, "CO_F": 0, "CO_T": 1}
 
 
-def listed_states(path=writer.STATES):
-    return writer.read_states(path)[CARRY]["states"]
+def listed_states():
+    return [dict(levels, held=held) for levels, held in writer.entries(Cell(ROOT, CARRY))]
 
 
 def unlisted(listed, reachable):
@@ -183,7 +351,7 @@ def test_carry_states_are_the_reachable_ones():
 
 
 def test_carry_only_the_spacer_is_driven():
-    driven = [state for state in listed_states() if not state.get("held")]
+    driven = [levels for levels, held in writer.entries(Cell(ROOT, CARRY)) if not held]
     assert driven == [dict.fromkeys(drcarry.INPUTS + drcarry.OUTPUTS, 0)]
 
 

@@ -1,0 +1,16 @@
+# ----------------------------------------------------------------------------
+# vudra_inv_1.char.toml    an inverter described as a buffer
+# ----------------------------------------------------------------------------
+
+# The description is legal, so only the leakage deck's level check stops it.
+[[input]]
+name = "A"
+
+[[output]]
+name     = "Y"
+function = "A"
+
+[[arc]]
+from  = "A"
+to    = "Y"
+sense = "positive_unate"

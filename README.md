@@ -20,10 +20,11 @@ its input latches) with the OpenROAD scripts in flow/ and writes its database, D
 abstract LEF and merged GDS into build/vudra_chain8/. It reads the technology LEF of the flow's
 sky130hs platform from `$FLOW_HOME` at run time. It then writes the block's schematic from its
 Verilog netlist with tools/block_cdl.py and extracts the routed layout with `signoff extract`.
-`make benches` writes the leakage deck of the central configuration from
-benches/leakage_states.toml and the operand deck of vudra_chain8 (benches/write_chain8.py). `make
-device-leakage` simulates every device of template/sky130.devices off at both corners and writes
-the body and channel leakage table doc/device_leakage.rst. `make views` copies the rebuilt LEF,
+`make benches` writes the leakage deck of the central configuration from the stable states
+of the cell descriptions (cells/*/*.char.toml) and the operand deck of vudra_chain8
+(benches/write_chain8.py). `make device-leakage` simulates every device of
+template/sky130.devices off at both corners and writes the body and channel leakage table
+doc/device_leakage.rst. `make views` copies the rebuilt LEF,
 Liberty, Verilog and leakage deck over the committed ones after a change to a cell.
 
 `.ci/run` does the same from a clean clone, and installs cmake, g++, libboost-dev and pytest

@@ -35,24 +35,15 @@ constexpr Coord k_contact     = 5465;
 
 // Diffusion. The output pfets are 1.10 um wide and the rest of the p row
 // 0.55 um, so the wide part stops 75 nm short of the reset gate (poly.4).
-constexpr Coord ndiff_bottom  = 750;
-constexpr Coord ndiff_top     = 1170;
-constexpr Coord pdiff_bottom  = 1765;
-constexpr Coord pdiff_narrow  = 2315;
-constexpr Coord pdiff_wide    = 2865;
+using device_rows::ndiff_bottom;
+using device_rows::pdiff_bottom;
+constexpr Coord ndiff_top     = ndiff_bottom + 420;
+constexpr Coord pdiff_narrow  = device_rows::narrow_top;
+constexpr Coord pdiff_wide    = pdiff_bottom + 1100;
 
-// Contacts sit low in the n row and high in the p row, which leaves
-// y = 1.21 to 1.75 um to the gate contacts and the pins (tracks j = 3, 4).
-// The p row starts 0.235 um above the gate contacts (licon.9 with psd.5a).
-constexpr Coord nlicon_bottom = 790;
-constexpr Coord plicon_bottom = 2105;
-constexpr Coord gate_licon    = 1360;
-constexpr Coord zone_bottom   = 1210;
-constexpr Coord zone_top      = 1750;
-
-// li1 channel under the n row
-constexpr Coord channel_bottom = 300;
-constexpr Coord channel_top    = 470;
+using device_rows::gate_licon;
+using device_rows::nlicon_bottom;
+using device_rows::plicon_bottom;
 
 struct Builder {
     Cell& cell;
@@ -143,6 +134,8 @@ static Cell build(const Context& context)
     const Coord side = context.rules("licon.5a");
     const Coord endcap = context.rules("poly.8");
     const Coord li_width = context.rules("li.1");
+    const Coord zone_bottom = device_rows::zone_bottom(context);
+    const Coord zone_top = device_rows::zone_top(context);
     const Coord n_low = ndiff_bottom - endcap;
     const Coord wide_high = pdiff_wide + endcap;
     const Coord narrow_high = pdiff_narrow + endcap;
@@ -205,6 +198,10 @@ static Cell build(const Context& context)
     // ------------------------------------------------------------------------
     // Keeper
     // ------------------------------------------------------------------------
+
+    // li1 channel of K under the n row
+    const Coord channel_bottom = device_rows::channel_y - li_width / 2;
+    const Coord channel_top = device_rows::channel_y + li_width / 2;
 
     b.rect("diff", vpwr_ny, ndiff_bottom, k_contact + half + end, ndiff_top);
     b.rect("diff", vpwr_ny, pdiff_bottom, ny_k_contact + half + end, pdiff_narrow);

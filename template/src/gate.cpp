@@ -39,26 +39,23 @@ constexpr Coord output_n_width = 420;
 // Vertical floorplan, in nm
 // ----------------------------------------------------------------------------
 
-// n contacts sit low and p contacts high, which leaves y = 1.21 to 1.75 um
-// for the gate pads and pins. A top pad sits 0.235 um above the narrow p
-// diffusion (licon.9 with psdm.5a).
-constexpr Coord ndiff_bottom  = 750;
-constexpr Coord pdiff_bottom  = 1765;
-constexpr Coord narrow_top    = 2315;
-constexpr Coord nlicon_bottom = 790;
-constexpr Coord plicon_bottom = 2105;
-constexpr Coord middle_licon  = 1360;
-constexpr Coord top_licon     = 2550;
-constexpr Coord zone_bottom   = 1210;
-constexpr Coord zone_top      = 1750;
-constexpr Coord half_step     = 240;
-constexpr int   levels        = 7;
-constexpr int   rounds        = 200;
+using device_rows::channel_y;
+using device_rows::gate_licon;
+using device_rows::ndiff_bottom;
+using device_rows::nlicon_bottom;
+using device_rows::narrow_top;
+using device_rows::pdiff_bottom;
+using device_rows::plicon_bottom;
+
+// A top pad sits 0.235 um above the narrow p diffusion (licon.9 with psd.5a).
+constexpr Coord top_licon  = 2550;
+constexpr Coord half_step  = row::site_width / 2;
+constexpr int   levels     = row::tracks - 2;
+constexpr int   rounds     = 200;
 
 Coord x_of(int at) { return half_step * at; }
 // Level 0 is an li1 channel under the n diffusion; levels 1 to 7 are the
 // met1 tracks.
-constexpr Coord channel_y = 385;
 Coord level_y(int level) { return level == 0 ? channel_y : row::track_y(level); }
 
 std::string track_name(int at) { return "track " + std::to_string((at - 1) / 2); }
@@ -348,6 +345,8 @@ private:
     std::vector<Terminal> terminals_;
 
     Coord limit() const { return x_of(2 * plan_.sites); }
+    Coord zone_bottom() const { return device_rows::zone_bottom(context_); }
+    Coord zone_top() const { return device_rows::zone_top(context_); }
 
     std::string where() const { return spec_.cell + " floorplan: "; }
 
@@ -531,8 +530,8 @@ private:
         const Coord end = context_.rules("licon.8a");
         const Coord npc = context_.rules("licon.15");
         const Coord li_end = context_.rules("li.5");
-        const Coord middle_pad_bottom = middle_licon - end;
-        const Coord middle_pad_top = middle_licon + licon + end;
+        const Coord middle_pad_bottom = gate_licon - end;
+        const Coord middle_pad_top = gate_licon + licon + end;
         const Coord top_pad_bottom = top_licon - end;
         const Coord top_pad_top = top_licon + licon + end;
 
@@ -572,8 +571,8 @@ private:
             } else {
                 cell_.add("poly", Rect{x - licon / 2 - side, middle_pad_bottom, x + licon / 2 + side, middle_pad_top});
             }
-            cell_.add("licon", Rect{x - licon / 2, middle_licon, x + licon / 2, middle_licon + licon});
-            add_terminal(net, Rect{x - licon / 2, zone_bottom, x + licon / 2, zone_top}, x);
+            cell_.add("licon", Rect{x - licon / 2, gate_licon, x + licon / 2, gate_licon + licon});
+            add_terminal(net, Rect{x - licon / 2, zone_bottom(), x + licon / 2, zone_top()}, x);
         }
 
         // npc of neighbouring top pads is one shape (npc.2)
@@ -632,7 +631,7 @@ private:
                                            plicon_bottom + licon + li_end};
                 } else {
                     // licons start high so that the li1 keeps clear of the pads
-                    Coord low = std::max(pdiff_bottom, zone_top + context_.rules("li.3") + li_end -
+                    Coord low = std::max(pdiff_bottom, zone_top() + context_.rules("li.3") + li_end -
                                                            context_.rules("licon.5c"));
                     li = contact_column(cell_, context_, x, low, pdiff_bottom + width, context_.rules("licon.5c"),
                                         item.net);
@@ -864,8 +863,10 @@ private:
         std::map<Node, std::pair<double, Rect>> goals;
         for (const auto& [node, joint] : entries(target)) {
             double cost = price(li, joint, net, extension(joint, target.rect, node.column));
-            if (cost >= 0)
-                goals[node] = {cost + (joint.height() - target.rect.height()) / 370.0 * li_step, joint};
+            if (cost >= 0) {
+                double rise = static_cast<double>(joint.height() - target.rect.height()) / row::track_y_pitch;
+                goals[node] = {cost + rise * li_step, joint};
+            }
         }
         if (goals.empty())
             return false;
@@ -1179,7 +1180,7 @@ private:
         Coord mcon = context_.rules("ct.1") / 2;
         if (top_pads_.count(at) && at == to)
             return Rect{x_of(at) - half, level_y(6) - mcon, x_of(at) + half, level_y(7) + mcon};
-        return Rect{x_of(at) - half, zone_bottom, x_of(to) + half, zone_top};
+        return Rect{x_of(at) - half, zone_bottom(), x_of(to) + half, zone_top()};
     }
 
     void pin_terminals()

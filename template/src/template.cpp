@@ -19,6 +19,7 @@ using geom::Error;
 Cell make_cell(const std::string& name, int sites, const std::string& generator)
 {
     Cell cell(name, Rect{0, 0, sites * row::site_width, row::height});
+    cell.site = row::site_name;
     cell.generator = generator;
     return cell;
 }

@@ -20,31 +20,67 @@ using geom::Rect;
 // ----------------------------------------------------------------------------
 
 namespace row {
+const std::string site_name = "vudra_unit";
+
 constexpr Coord site_width    = 480;
 constexpr Coord height        = 3330;
+constexpr int   tracks        = 9;
 constexpr Coord rail_width    = 480;
 constexpr Coord li_rail_width = 170;
-constexpr Coord mcon_pitch    = 480;
 constexpr Coord nwell_bottom  = 1530;
 constexpr Coord nwell_top     = 3520;
 constexpr Coord nwell_side    = 190;
 constexpr Coord implant_edge  = 190;
-constexpr Coord hvtp_top      = 3520;
+constexpr Coord hvtp_top      = nwell_top;
 constexpr Coord npc_bottom    = 1260;
 constexpr Coord npc_top       = 1630;
-constexpr Coord track_x0      = 240;
-constexpr Coord track_x_pitch = 480;
-constexpr Coord track_y0      = 185;
-constexpr Coord track_y_pitch = 370;
+constexpr Coord track_x0      = site_width / 2;
+constexpr Coord track_x_pitch = site_width;
+constexpr Coord track_y_pitch = height / tracks;
+constexpr Coord track_y0      = track_y_pitch / 2;
+constexpr Coord mcon_pitch    = track_x_pitch;
 
-inline Coord track_x(int k) { return track_x0 + track_x_pitch * k; }
-inline Coord track_y(int j) { return track_y0 + track_y_pitch * j; }
+constexpr int tap_distance_sites = 56;
+
+constexpr Coord track_x(int k) { return track_x0 + track_x_pitch * k; }
+constexpr Coord track_y(int j) { return track_y0 + track_y_pitch * j; }
+
+static_assert(track_y_pitch * tracks == height, "the met1 tracks must divide the row");
 }  // namespace row
 
 struct Context {
     geom::RuleTable rules;
     geom::DeviceTable devices;
 };
+
+// ----------------------------------------------------------------------------
+// Diffusion and contact rows of the logic cells, in nm
+// ----------------------------------------------------------------------------
+
+// n contacts sit low and p contacts high, which leaves tracks 3 and 4 with
+// their mcons (y = 1.21 to 1.75 um) to the gate contacts and the pins. The p
+// diffusion starts 0.235 um above the gate licons (licon.9 with psd.5a).
+namespace device_rows {
+constexpr Coord ndiff_bottom      = 750;
+constexpr Coord pdiff_bottom      = 1765;
+constexpr Coord narrow_top        = 2315;
+constexpr Coord nlicon_bottom     = 790;
+constexpr Coord plicon_bottom     = 2105;
+constexpr Coord gate_licon        = 1360;
+constexpr Coord channel_y         = 385;
+constexpr int   zone_bottom_track = 3;
+constexpr int   zone_top_track    = 4;
+
+inline Coord zone_bottom(const Context& context)
+{
+    return row::track_y(zone_bottom_track) - context.rules("ct.1") / 2;
+}
+
+inline Coord zone_top(const Context& context)
+{
+    return row::track_y(zone_top_track) + context.rules("ct.1") / 2;
+}
+}  // namespace device_rows
 
 enum class Implants { logic, tap };
 

@@ -331,6 +331,7 @@ def test_floorplan_unchanged(run_program, generated, tmp_path):
     ("unplaced",   "device MKF_B_F is not placed"),
     ("swapped",    "p gate A_T at track 8 between NP_T_U3 and NP_T_U2 is no device of the netlist"),
     ("duplicated", "n gate A_T at track 18 between KS and VGND is no device of the netlist"),
+    ("crowded",    "wires still clash after 200 rounds of routing"),
 ])
 def test_floorplan_refused(run_program, tmp_path, fault, message):
     result = run_program(FAULTS, "--fault", fault, "--out", tmp_path)
@@ -340,8 +341,8 @@ def test_floorplan_refused(run_program, tmp_path, fault, message):
 
 
 @pytest.mark.parametrize("arguments, message", [
-    (("--fault", "shorted"), "unknown fault 'shorted', expected one of none, unplaced, swapped, duplicated"),
-    ((),                   "option --fault is required, one of none, unplaced, swapped, duplicated"),
+    (("--fault", "shorted"), "unknown fault 'shorted', expected one of none, unplaced, swapped, duplicated, crowded"),
+    ((),                   "option --fault is required, one of none, unplaced, swapped, duplicated, crowded"),
     (("--fault",),         "option --fault needs a value"),
 ], ids=["unknown", "absent", "no-value"])
 def test_fault_option(run_program, tmp_path, arguments, message):

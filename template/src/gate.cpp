@@ -8,7 +8,6 @@
 #include <fstream>
 #include <cstdlib>
 #include <functional>
-#include <iostream>
 #include <limits>
 #include <queue>
 #include <set>
@@ -1122,24 +1121,6 @@ private:
             for (const Node& place : contested)
                 history_[place] += 1.0;
             present_ *= 1.3;
-        }
-
-        if (std::getenv("VUDRA_ROUTE_DEBUG")) {
-            for (std::size_t i = 0; i < wires_.size(); ++i)
-                for (std::size_t j = i + 1; j < wires_.size(); ++j) {
-                    const Wire& a = wires_[i];
-                    const Wire& b = wires_[j];
-                    if (a.layer == b.layer && a.net != b.net && clash(a.rect, b.rect, spacing(a.layer), false))
-                        std::cerr << "  clash " << a.layer << " " << a.net << " " << b.net << " at "
-                                  << geom::format_um(a.rect.x0) << "," << geom::format_um(a.rect.y0) << " "
-                                  << geom::format_um(b.rect.x0) << "," << geom::format_um(b.rect.y0) << "\n";
-                }
-            for (const Wire& wire : wires_)
-                if (wire.layer == metal && wire.rect.width() > 300)
-                    std::cerr << "  met1 " << wire.net << " y " << geom::format_um(wire.rect.y0 + 115) << " x "
-                              << geom::format_um(wire.rect.x0 + 145) << " " << geom::format_um(wire.rect.x1 - 145) << "\n";
-            draw_wires();
-            return;
         }
         throw Error(where() + "wires still clash after " + std::to_string(rounds) + " rounds of routing");
     }

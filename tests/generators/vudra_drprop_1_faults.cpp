@@ -15,7 +15,7 @@ using vudra_drprop_1::spec;
 namespace {
 
 const char* const program = "vudra_drprop_1_faults";
-const char* const faults  = "none, unplaced, swapped, duplicated";
+const char* const faults  = "none, unplaced, swapped, duplicated, crowded";
 
 // ----------------------------------------------------------------------------
 // Floorplan edits
@@ -64,6 +64,12 @@ void introduce(const std::string& fault, Plan& layout)
     // a second A_T foot in place of the B_F foot
     if (fault == "duplicated") {
         gate_at(layout, Row::n, 3, "B_F").net = "A_T";
+        return;
+    }
+
+    // P_F held to track 3, which P_T runs along too
+    if (fault == "crowded") {
+        layout.route("P_F", {3});
         return;
     }
     throw geom::Error("unknown fault '" + fault + "', expected one of " + faults);

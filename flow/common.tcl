@@ -18,6 +18,26 @@ set tech_lef   [file join $out_dir sky130hs_wells.tlef]
 set liberty    [file join $root lib vudra__tt_025C_1v80.lib]
 set tap_master vudra_tapvpwrvgnd_1
 
+# Row template
+# The site, tracks, rails and tap distance come from the file that the site
+# generator writes into build/ with vudra_site.lef.
+set site_tcl   [file join $root build vudra_site.tcl]
+if {![file isfile $site_tcl]} {
+    error "$site_tcl is missing; run make cells"
+}
+source $site_tcl
+
+# Lengths of whole sites and rows, in um
+proc sites {count} {
+    global site_width
+    format %.3f [expr {$count * $site_width}]
+}
+
+proc rows {count} {
+    global row_height
+    format %.3f [expr {$count * $row_height}]
+}
+
 # Technology LEF with the well layers
 # The cell LEF puts VPB on nwell and VNB on pwell, which the hs technology
 # LEF leaves undefined. The two masterslice layers are added, as the kit's
@@ -51,6 +71,17 @@ proc load_step {name} {
 proc save_step {name} {
     global out_dir
     write_db [file join $out_dir $name.odb]
+}
+
+# Pins
+# Pins sit on met3 at the left and right sides and on met2 at the top and
+# bottom, each side as the block's floorplan lists them.
+proc place_block_pins {} {
+    global pin_sides
+    foreach {side names} $pin_sides {
+        set_io_pin_constraint -pin_names $names -region $side:*
+    }
+    place_pins -hor_layers met3 -ver_layers met2
 }
 
 # Supply nets

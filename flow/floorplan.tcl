@@ -21,19 +21,29 @@ link_design $block
 source [file join $block_dir floorplan.tcl]
 
 # Rows
-initialize_floorplan -die_area $die_area -core_area $core_area -site vudra_unit
+initialize_floorplan -die_area $die_area -core_area $core_area -site $site_name
 
 # Tracks
-make_tracks li1  -x_offset 0.24  -x_pitch 0.48 -y_offset 0.24  -y_pitch 0.48
-make_tracks met1 -x_offset 0.185 -x_pitch 0.37 -y_offset 0.185 -y_pitch 0.37
-make_tracks met2 -x_offset 0.24  -x_pitch 0.48 -y_offset 0.24  -y_pitch 0.48
-make_tracks met3 -x_offset 0.37  -x_pitch 0.74 -y_offset 0.37  -y_pitch 0.74
-make_tracks met4 -x_offset 0.48  -x_pitch 0.96 -y_offset 0.48  -y_pitch 0.96
+# li1, met1 and met2 carry the row template's own tracks, so that the cells'
+# pins lie on routing tracks. met3 and met4 take the pitch of the technology
+# LEF, offset by half of it as the lower layers are.
+foreach {layer offset pitch} [list \
+    li1  $track_x_offset $track_x_pitch \
+    met1 $track_y_offset $track_y_pitch \
+    met2 $track_x_offset $track_x_pitch] {
+    make_tracks $layer -x_offset $offset -x_pitch $pitch -y_offset $offset -y_pitch $pitch
+}
+foreach layer {met3 met4} {
+    set dbu_pitch [[[ord::get_db_tech] findLayer $layer] getPitch]
+    if {$dbu_pitch <= 0} {
+        error "the technology LEF gives $layer no pitch"
+    }
+    set pitch [ord::dbu_to_microns $dbu_pitch]
+    set offset [expr {$pitch / 2}]
+    make_tracks $layer -x_offset $offset -x_pitch $pitch -y_offset $offset -y_pitch $pitch
+}
 
 # Pins
-foreach {side names} $pin_sides {
-    set_io_pin_constraint -pin_names $names -region $side:*
-}
-place_pins -hor_layers met3 -ver_layers met2
+place_block_pins
 
 save_step 1_floorplan

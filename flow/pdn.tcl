@@ -11,7 +11,7 @@ set_voltage_domain -name CORE -power VPWR -ground VGND
 
 # Grid
 define_pdn_grid -name core -voltage_domains CORE -pins met4
-add_pdn_stripe -grid core -layer met1 -width 0.48 -followpins
+add_pdn_stripe -grid core -layer met1 -width $rail_width -followpins
 add_pdn_stripe -grid core -layer met4 -width $strap_width -pitch $strap_pitch -offset $strap_offset
 add_pdn_connect -grid core -layers {met1 met4}
 pdngen

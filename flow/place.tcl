@@ -9,10 +9,7 @@ source [file join $block_dir floorplan.tcl]
 # The floorplan placed the pins before any cell, so they are placed again
 # once the cells have settled, and the cells once more against them.
 global_placement -skip_io
-foreach {side names} $pin_sides {
-    set_io_pin_constraint -pin_names $names -region $side:*
-}
-place_pins -hor_layers met3 -ver_layers met2
+place_block_pins
 
 # Placement
 global_placement

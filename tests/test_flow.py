@@ -2,6 +2,7 @@
 # test_flow.py    GDS merge and the flow's refusal of unknown cells
 # ----------------------------------------------------------------------------
 import os
+import shutil
 import subprocess
 import sys
 
@@ -75,3 +76,40 @@ def test_flow_refuses_cell_without_lef(root, build, tmp_path):
     assert result.returncode != 0
     assert "vudra_nand2_1" in log and "not found" in log
     assert not (tmp_path / "1_floorplan.odb").exists()
+
+
+# ----------------------------------------------------------------------------
+# Row template read by the flow
+# ----------------------------------------------------------------------------
+
+def floorplan_with_site(root, folder, site_text):
+    shutil.copytree(root / "flow", folder / "flow")
+    for name in ("blocks", "lef", "lib"):
+        (folder / name).symlink_to(root / name)
+    if site_text is not None:
+        (folder / "build").mkdir()
+        (folder / "build" / "vudra_site.tcl").write_text(site_text)
+
+    environment = dict(os.environ, BLOCK="vudra_chain8", BLOCK_OUT=str(folder / "out"))
+    result = subprocess.run(["openroad", "-no_init", "-exit", folder / "flow" / "floorplan.tcl"],
+                            capture_output=True, text=True, env=environment, cwd=folder)
+    assert not (folder / "out" / "1_floorplan.odb").exists()
+    return result.returncode, result.stdout + result.stderr
+
+
+def test_flow_refuses_missing_site(root, build, tmp_path):
+    returncode, log = floorplan_with_site(root, tmp_path, None)
+    assert returncode != 0
+    assert f"{tmp_path}/build/vudra_site.tcl is missing" in log
+
+
+def test_flow_refuses_site_without_pitch(root, build, tmp_path):
+    site = root / "build" / "vudra_site.tcl"
+    if not site.is_file():
+        pytest.fail(f"{site} is missing; run make cells")
+    lines = site.read_text().splitlines(keepends=True)
+    kept = [line for line in lines if not line.startswith("set track_y_pitch ")]
+    assert len(kept) == len(lines) - 1
+    returncode, log = floorplan_with_site(root, tmp_path, "".join(kept))
+    assert returncode != 0
+    assert 'can\'t read "track_y_pitch"' in log

@@ -3,10 +3,10 @@
 # ----------------------------------------------------------------------------
 
 # Die and core
-# The core corner sits on the row (3.33 um), met1 (0.37 um) and site
-# (0.48 um) grids, so the cells' own tracks line up with the routing tracks.
-set die_area      {0 0 69.12 59.94}
-set core_area     {5.76 6.66 63.36 53.28}
+# The core corner lies on whole sites and rows, so the cells' own tracks line
+# up with the routing tracks.
+set die_area      [list 0 0 [sites 144] [rows 18]]
+set core_area     [list [sites 12] [rows 2] [sites 132] [rows 16]]
 
 # Power straps on met4
 set strap_width   1.60

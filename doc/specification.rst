@@ -245,6 +245,21 @@ RESET_B  A      B      Y
 1        0      1      held
 =======  =====  =====  ===========
 
+Its timing arcs are given below. With A and B high, Y follows RESET_B both
+ways, so that arc holds both edges. With A and B apart, reset moves Y only
+from a held high state, and its arc takes the slower of the two.
+
+=======  ============  ==============
+From     Edge of Y     When
+=======  ============  ==============
+A        rise          B & RESET_B
+A        fall          !B & RESET_B
+B        rise          A & RESET_B
+B        fall          !A & RESET_B
+RESET_B  rise, fall    A & B
+RESET_B  fall          A ^ B
+=======  ============  ==============
+
 A keeper holds NY while A and B disagree. Its pfet branch is a long pfet gated
 by Y. Its nfet branch is a long nfet gated by Y that reaches the foot through
 two nfets in parallel, gated by A and B. That branch is therefore off whenever
@@ -655,12 +670,13 @@ Leakage power       vdd times the current drawn from VPWR and VPB in each input
 
 A state-holding cell is described by its statetable, its stable states and its
 arcs in cells/CELL/CELL.char.toml. The Liberty file gives the statetable with an
-internal node, and each arc is a timing group of its own for one output edge,
-with a when condition and a matching sdf_cond. Every delay and slew entry is
-the largest over the side states that the when condition allows. Each
-transient starts from a state that the inputs force, reached one input (or
-one tied pair) at a time, and the outputs are checked at their rails before
-and after each edge.
+internal node, and each arc is a timing group of its own, with a when condition
+and a matching sdf_cond. An arc names one output edge, or none where its side
+states move the output both ways, and then holds tables for both. Every delay
+and slew entry is the largest over the side states that the when condition
+allows. Each transient starts from a state that the inputs force, reached one
+input (or one tied pair) at a time, and the outputs are checked at their rails
+before and after each edge.
 Leakage is written for every stable state. A held state is bistable, so it is
 simulated in a deck of its own, with a 1 kohm hint from each output to the rail
 it is held at (section 9).
@@ -680,7 +696,13 @@ The specify delays of the Verilog models are taken by char/verilog.py from the
 tt_025C_1v80 Liberty file at input slew 0.04 ns and load 0.002 pF. A
 state-holding cell is modelled with one user-defined primitive for each node
 of its statetable, and each timing group of the Liberty file gives one
-conditional specify path.
+conditional specify path, with a rise and a fall delay where the group has
+both. The when conditions of the arcs from one input to one output must never
+hold together in a legal state for the same input edge, because a simulator
+that finds two paths enabled takes the smaller delay. The committed models are
+compared with freshly written ones, and tests/test_verilog.py holds every
+specify condition and delay of every committed model to the when condition and
+the table entry of its own timing group.
 
 vudra_tapvpwrvgnd_1 has no logic, so the bench tap_rails stands in for the
 logic and arcs checks. It holds the row below at both corners. The extracted

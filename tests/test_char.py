@@ -273,13 +273,16 @@ def test_c2r_stable_states():
 
 def test_c2r_side_states():
     cell = Cell(ROOT, C2R_NAME)
-    found = {(arc["from"], arc["edge"]): sorted(when(item["before"]) for item in cell.transitions(arc))
-             for arc in cell.arcs}
-    assert found[("A", "rise")] == ["!A & B & RESET_B & !IQ"]
-    assert found[("A", "fall")] == ["A & !B & RESET_B & IQ"]
-    assert found[("RESET_B", "rise")] == ["A & B & !RESET_B & !IQ"]
-    assert found[("RESET_B", "fall")] == sorted(["A & B & RESET_B & IQ", "A & !B & RESET_B & IQ",
-                                                 "!A & B & RESET_B & IQ"])
+    found = {}
+    for arc in cell.arcs:
+        for item in cell.transitions(arc):
+            found.setdefault((arc["from"], arc["when"], item["edge"]), []).append(when(item["before"]))
+    assert found[("A", "B & RESET_B", "rise")] == ["!A & B & RESET_B & !IQ"]
+    assert found[("A", "!B & RESET_B", "fall")] == ["A & !B & RESET_B & IQ"]
+    assert found[("RESET_B", "A & B", "rise")] == ["A & B & !RESET_B & !IQ"]
+    assert found[("RESET_B", "A & B", "fall")] == ["A & B & RESET_B & IQ"]
+    assert sorted(found[("RESET_B", "A ^ B", "fall")]) == sorted(["A & !B & RESET_B & IQ", "!A & B & RESET_B & IQ"])
+    assert ("RESET_B", "A ^ B", "rise") not in found
 
 
 def test_c2r_set_up_starts_forced():
@@ -312,7 +315,7 @@ def test_c2r_set_up_starts_forced():
     (('when  = "B & RESET_B"', 'when  = "B & RESET"'), r"names RESET, which is no input"),
     (('when  = "B & RESET_B"', 'when  = "A & B & RESET_B"'), r"names A, which is no input"),
     (('when  = "B & RESET_B"', 'when  = "!B & RESET_B"'), r"input A never moves Y to rise"),
-    (('when  = "A | B"', 'when  = "A & B"'), r"RESET_B moving in state A & !B & RESET_B & IQ makes Y fall, which no arc"),
+    (('when  = "A ^ B"', 'when  = "A & B"'), r"RESET_B moving in state A & !B & RESET_B & IQ makes Y fall, which no arc"),
     (('edge  = "rise"\nwhen  = "B & RESET_B"', 'edge  = "up"\nwhen  = "B & RESET_B"'), r"edge 'up', not rise or fall"),
     (('edge  = "rise"\nwhen  = "B & RESET_B"', 'when  = "B & RESET_B"'), r"Y only rises, so the arc must name that edge"),
     (('sense = "positive_unate"\nedge  = "rise"\nwhen  = "B & RESET_B"',
@@ -356,13 +359,13 @@ def stand_in(cell, vdd, order, reset_fall, hint=1e-13):
     return figures
 
 
-@pytest.mark.parametrize("order", [(1.0, 3.0, 2.0), (3.0, 1.0, 2.0), (2.0, 1.0, 3.0)], ids=["middle", "first", "last"])
+@pytest.mark.parametrize("order", [(3.0, 1.0), (1.0, 3.0)], ids=["first", "last"])
 def test_c2r_slowest_side_state(order, monkeypatch, tmp_path):
-    # RESET_B -> Y falls from three states; ngspice is stood in for by figures
-    # that differ only there, so the listed delay must be the largest.
+    # RESET_B -> Y falls from two held states; ngspice is stood in for by
+    # figures that differ only there, so the listed delay must be the larger.
     cell = Cell(ROOT, C2R_NAME)
     corner = characterise.corners()["tt_025C_1v80"]
-    reset_fall = next(k for k, arc in enumerate(cell.arcs) if arc["when"] == "A | B")
+    reset_fall = next(k for k, arc in enumerate(cell.arcs) if arc["when"] == "A ^ B")
 
     monkeypatch.setattr(characterise, "run", stand_in(cell, corner["vdd"], order, reset_fall))
     point = [(2, 2, (grid.SLEWS[2], grid.LOADS[2]))]
@@ -401,11 +404,11 @@ def test_settled_level(value, expected, holds):
 
 def test_c2r_value_missing(monkeypatch, tmp_path):
     def figures(text, folder, name):
-        return {tag: 1e-10 for tag in re.findall(r'echo "@(\w+) =', text) if not tag.startswith("d_a5_t2_")}
+        return {tag: 1e-10 for tag in re.findall(r'echo "@(\w+) =', text) if not tag.startswith("d_a5_t1_")}
 
     monkeypatch.setattr(characterise, "run", figures)
     point = [(2, 2, (grid.SLEWS[2], grid.LOADS[2]))]
-    with pytest.raises(CharError, match=r"no value for d_a5_t2_2_2"):
+    with pytest.raises(CharError, match=r"no value for d_a5_t1_2_2"):
         characterise.characterise(C2R_NAME, "tt_025C_1v80", C2R_NETLIST, tmp_path, points=point)
 
 
@@ -441,12 +444,12 @@ def test_c2r_liberty_groups(tmp_path):
         ("A", "!B & RESET_B", "~B & RESET_B", ["cell_fall", "fall_transition"]),
         ("B", "A & RESET_B", "A & RESET_B", ["cell_rise", "rise_transition"]),
         ("B", "!A & RESET_B", "~A & RESET_B", ["cell_fall", "fall_transition"]),
-        ("RESET_B", "A & B", "A & B", ["cell_rise", "rise_transition"]),
-        ("RESET_B", "A | B", "A | B", ["cell_fall", "fall_transition"]),
+        ("RESET_B", "A & B", "A & B", ["cell_rise", "rise_transition", "cell_fall", "fall_transition"]),
+        ("RESET_B", "A ^ B", "A ^ B", ["cell_fall", "fall_transition"]),
     ]
     powers = re.findall(r"internal_power \(\) \{(.*?)\n      \}", cell, re.DOTALL)
     assert [(find(group, r'when : "([^"]*)"'), re.findall(r"\b(rise_power|fall_power) \(", group))
-            for group in powers] == [(when, [tables[0].replace("cell_", "") + "_power"])
+            for group in powers] == [(when, [table.replace("cell_", "") + "_power" for table in tables[::2]])
                                      for _, when, _, tables in found]
 
     # leakage in every stable state, named by inputs and output
@@ -551,7 +554,8 @@ def test_c2r_held_leakage(c2r_tt, tmp_path):
         assert listed[when(state)] == pytest.approx(power, rel=0.02), when(state)
 
 
-def test_c2r_delays(c2r_tt, tmp_path):
+@pytest.fixture(scope="module")
+def c2r_walk(tmp_path_factory):
     # Reset first, then a walk through set, hold and clear that is not the
     # characteriser's own: each measured edge is 4 ns after the one before.
     vdd, ramp = TT["vdd"], C2R_SLEW / 0.6
@@ -572,26 +576,53 @@ def test_c2r_delays(c2r_tt, tmp_path):
         return (f".meas tran {name} trig v({pin.lower()}) val={vdd / 2} td={times[k] - 0.5}n {trigger}=1 "
                 f"targ v(y) val={vdd / 2} td={times[k] - 0.5}n {edge}=1")
 
-    folder = c2r_deck(tmp_path / "delays", "vudra_c2r_1 delays at one grid point", [
+    folder = tmp_path_factory.mktemp("c2r_walk")
+    walk = c2r_deck(folder / "walk", "vudra_c2r_1 delays at one grid point", [
         *(f"v{pin.lower()} {pin.lower()} 0 pwl({' '.join(points)})" for pin, points in waves.items()),
         f"cload y 0 {C2R_LOAD}p", f".tran 1p {times[-1] + 6}n",
         delay("a_rise", 2, "RISE"), delay("a_fall", 4, "FALL"),
-        delay("reset_11", 7, "FALL"), delay("reset_10", 10, "FALL"), delay("reset_01", 14, "FALL")])
-    values = ngspice([folder])[0]
+        delay("reset_11", 7, "FALL"), delay("release_11", 8, "RISE"), delay("reset_10", 10, "FALL"),
+        delay("reset_01", 14, "FALL")])
 
-    # A -> Y rises with B high and falls with B low; RESET_B -> Y falls from
-    # three states, of which the slowest must be listed.
+    # RESET_B rising with A and B high from the operating point, as the
+    # characteriser starts every transient
+    rest = c2r_deck(folder / "rest", "vudra_c2r_1 release from rest", [
+        f"va a 0 {vdd}", f"vb b 0 {vdd}", f"vreset_b reset_b 0 pwl(0 0 2n 0 {2 + ramp}n {vdd})",
+        f"cload y 0 {C2R_LOAD}p", ".tran 1p 8n",
+        f".meas tran release_rest trig v(reset_b) val={vdd / 2} td=1.5n RISE=1 targ v(y) val={vdd / 2} td=1.5n RISE=1"])
+    first, second = ngspice([walk, rest])
+    return {name: value * 1e9 for name, value in {**first, **second}.items()}
+
+
+def c2r_entry(c2r_tt, source, condition, edge):
     tables = {(arc["from"], arc["when"]): arc["edges"] for arc in c2r_tt["arcs"]}
     middle = (grid.SLEWS.index(C2R_SLEW), grid.LOADS.index(C2R_LOAD))
-    rise = tables[("A", "B & RESET_B")]["rise"]["delay"][middle]
-    fall = tables[("A", "!B & RESET_B")]["fall"]["delay"][middle]
-    reset = tables[("RESET_B", "A | B")]["fall"]["delay"][middle]
-    resets = [values[name] * 1e9 for name in ("reset_11", "reset_10", "reset_01")]
+    return tables[(source, condition)][edge]["delay"][middle]
+
+
+def test_c2r_delays(c2r_tt, c2r_walk):
+    # A -> Y rises with B high and falls with B low. RESET_B -> Y rises and
+    # falls with A and B high, and falls from two held states, of which the
+    # slower must be listed.
+    rise = c2r_entry(c2r_tt, "A", "B & RESET_B", "rise")
+    fall = c2r_entry(c2r_tt, "A", "!B & RESET_B", "fall")
+    release = c2r_entry(c2r_tt, "RESET_B", "A & B", "rise")
+    reset = c2r_entry(c2r_tt, "RESET_B", "A & B", "fall")
+    held = c2r_entry(c2r_tt, "RESET_B", "A ^ B", "fall")
 
     assert abs(rise - fall) > 0.05 * fall, "rise and fall too close to tell a swapped edge"
-    assert rise == pytest.approx(values["a_rise"] * 1e9, rel=0.02)
-    assert fall == pytest.approx(values["a_fall"] * 1e9, rel=0.02)
-    assert reset == pytest.approx(max(resets), rel=0.02)
+    assert abs(release - reset) > 0.05 * reset, "reset rise and fall too close to tell a swapped edge"
+    assert rise == pytest.approx(c2r_walk["a_rise"], rel=0.02)
+    assert fall == pytest.approx(c2r_walk["a_fall"], rel=0.02)
+    assert reset == pytest.approx(c2r_walk["reset_11"], rel=0.02)
+    assert held == pytest.approx(max(c2r_walk["reset_10"], c2r_walk["reset_01"]), rel=0.02)
+    assert release == pytest.approx(c2r_walk["release_rest"], rel=0.02)
+
+
+def test_c2r_release_after_reset(c2r_tt, c2r_walk):
+    # RESET_B rising with A and B high, 4 ns after a reset from Y high
+    release = c2r_entry(c2r_tt, "RESET_B", "A & B", "rise")
+    assert release == pytest.approx(c2r_walk["release_11"], rel=0.02)
 
 
 # ----------------------------------------------------------------------------

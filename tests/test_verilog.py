@@ -10,6 +10,7 @@ from pathlib import Path
 
 import pytest
 
+import specify
 import synthetic
 from char import verilog as char_verilog
 from char.cells import Cell, evaluate, verilog
@@ -18,12 +19,13 @@ from char.spice import CharError
 ROOT    = Path(__file__).resolve().parents[1]
 LIBERTY = ROOT / "lib" / "vudra__tt_025C_1v80.lib"
 CELLS   = ("vudra_inv_1", "vudra_tapvpwrvgnd_1")
+EVERY   = sorted(folder.name for folder in (ROOT / "cells").iterdir() if folder.is_dir())
 SLEW    = 0.04
 LOAD    = 0.002
 
 
-def generate(liberty, out):
-    return subprocess.run([sys.executable, "-m", "char.verilog", "--lib", str(liberty), "--cells", *CELLS,
+def generate(liberty, out, cells=CELLS):
+    return subprocess.run([sys.executable, "-m", "char.verilog", "--lib", str(liberty), "--cells", *cells,
                            "--out", str(out)], cwd=ROOT, stdin=subprocess.DEVNULL, capture_output=True, text=True)
 
 
@@ -63,10 +65,14 @@ def test_specify_delay_matches_liberty(tmp_path):
 
 
 def test_committed_models_are_current(tmp_path):
-    result = generate(LIBERTY, tmp_path)
+    assert len(EVERY) >= 5, EVERY
+    result = generate(LIBERTY, tmp_path, EVERY)
     assert result.returncode == 0, result.stderr
-    for cell in CELLS:
-        assert (tmp_path / f"{cell}.v").read_text() == (ROOT / "cells" / cell / f"{cell}.v").read_text(), cell
+    missing = [cell for cell in EVERY if not (ROOT / "cells" / cell / f"{cell}.v").is_file()]
+    assert not missing, f"no committed model of {', '.join(missing)}"
+    stale = [cell for cell in EVERY
+             if (tmp_path / f"{cell}.v").read_text() != (ROOT / "cells" / cell / f"{cell}.v").read_text()]
+    assert not stale, f"committed models differ from a fresh write: {', '.join(stale)}"
 
 
 # ----------------------------------------------------------------------------
@@ -96,6 +102,142 @@ def test_missing_liberty_writes_nothing(tmp_path):
 
 
 # ----------------------------------------------------------------------------
+# specify paths of the committed models against the committed Liberty
+# ----------------------------------------------------------------------------
+
+def committed(cell):
+    return ROOT / "cells" / cell / f"{cell}.v"
+
+
+def edited(tmp_path, cell, old, new):
+    """A copy of a committed model with one text replaced."""
+    text = committed(cell).read_text()
+    assert text.count(old) == 1, old
+    copy = tmp_path / f"{cell}.v"
+    copy.write_text(text.replace(old, new))
+    return copy
+
+
+def shifted(line, position, units):
+    """A specify line with one of its delays moved by whole units of the last digit."""
+    delays = re.findall(r"\d+\.\d{4}", line)
+    delays[position] = f"{float(delays[position]) + units * 0.0001:.4f}"
+    value = delays[0] if len(delays) == 1 else f"({', '.join(delays)})"
+    return line[:line.rindex(" = ") + 3] + value + ";"
+
+
+@pytest.mark.parametrize("cell", EVERY)
+def test_specify_matches_liberty(cell):
+    assert specify.compare(committed(cell), ROOT / "lib") == []
+
+
+def test_specify_covers_both_edges():
+    paths = [path for cell in EVERY for path in specify.read_model(committed(cell).read_text())[2]]
+    assert any(len(path["delays"]) == 2 for path in paths)
+    assert any(path["edge"] for path in paths)
+    assert {path["to"] for path in paths} >= {"Y", "P_T", "P_F", "CO_T", "CO_F"}
+
+
+@pytest.mark.parametrize("cell, old, new, message", [
+    ("vudra_c2r_1", "if (A ^ B) (RESET_B => Y)", "if (A | B) (RESET_B => Y)",
+     r"RESET_B -> Y when A \^ B: 0 specify paths"),
+    ("vudra_c2r_1", "if (~B & RESET_B) (A => Y)", "if (B & RESET_B) (A => Y)", r"A -> Y when !B & RESET_B: 0 specify"),
+    ("vudra_drcarry_1", "if (~A_F) (posedge P_F", "if (~A_T) (posedge P_F", r"P_F -> CO_T when !A_F: 0 specify"),
+    ("vudra_drcarry_1", "(posedge A_T => (CO_T +: A_T))", "(negedge A_T => (CO_T +: A_T))",
+     r"A_T -> CO_T when !P_T & !CI_T & !CI_F: a negedge path for rise"),
+], ids=["c2r_reset", "c2r_negation", "carry", "carry_input_edge"])
+def test_specify_condition_refused(cell, old, new, message, tmp_path):
+    problems = specify.compare(edited(tmp_path, cell, old, new), ROOT / "lib")
+    assert any(re.search(message, problem) for problem in problems), problems
+
+
+@pytest.mark.parametrize("cell, start, position, units", [
+    ("vudra_c2r_1", "if (A & B) (RESET_B => Y)", 0, 1), ("vudra_c2r_1", "if (A & B) (RESET_B => Y)", 0, -1),
+    ("vudra_c2r_1", "if (A & B) (RESET_B => Y)", 1, 1), ("vudra_c2r_1", "if (A & B) (RESET_B => Y)", 1, -1),
+    ("vudra_c2r_1", "if (A ^ B) (RESET_B => Y)", 0, 1), ("vudra_inv_1", "(A => Y)", 1, -1),
+    ("vudra_drcarry_1", "if (~CI_T & ~CI_F) (negedge A_F", 0, 1),
+], ids=["reset_rise_up", "reset_rise_down", "reset_fall_up", "reset_fall_down", "held_reset_up", "inverter_fall",
+        "carry_spacer"])
+def test_specify_delay_refused(cell, start, position, units, tmp_path):
+    line = next(line.strip() for line in committed(cell).read_text().splitlines() if line.strip().startswith(start))
+    problems = specify.compare(edited(tmp_path, cell, line, shifted(line, position, units)), ROOT / "lib")
+    assert len(problems) == 1 and "specify gives" in problems[0], problems
+
+
+@pytest.mark.parametrize("cell, start", [
+    ("vudra_c2r_1", "if (A ^ B) (RESET_B => Y)"), ("vudra_inv_1", "(A => Y)"),
+    ("vudra_drcarry_1", "if (~CI_T & ~CI_F) (negedge P_F => (CO_F"),
+], ids=["c2r", "inverter", "carry"])
+def test_specify_path_missing(cell, start, tmp_path):
+    line = next(line for line in committed(cell).read_text().splitlines(keepends=True) if line.strip().startswith(start))
+    problems = specify.compare(edited(tmp_path, cell, line, ""), ROOT / "lib")
+    assert len(problems) == 1 and "0 specify paths" in problems[0], problems
+
+
+def test_specify_path_without_arc(tmp_path):
+    line = "        if (A & B) (RESET_B => Y)"
+    model = edited(tmp_path, "vudra_c2r_1", line, "        if (~A & ~B) (RESET_B => Y) = 0.1000;\n" + line)
+    assert specify.compare(model, ROOT / "lib") == ["vudra_c2r_1: 'if (~A & ~B) (RESET_B => Y) = 0.1000;' "
+                                                   "has no timing group of its own"]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("if (A & B) (RESET_B => Y) = (", "if (A & B) (RESET_B => Y) = 0.5 + (", r"cannot read specify line"),
+    ("if (A ^ B) (RESET_B => Y)", "if (A ^ B)) (RESET_B => Y)", r"cannot read"),
+    ("if (A ^ B) (RESET_B => Y)", "if (A ^ B (RESET_B => Y)", r"unbalanced"),
+    ("    // cell_rise and cell_fall at", "    // delays at", r"no comment names the table point"),
+    ("    endspecify\n", "", r"1 specify and 0 endspecify"),
+    ("from vudra__tt_025C_1v80.lib;", "from vudra__tt_025C_1v80.lib", r"does not name the Liberty file"),
+    ("from vudra__tt_025C_1v80.lib;", "from nokit.lib;", r"no Liberty file .*nokit.lib"),
+    ("at input slew 0.04 ns", "at input slew 0.05 ns", r"no entry at slew 0.05 ns"),
+], ids=["delay", "condition", "parenthesis", "point", "end", "header", "liberty", "slew"])
+def test_specify_garbled_model_refused(old, new, message, tmp_path):
+    with pytest.raises(specify.ModelError, match=message):
+        specify.compare(edited(tmp_path, "vudra_c2r_1", old, new), ROOT / "lib")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("  cell (vudra_c2r_1) {", "  cell (vudra_c2r_2) {", r"no cell vudra_c2r_1"),
+    ('        related_pin : "RESET_B";', "", r"no related_pin"),
+    ("    index_2 (\"0.0005, 0.002,", "    index_2 (\"0.0005, 0.002x,", r"is not a list of numbers"),
+], ids=["cell", "related_pin", "index"])
+def test_specify_garbled_liberty_refused(old, new, message, tmp_path):
+    text = LIBERTY.read_text()
+    assert old in text, old
+    (tmp_path / LIBERTY.name).write_text(text.replace(old, new))
+    with pytest.raises(specify.ModelError, match=message):
+        specify.compare(committed("vudra_c2r_1"), tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# one enabled path per input, output and input edge
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("cell", EVERY)
+def test_one_path_enabled(cell):
+    described = Cell(ROOT, cell)
+    _, _, paths = specify.read_model(committed(cell).read_text())
+    assert bool(paths) != described.physical
+    assert specify.overlaps(described, paths) == []
+
+
+def test_overlapping_reset_paths_found(tmp_path):
+    # the reset paths as they stood before the reset arc took both edges
+    model = edited(tmp_path, C2R, "if (A ^ B) (RESET_B => Y)", "if (A | B) (RESET_B => Y)")
+    found = specify.overlaps(Cell(ROOT, C2R), specify.read_model(model.read_text())[2])
+    assert sorted((state["RESET_B"], state["IQ"], source, moving) for state, source, _, moving, _ in found) == [
+        (0, 0, "RESET_B", "posedge"), (0, 1, "RESET_B", "posedge"),
+        (1, 0, "RESET_B", "negedge"), (1, 1, "RESET_B", "negedge")]
+    assert all(state["A"] == state["B"] == 1 for state, *_ in found)
+
+
+def test_overlapping_edge_paths_found(tmp_path):
+    model = edited(tmp_path, CARRY, "(negedge A_T => (CO_T +: A_T))", "(A_T => CO_T)")
+    found = specify.overlaps(Cell(ROOT, CARRY), specify.read_model(model.read_text())[2])
+    assert found and {(source, sink, moving) for _, source, sink, moving, _ in found} == {("A_T", "CO_T", "posedge")}
+
+
+# ----------------------------------------------------------------------------
 # state-holding model of vudra_c2r_1
 # ----------------------------------------------------------------------------
 
@@ -116,15 +258,21 @@ def c2r_model(tmp_path, change=None):
 
 
 def condition_entries(text):
-    """cell_rise or cell_fall at the model's point of every conditional timing group of vudra_c2r_1."""
+    """cell_rise and cell_fall at the model's point of every conditional timing group of vudra_c2r_1."""
     cell = re.search(r"\n  cell \(vudra_c2r_1\) \{(.*?)\n  \}\n", text, re.DOTALL).group(1)
     found = {}
     for group in re.findall(r"timing \(\) \{(.*?)\n      \}", cell, re.DOTALL):
         source = re.search(r'related_pin : "(\w+)"', group).group(1)
         condition = re.search(r'sdf_cond : "([^"]*)"', group).group(1)
-        kind = re.search(r"\b(cell_rise|cell_fall) \(", group).group(1)
-        found[(source, condition)] = liberty_entry(text, kind, within=group)
+        kinds = re.findall(r"\b(cell_rise|cell_fall) \(", group)
+        found[(source, condition)] = [liberty_entry(text, kind, within=group) for kind in kinds]
     return found
+
+
+def c2r_paths(text):
+    """Delays of each conditional path to Y by input and condition, one per output edge it gives."""
+    return {(source, condition): [float(value) for value in re.findall(r"[\d.]+", delays)] for condition, source, delays
+            in re.findall(r"^        if \((.*?)\) \((\w+) => Y\) = ([\d.]+|\([\d.]+, [\d.]+\));$", text, re.MULTILINE)}
 
 
 def test_c2r_specify_entries(tmp_path):
@@ -132,14 +280,16 @@ def test_c2r_specify_entries(tmp_path):
     assert result.returncode == 0, result.stderr
     text = model.read_text()
 
-    paths = re.findall(r"^        if \((.*?)\) \((\w+) => Y\) = ([\d.]+);$", text, re.MULTILINE)
-    assert [(source, condition) for condition, source, _ in paths] == [
+    paths = c2r_paths(text)
+    assert list(paths) == [
         ("A", "B & RESET_B"), ("A", "~B & RESET_B"), ("B", "A & RESET_B"), ("B", "~A & RESET_B"),
-        ("RESET_B", "A & B"), ("RESET_B", "A | B")]
+        ("RESET_B", "A & B"), ("RESET_B", "A ^ B")]
+    assert "if (A & B) (RESET_B => Y) = (" in text
     entries = condition_entries(liberty.read_text())
-    for condition, source, value in paths:
-        assert float(value) == round(entries[(source, condition)], 4), (source, condition)
-    assert len(set(value for _, _, value in paths)) == len(paths)
+    for key, values in paths.items():
+        assert values == [round(entry, 4) for entry in entries[key]], key
+    delays = [value for values in paths.values() for value in values]
+    assert len(set(delays)) == len(delays) == 7
 
 
 def test_c2r_primitive_follows_statetable(tmp_path):
@@ -172,7 +322,7 @@ def test_c2r_udp_in_icarus(tmp_path):
     result, model, _ = c2r_model(tmp_path)
     assert result.returncode == 0, result.stderr
     steps, edges, printed = icarus(tmp_path, BENCH, model)
-    assert len(steps) == 16, printed
+    assert len(steps) == 22, printed
 
     # Y against the statetable, from the first reset on
     cell = Cell(ROOT, C2R)
@@ -188,10 +338,9 @@ def test_c2r_udp_in_icarus(tmp_path):
     assert {y for *_, y in steps} == {"0", "1"}
 
     # every edge of Y after the first vector comes one conditional path delay after its input
-    paths = {(source, condition): float(value) for condition, source, value
-             in re.findall(r"if \((.*?)\) \((\w+) => Y\) = ([\d.]+);", model.read_text())}
+    paths = c2r_paths(model.read_text())
     vectors = [{"A": int(a), "B": int(b), "RESET_B": int(reset_b), "IQ": int(y)} for a, b, reset_b, y in steps]
-    checked = 0
+    used = set()
     for level, time in edges:
         k = int(float(time) // 5)
         if k == 0:
@@ -199,19 +348,57 @@ def test_c2r_udp_in_icarus(tmp_path):
         before, after = vectors[k - 1], vectors[k]
         moved = [pin for pin in ("A", "B", "RESET_B") if before[pin] != after[pin]]
         assert len(moved) == 1 and after["IQ"] == int(level)
-        arcs = [arc for arc in cell.arcs if arc["from"] == moved[0] and arc["edge"] == ("rise" if int(level) else "fall")
+        edge = "rise" if int(level) else "fall"
+        arcs = [arc for arc in cell.arcs if arc["from"] == moved[0] and arc["edge"] in (None, edge)
                 and evaluate(arc["when"], before)]
         assert len(arcs) == 1, (moved, level, before)
-        delay = paths[(moved[0], verilog(arcs[0]["when"], cell.inputs))]
+        key = (moved[0], verilog(arcs[0]["when"], cell.inputs))
+        delays = paths[key]
+        delay = delays[("rise", "fall").index(edge)] if len(delays) == 2 else delays[0]
         assert float(time) - 5 * k == pytest.approx(delay, abs=0.0005), (moved, level, time)
-        checked += 1
-    assert checked >= 6
+        used.add((key, edge))
+    assert used == {((arc["from"], verilog(arc["when"], cell.inputs)), edge) for arc in cell.arcs
+                    for edge in ([arc["edge"]] if arc["edge"] else ["rise", "fall"])}
+
+
+def test_c2r_reset_takes_liberty_delays_in_icarus(tmp_path):
+    # The committed model in the bench: every edge of Y must come after the
+    # delay of the one Liberty arc whose when holds before its input moved.
+    model = committed(C2R)
+    source, point, _ = specify.read_model(model.read_text())
+    inputs, arcs = specify.liberty_arcs((ROOT / "lib" / source).read_text(), C2R, point)
+    steps, edges, printed = icarus(tmp_path, BENCH, model)
+    assert len(steps) == 22, printed
+
+    vectors = [{"A": int(a), "B": int(b), "RESET_B": int(reset_b), "Y": int(y)} for a, b, reset_b, y in steps]
+    taken = {}
+    for level, time in edges:
+        k = int(float(time) // 5)
+        if k == 0:
+            continue
+        before, after = vectors[k - 1], vectors[k]
+        moved = [pin for pin in inputs if before[pin] != after[pin]]
+        edge = "rise" if level == "1" else "fall"
+        assert len(moved) == 1 and after["Y"] == int(level), (before, after)
+        chosen = [arc for arc in arcs if arc["from"] == moved[0] and edge in arc["delays"]
+                  and (arc["when"] is None or evaluate(arc["when"], {pin: before[pin] for pin in inputs}))]
+        assert len(chosen) == 1, (moved, edge, before)
+        expected = round(chosen[0]["delays"][edge], 4)
+        assert float(time) - 5 * k == pytest.approx(expected, abs=0.0005), (moved, edge, before, time)
+        taken.setdefault((moved[0], edge, before["A"], before["B"]), set()).add(chosen[0]["when"])
+
+    # reset from both inputs high and from each held high state, on their own tables
+    assert taken[("RESET_B", "fall", 1, 1)] == {"A & B"}
+    assert taken[("RESET_B", "rise", 1, 1)] == {"A & B"}
+    assert taken[("RESET_B", "fall", 1, 0)] == taken[("RESET_B", "fall", 0, 1)] == {"A ^ B"}
+    falls = {arc["when"]: arc["delays"]["fall"] for arc in arcs if arc["from"] == "RESET_B"}
+    assert abs(falls["A & B"] - falls["A ^ B"]) > 0.002, falls
 
 
 @pytest.mark.parametrize("change, message", [
     (('table : "- - L : - : L, H H H : - : H,', 'table : "- - L : - : L, H H - : - : H,'), r"statetable of IQ differs"),
     (('sdf_cond : "~B & RESET_B";', 'sdf_cond : "B & RESET_B";'), r"sdf_cond 'B & RESET_B' is not '~B & RESET_B'"),
-    (('when : "A | B";\n        sdf_cond', 'when : "A & B";\n        sdf_cond'), r"more than one arc RESET_B -> Y when A & B"),
+    (('when : "A ^ B";\n        sdf_cond', 'when : "A & B";\n        sdf_cond'), r"more than one arc RESET_B -> Y when A & B"),
     (('when : "!A & RESET_B";\n        sdf_cond', 'when : "A & RESET_B";\n        sdf_cond'), r"more than one arc B -> Y"),
     (('internal_node : "IQ";', 'internal_node : "Q";'), r"internal pin IQ does not name internal_node IQ"),
     (('function : "IQ";', 'function : "A";'), r"pin Y has function 'A'"),
@@ -227,7 +414,7 @@ def test_c2r_refused(change, message, tmp_path):
 def test_c2r_arc_missing(tmp_path):
     text = synthetic.write_library(tmp_path / "full.lib", ROOT, [C2R]).read_text()
     groups = list(re.finditer(r"\n      timing \(\) \{.*?\n      \}", text, re.DOTALL))
-    dropped = [group for group in groups if 'when : "A | B"' in group.group(0)]
+    dropped = [group for group in groups if 'when : "A ^ B"' in group.group(0)]
     assert len(dropped) == 1
     liberty = tmp_path / "dropped.lib"
     liberty.write_text(text[:dropped[0].start()] + text[dropped[0].end():])
@@ -235,7 +422,7 @@ def test_c2r_arc_missing(tmp_path):
                              "--out", str(tmp_path / "out")], cwd=ROOT, capture_output=True, text=True,
                             stdin=subprocess.DEVNULL)
     assert result.returncode == 1
-    assert "no timing arc RESET_B -> Y when A|B" in result.stderr
+    assert "no timing arc RESET_B -> Y when A^B" in result.stderr
     assert not (tmp_path / "out").exists()
 
 
@@ -491,16 +678,6 @@ def test_carry_udp_in_icarus(tmp_path):
         assert float(time) - 5 * k == pytest.approx(min(paths[key][1] for key in keys), abs=0.0005), (keys, time)
         used.update(keys)
     assert used == set(paths)
-
-
-def test_committed_dual_rail_models_are_current(tmp_path):
-    # the edge-sensitive paths of the carry gate leave the other state-holding models as written
-    cells = ("vudra_c2r_1", "vudra_drprop_1")
-    result = subprocess.run([sys.executable, "-m", "char.verilog", "--lib", str(LIBERTY), "--cells", *cells,
-                             "--out", str(tmp_path)], cwd=ROOT, stdin=subprocess.DEVNULL, capture_output=True, text=True)
-    assert result.returncode == 0, result.stderr
-    for cell in cells:
-        assert (tmp_path / f"{cell}.v").read_text() == (ROOT / "cells" / cell / f"{cell}.v").read_text(), cell
 
 
 @pytest.mark.parametrize("first, second, expected", [

@@ -40,8 +40,8 @@ module vudra_c2r_1 (
         if (~B & RESET_B) (A => Y) = 0.5330;
         if (A & RESET_B) (B => Y) = 0.4057;
         if (~A & RESET_B) (B => Y) = 0.5003;
-        if (A & B) (RESET_B => Y) = 0.4394;
-        if (A | B) (RESET_B => Y) = 1.5783;
+        if (A & B) (RESET_B => Y) = (0.4394, 1.5783);
+        if (A ^ B) (RESET_B => Y) = 1.4771;
     endspecify
 endmodule
 `endcelldefine

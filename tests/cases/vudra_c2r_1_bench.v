@@ -40,6 +40,14 @@ module vudra_c2r_1_bench;
         apply(3'b011);
         apply(3'b010);
         apply(3'b011);
+
+        // reset from both inputs high, then from the other held high state
+        apply(3'b111);
+        apply(3'b110);
+        apply(3'b111);
+        apply(3'b101);
+        apply(3'b100);
+        apply(3'b101);
         $finish;
     end
 endmodule

@@ -557,12 +557,14 @@ def test_drcarry_lef_looked_up(monkeypatch, tmp_path):
     monkeypatch.setattr(compare, "ROOT", tmp_path)
     with pytest.raises(compare.CompareError, match="no LEF of vudra_drcarry_1 in build/lef or lef; "
                                                    "give --carry-lef none"):
-        compare.cell_area(compare.DRCARRY, None, "--carry-lef")
+        compare.lef_files("none", None)
     (tmp_path / "lef").mkdir()
     (tmp_path / "lef" / "vudra_drcarry_1.lef").write_text(
         "MACRO vudra_drcarry_1\n  SIZE 6.240 BY 3.330 ;\nEND vudra_drcarry_1\n")
-    assert compare.cell_area(compare.DRCARRY, None, "--carry-lef") == pytest.approx(6.24 * 3.33)
-    assert compare.cell_area(compare.DRCARRY, "none", "--carry-lef") is None
+    found = compare.lef_files("none", None)
+    assert found[compare.DRPROP] is None
+    assert compare.lef_area(found[compare.DRCARRY], compare.DRCARRY) == pytest.approx(6.24 * 3.33)
+    assert compare.lef_files("none", "none")[compare.DRCARRY] is None
 
 
 def test_unknown_kit(monkeypatch, capsys):
@@ -649,3 +651,90 @@ def test_garbled_waves(tmp_path):
     path.write_text("0 1 2\n")
     with pytest.raises(ValueError, match="10 columns"):
         read_waves(path)
+
+
+# ----------------------------------------------------------------------------
+# input digests
+# ----------------------------------------------------------------------------
+
+@pytest.fixture
+def written(tmp_path, kit_netlists):
+    """A table written from copies of the schematics, and the options that name them."""
+    netlists = {compare.DRPROP: tmp_path / SCHEMATIC.name, compare.DRCARRY: tmp_path / CARRY.name, **kit_netlists}
+    netlists[compare.DRPROP].write_text(SCHEMATIC.read_text())
+    netlists[compare.DRCARRY].write_text(CARRY.read_text())
+    options = ["--netlist", str(netlists[compare.DRPROP]), "--kit", str(netlists[compare.KIT]),
+               "--carry-netlist", str(netlists[compare.DRCARRY]), "--carry-kit", str(netlists[compare.KIT_MAJ]),
+               "--lef", "none", "--carry-lef", "none"]
+    lefs    = compare.lef_files("none", "none")
+    areas   = {compare.DRPROP: None, compare.DRCARRY: None, compare.KIT: 8.76, compare.KIT_MAJ: 10.01}
+    table   = tmp_path / "comparison.rst"
+    results = {corner: flat_results() for corner in compare.CORNERS}
+    table.write_text(compare.write_doc(results, areas, netlists, compare.inputs(netlists, lefs, compare.CORNERS)))
+    return table, netlists, options
+
+
+def test_written_table_passes_its_check(written, capsys):
+    table, _, options = written
+    assert compare.main(options + ["--check", str(table)]) == 0
+    assert "was written from the current inputs" in capsys.readouterr().out
+
+
+def test_record_follows_the_first_line(written):
+    table, netlists, _ = written
+    lines = table.read_text().splitlines()
+    assert lines[0].startswith(".. written by tools/compare.py")
+    assert lines[1] == ".. inputs (sha256)"
+    cells = (compare.DRPROP, compare.KIT, compare.DRCARRY, compare.KIT_MAJ)
+    decks = [f"deck {corner}.{kind}" for corner in compare.CORNERS for kind in ("transient", "leakage")]
+    assert list(compare.digests.read(table)) == [str(netlists[cell]) for cell in cells] + \
+                                                [str(compare.kit_lef())] + decks
+
+
+def test_changed_netlist_fails(written, capsys):
+    table, netlists, options = written
+    path = netlists[compare.DRCARRY]
+    path.write_text(path.read_text().replace("w=0.42", "w=0.55", 1))
+    assert compare.main(options + ["--check", str(table)]) == 1
+    error = capsys.readouterr().err
+    assert f"was written from other inputs: {path} has changed; " in error
+    assert "run make views" in error
+
+
+def test_missing_netlist_fails(written, capsys):
+    table, netlists, options = written
+    netlists[compare.DRPROP].unlink()
+    assert compare.main(options + ["--check", str(table)]) == 1
+    assert "no netlist of vudra_drprop_1" in capsys.readouterr().err
+
+
+def test_changed_corners_fail(written, capsys):
+    table, _, options = written
+    assert compare.main(options + ["--corners", "tt_025C_1v80", "--check", str(table)]) == 1
+    assert "deck ss_100C_1v60.transient is recorded but no longer read" in capsys.readouterr().err
+
+
+def test_added_lef_fails(written, capsys):
+    table, _, options = written
+    options = options[:options.index("--lef")] + ["--lef", str(CASES / "outline.lef")] + options[-2:]
+    assert compare.main(options + ["--check", str(table)]) == 1
+    assert "tests/cases/compare/outline.lef is not recorded" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("line, message", [
+    (1, "holds 0 '.. inputs (sha256)' blocks"),
+    (2, "line 3: cannot read"),
+], ids=["no_record", "short_digest"])
+def test_damaged_record_fails(written, capsys, line, message):
+    table, _, options = written
+    lines = table.read_text().splitlines()
+    lines[line] = lines[line][:-1]
+    table.write_text("\n".join(lines) + "\n")
+    assert compare.main(options + ["--check", str(table)]) == 1
+    assert message in capsys.readouterr().err
+
+
+def test_missing_table_fails(written, tmp_path, capsys):
+    _, _, options = written
+    assert compare.main(options + ["--check", str(tmp_path / "absent.rst")]) == 1
+    assert "cannot read" in capsys.readouterr().err

@@ -14,8 +14,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path[:0] = [str(ROOT), str(ROOT / "tests")]
+sys.path[:0] = [str(ROOT), str(ROOT / "tests"), str(ROOT / "tools")]
 
+import digests                                     # noqa: E402
 import ngspice                                     # noqa: E402
 from char.grid import LOADS, RAMP_PER_SLEW, SLEWS  # noqa: E402
 from char.spice import HINT_MAX_AMPS, HINT_OHMS    # noqa: E402
@@ -29,7 +30,7 @@ NETLIST       = EXTRACTED / f"{DRPROP}.spice"
 KIT_NETLIST   = EXTRACTED / f"{KIT}.spice"
 CARRY_NETLIST = EXTRACTED / f"{DRCARRY}.spice"
 MAJ_NETLIST   = EXTRACTED / f"{KIT_MAJ}.spice"
-OUT           = ROOT / "doc" / "comparison.rst"
+OUT           = ROOT / "build" / "doc" / "comparison.rst"
 RUNS          = ROOT / "build" / "compare"
 CORNERS       = ("tt_025C_1v80", "ss_100C_1v60")
 
@@ -148,8 +149,12 @@ def cell_lef(cell, given, option):
     raise CompareError(f"no LEF of {cell} in build/lef or lef; give {option} none to leave the area out")
 
 
-def cell_area(cell, given, option):
-    return None if given == "none" else lef_area(cell_lef(cell, given, option), cell)
+def lef_files(lef, carry_lef):
+    """LEF of each cell whose area is listed, None for a cell left out."""
+    return {DRPROP:  None if lef == "none" else cell_lef(DRPROP, lef, "--lef"),
+            DRCARRY: None if carry_lef == "none" else cell_lef(DRCARRY, carry_lef, "--carry-lef"),
+            KIT:     kit_lef(),
+            KIT_MAJ: kit_lef()}
 
 
 def kit_lef():
@@ -638,18 +643,35 @@ def transient(corner, values, leakages):
     return result
 
 
-def compare(netlists, corners=CORNERS, runs=RUNS):
+def decks(netlists, corners):
+    """Transient and leakage deck of each corner as (name, text, measure names)."""
     ports = {cell: read_ports(netlists[cell], cell, expected, hint) for cell, expected, hint in NETLISTS}
     for corner in corners:
         if corner not in ngspice.CORNERS:
             raise CompareError(f"unknown corner {corner}")
 
-    jobs = []
+    found = []
     for corner in corners:
-        text, names = transient_deck(corner, netlists, ports)
-        jobs.append((Path(runs) / f"{corner}.transient", text, names))
-        text, names = leakage_deck(corner, netlists, ports)
-        jobs.append((Path(runs) / f"{corner}.leakage", text, names))
+        found.append((f"{corner}.transient", *transient_deck(corner, netlists, ports)))
+        found.append((f"{corner}.leakage", *leakage_deck(corner, netlists, ports)))
+    return found
+
+
+def inputs(netlists, lefs, corners):
+    """Digests of the netlists and LEF files read and of the decks run."""
+    written = decks(netlists, corners)
+    files   = [netlists[cell] for cell in (DRPROP, KIT, DRCARRY, KIT_MAJ)]
+    files  += list(dict.fromkeys(path for path in lefs.values() if path is not None))
+    try:
+        entries  = [(shown(path), digests.of_file(path)) for path in files]
+        entries += [(f"deck {name}", digests.of_deck(text, ROOT)) for name, text, _ in written]
+    except digests.DigestError as error:
+        raise CompareError(str(error))
+    return entries
+
+
+def compare(netlists, corners=CORNERS, runs=RUNS):
+    jobs = [(Path(runs) / name, text, names) for name, text, names in decks(netlists, corners)]
     with ThreadPoolExecutor(max_workers=2) as pool:
         values = list(pool.map(simulate, jobs))
 
@@ -758,7 +780,7 @@ def paragraph(text):
     return textwrap.wrap(text, 90, break_on_hyphens=False) + [""]
 
 
-def write_doc(results, areas, netlists):
+def write_doc(results, areas, netlists, sources=()):
     corners = list(results)
     first = (f".. written by tools/compare.py from "
              f"{', '.join(shown(netlists[cell]) for cell in (DRPROP, KIT, DRCARRY))} and {shown(netlists[KIT_MAJ])}, "
@@ -836,7 +858,8 @@ def write_doc(results, areas, netlists):
         (DRCARRY, by_state(drcarry_states(), carry_state_case, "drcarry_leakage")),
         (KIT_MAJ, by_state(kit_states(MAJ), lambda state: kit_state_case(state, MAJ), "maj_leakage"))]
 
-    lines = [first, "", "=" * len(title), title, "=" * len(title), ""]
+    lines  = [first] + (digests.block(sources) if sources else [])
+    lines += ["", "=" * len(title), title, "=" * len(title), ""]
     lines += heading("1 Conditions", "=") + paragraph(conditions)
     lines += heading("2 Definitions", "=")
     lines += heading("2.1 Delay", "-") + paragraph(drprop_delay) + paragraph(drcarry_delay) + paragraph(maj_delay)
@@ -873,20 +896,29 @@ def main(argv=None):
     parser.add_argument("--corners", nargs="+", default=list(CORNERS))
     parser.add_argument("--runs", default=str(RUNS), help="folder of the ngspice runs")
     parser.add_argument("--out", default=str(OUT), help="table to write")
+    parser.add_argument("--check", metavar="TABLE",
+                        help="compare the input digests recorded in TABLE with the current inputs and run nothing")
     options = parser.parse_args(argv)
 
     netlists = {DRPROP: options.netlist, KIT: options.kit,
                 DRCARRY: options.carry_netlist, KIT_MAJ: options.carry_kit}
     try:
-        areas = {DRPROP:  cell_area(DRPROP, options.lef, "--lef"),
-                 DRCARRY: cell_area(DRCARRY, options.carry_lef, "--carry-lef"),
-                 KIT:     lef_area(kit_lef(), KIT),
-                 KIT_MAJ: lef_area(kit_lef(), KIT_MAJ)}
+        lefs    = lef_files(options.lef, options.carry_lef)
+        areas   = {cell: None if path is None else lef_area(path, cell) for cell, path in lefs.items()}
+        sources = inputs(netlists, lefs, options.corners)
+        if options.check:
+            digests.check(options.check, sources)
+            print(f"{shown(options.check)} was written from the current inputs")
+            return 0
         results = compare(netlists, options.corners, options.runs)
-        text = write_doc(results, areas, netlists)
+        text    = write_doc(results, areas, netlists, sources)
+    except digests.DigestError as error:
+        print(f"compare: error: {error}; run make views to write it again", file=sys.stderr)
+        return 1
     except (CompareError, ngspice.SpiceError) as error:
         print(f"compare: error: {error}", file=sys.stderr)
         return 1
+    Path(options.out).parent.mkdir(parents=True, exist_ok=True)
     Path(options.out).write_text(text)
     print(f"wrote {shown(options.out)}")
     return 0

@@ -52,7 +52,7 @@ verilog: lib
 	python3 -m char.verilog --lib $(BUILD)/lib/vudra__tt_025C_1v80.lib --cells $(CELLS) --out $(BUILD)/verilog
 
 device-leakage:
-	python3 tools/device_leakage.py --runs $(BUILD)/device_leakage --out doc/device_leakage.rst
+	python3 tools/device_leakage.py --runs $(BUILD)/device_leakage --out $(BUILD)/doc/device_leakage.rst
 
 # ----------------------------------------------------------------------------
 # Bench decks
@@ -64,11 +64,12 @@ benches:
 	python3 benches/write_chain8.py --out $(BUILD)/benches/chain8.sp
 
 # committed views are refreshed only on request
-views: verilog benches
+views: verilog benches compare device-leakage
 	cp $(BUILD)/lef/*.lef lef/
 	cp $(BUILD)/lib/*.lib lib/
 	for cell in $(CELLS); do cp $(BUILD)/verilog/$$cell.v cells/$$cell/; done
 	cp $(BUILD)/benches/*.sp benches/
+	cp $(BUILD)/doc/comparison.rst $(BUILD)/doc/device_leakage.rst doc/
 
 # ----------------------------------------------------------------------------
 # Kit comparison
@@ -81,7 +82,7 @@ compare: $(if $(filter $(BUILD)/extracted/%,$(DRPROP_NETLIST) $(DRCARRY_NETLIST)
 	python3 tools/compare.py --netlist $(DRPROP_NETLIST) --kit $(BUILD)/extracted/$(KIT_XOR).spice \
 	    --carry-netlist $(DRCARRY_NETLIST) --carry-kit $(BUILD)/extracted/$(KIT_MAJ).spice \
 	    $(if $(DRPROP_LEF),--lef $(DRPROP_LEF)) $(if $(DRCARRY_LEF),--carry-lef $(DRCARRY_LEF)) \
-	    --runs $(BUILD)/compare --out doc/comparison.rst
+	    --runs $(BUILD)/compare --out $(BUILD)/doc/comparison.rst
 
 # ----------------------------------------------------------------------------
 # Routed block

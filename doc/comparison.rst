@@ -1,4 +1,16 @@
 .. written by tools/compare.py from build/extracted/vudra_drprop_1.spice, build/extracted/sky130_fd_sc_hd__xor2_1.spice, build/extracted/vudra_drcarry_1.spice and build/extracted/sky130_fd_sc_hd__maj3_1.spice, corners tt_025C_1v80, ss_100C_1v60, do not edit
+.. inputs (sha256)
+   build/extracted/vudra_drprop_1.spice                               0f3858347c2d76d55666b25e989ef6684a5d4f32e24bf568744b1cf79fb865d4
+   build/extracted/sky130_fd_sc_hd__xor2_1.spice                      c95077a8f3733414f5b71a8fa4659fe4349f56f36e35978aebd5c0cda7ca4e0d
+   build/extracted/vudra_drcarry_1.spice                              34532bf4dd3f6193568065c7da10c81a6733fd381d845e86e1088e4373199554
+   build/extracted/sky130_fd_sc_hd__maj3_1.spice                      6660da6740191ca75cde4d345220c12d1b01f8457804e9485feb8b44eb6a6751
+   build/lef/vudra_drprop_1.lef                                       305b32284f39564caa20bf9a92ac2cf099b9e350222a2ffe8e28fe5e0456e07f
+   build/lef/vudra_drcarry_1.lef                                      0f5ad093640df406bb39e3c4ab47b32817853bd37174074960cb95be0259d5a1
+   /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef  3a3ea4e9d0973402702764d897659e52fe3d413eb48c306cd811de40a75264fa
+   deck tt_025C_1v80.transient                                        f2fea8d2b3f7517531a4e40563ea3dba3ab5482d9815f7ba66c0665e3e52ca89
+   deck tt_025C_1v80.leakage                                          366e9d1239cd06f0d295fd7b077a707b49fd72bedb2a7e4b5163531def2c3e34
+   deck ss_100C_1v60.transient                                        dc10ec4c04667fa227116c51b3638876528cad928c477b09a9e0cef30db8b972
+   deck ss_100C_1v60.leakage                                          1d2bf93720450e35be9b0c1ec7c6adb80d9ce32a92e53df4b55698eba51c5496
 
 ====================================
 Dual-rail cells beside the kit cells

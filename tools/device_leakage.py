@@ -16,7 +16,6 @@ import ngspice  # noqa: E402
 import tables   # noqa: E402
 
 DEVICES  = tables.DEVICES
-OUTPUT   = ROOT / "doc" / "device_leakage.rst"
 RUNS     = ROOT / "build" / "device_leakage"
 WORKERS  = 2
 
@@ -197,6 +196,7 @@ def main(arguments=None):
         print(f"device_leakage: {error}", file=sys.stderr)
         return 1
     if options.out:
+        Path(options.out).parent.mkdir(parents=True, exist_ok=True)
         Path(options.out).write_text(text)
     else:
         sys.stdout.write(text)

@@ -12,7 +12,7 @@ make          # builds the geometry core and generators, writes every cell into 
               # characterises and places and routes the blocks
 make test     # runs pytest and then signoff run on signoff/vudra_central.toml
 make compare  # simulates vudra_drprop_1 and vudra_drcarry_1 beside sky130_fd_sc_hd__xor2_1 and
-              # sky130_fd_sc_hd__maj3_1 into doc/comparison.rst
+              # sky130_fd_sc_hd__maj3_1 into build/doc/comparison.rst
 ```
 
 `make block` places and routes the block vudra_chain8 (an eight-bit dual-rail carry chain with
@@ -23,8 +23,12 @@ Verilog netlist with tools/block_cdl.py and extracts the routed layout with `sig
 `make benches` writes the leakage deck of the central configuration from
 benches/leakage_states.toml and the operand deck of vudra_chain8 (benches/write_chain8.py). `make
 device-leakage` simulates every device of template/sky130.devices off at both corners and writes
-the body and channel leakage table doc/device_leakage.rst. `make views` copies the rebuilt LEF,
-Liberty, Verilog and leakage deck over the committed ones after a change to a cell.
+the body and channel leakage table build/doc/device_leakage.rst. `make views` copies the rebuilt LEF,
+Liberty, Verilog, decks and both tables over the committed ones after a change to a cell. The
+central configuration compares doc/device_leakage.rst with the one in build/doc. The comparison
+takes about two minutes, so doc/comparison.rst records the SHA-256 digest of every netlist and
+LEF file and of every deck it was written from, and `python3 tools/compare.py --check
+doc/comparison.rst` compares these with the current files without running ngspice.
 
 `.ci/run` does the same from a clean clone, and installs cmake, g++, libboost-dev and pytest
 first if they are missing. The pytest tests need the built cells and their extracted netlists,

@@ -1,5 +1,6 @@
 .. written by tools/compare.py from build/extracted/vudra_drprop_1.spice, build/extracted/sky130_fd_sc_hd__xor2_1.spice, build/extracted/vudra_drcarry_1.spice and build/extracted/sky130_fd_sc_hd__maj3_1.spice, corners tt_025C_1v80, ss_100C_1v60, do not edit
 .. inputs (sha256)
+   tools/compare.py                                                   73028d0df2f2ffbc81aa386f19a3ae5c1218aefbd976beb6f77146532fc50e3a
    build/extracted/vudra_drprop_1.spice                               0f3858347c2d76d55666b25e989ef6684a5d4f32e24bf568744b1cf79fb865d4
    build/extracted/sky130_fd_sc_hd__xor2_1.spice                      c95077a8f3733414f5b71a8fa4659fe4349f56f36e35978aebd5c0cda7ca4e0d
    build/extracted/vudra_drcarry_1.spice                              34532bf4dd3f6193568065c7da10c81a6733fd381d845e86e1088e4373199554

@@ -687,7 +687,7 @@ def test_record_follows_the_first_line(written):
     assert lines[1] == ".. inputs (sha256)"
     cells = (compare.DRPROP, compare.KIT, compare.DRCARRY, compare.KIT_MAJ)
     decks = [f"deck {corner}.{kind}" for corner in compare.CORNERS for kind in ("transient", "leakage")]
-    assert list(compare.digests.read(table)) == [str(netlists[cell]) for cell in cells] + \
+    assert list(compare.digests.read(table)) == ["tools/compare.py"] + [str(netlists[cell]) for cell in cells] + \
                                                 [str(compare.kit_lef())] + decks
 
 
@@ -712,6 +712,20 @@ def test_changed_corners_fail(written, capsys):
     table, _, options = written
     assert compare.main(options + ["--corners", "tt_025C_1v80", "--check", str(table)]) == 1
     assert "deck ss_100C_1v60.transient is recorded but no longer read" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("edit, passes", [("SETTLED     = 0.1", True), ("SETTLED     = 0.2", False)],
+                         ids=["same", "changed"])
+def test_changed_script_fails(written, monkeypatch, tmp_path, capsys, edit, passes):
+    table, _, options = written
+    script = tmp_path / "clone" / "tools" / "compare.py"
+    script.parent.mkdir(parents=True)
+    script.write_text(Path(compare.__file__).read_text().replace("SETTLED     = 0.1", edit))
+    monkeypatch.setattr(compare, "ROOT", tmp_path / "clone")
+    monkeypatch.setattr(compare, "__file__", str(script))
+    assert compare.main(options + ["--check", str(table)]) == (0 if passes else 1)
+    if not passes:
+        assert "was written from other inputs: tools/compare.py has changed; run make views" in capsys.readouterr().err
 
 
 def test_added_lef_fails(written, capsys):

@@ -658,9 +658,9 @@ def decks(netlists, corners):
 
 
 def inputs(netlists, lefs, corners):
-    """Digests of the netlists and LEF files read and of the decks run."""
+    """Digests of this script, of the netlists and LEF files read and of the decks run."""
     written = decks(netlists, corners)
-    files   = [netlists[cell] for cell in (DRPROP, KIT, DRCARRY, KIT_MAJ)]
+    files   = [Path(__file__)] + [netlists[cell] for cell in (DRPROP, KIT, DRCARRY, KIT_MAJ)]
     files  += list(dict.fromkeys(path for path in lefs.values() if path is not None))
     try:
         entries  = [(shown(path), digests.of_file(path)) for path in files]

@@ -26,9 +26,10 @@ device-leakage` simulates every device of template/sky130.devices off at both co
 the body and channel leakage table build/doc/device_leakage.rst. `make views` copies the rebuilt LEF,
 Liberty, Verilog, decks and both tables over the committed ones after a change to a cell. The
 central configuration compares doc/device_leakage.rst with the one in build/doc. The comparison
-takes about two minutes, so doc/comparison.rst records the SHA-256 digest of every netlist and
-LEF file and of every deck it was written from, and `python3 tools/compare.py --check
-doc/comparison.rst` compares these with the current files without running ngspice.
+takes about two minutes, so doc/comparison.rst records the SHA-256 digest of tools/compare.py,
+of every netlist and LEF file and of every deck it was written from, and `python3
+tools/compare.py --check doc/comparison.rst` compares these with the current files without
+running ngspice.
 
 `.ci/run` does the same from a clean clone, and installs cmake, g++, libboost-dev and pytest
 first if they are missing. The pytest tests need the built cells and their extracted netlists,

@@ -8,6 +8,7 @@ import tomllib
 from collections import deque
 from pathlib import Path
 
+from . import grid
 from .spice import CharError
 
 SUPPLIES = {"VPWR": "vdd", "VGND": "0", "VPB": "vdd", "VNB": "0"}
@@ -196,7 +197,7 @@ class Cell:
 
     def read(self, data):
         where = str(self.source)
-        known = {"physical", "input", "output", "arc", "statetable", "stable", "legal"}
+        known = {"physical", "input", "output", "arc", "statetable", "stable", "legal", "loads"}
         if set(data) - known:
             raise CharError(f"{where}: unknown entries {', '.join(sorted(set(data) - known))}")
         self.physical = bool(data.get("physical", False))
@@ -207,12 +208,16 @@ class Cell:
         self.nodes = [node for table in self.tables for node in table.nodes]
         self.legal = data.get("legal")
         self.arcs = []
+        self.loads = None
         if self.physical:
-            if self.inputs or self.outputs or self.tables or data.get("arc") or "legal" in data:
-                raise CharError(f"{where}: a physical cell has no pins, statetables, arcs or legal condition")
+            if self.inputs or self.outputs or self.tables or data.get("arc") or "legal" in data or "loads" in data:
+                raise CharError(f"{where}: a physical cell has no pins, statetables, arcs, loads or legal condition")
             return
         if not (self.inputs and self.outputs and data.get("arc")):
             raise CharError(f"{where}: a logic cell needs inputs, outputs and arcs")
+        if "loads" not in data:
+            raise CharError(f"{where}: a logic cell needs its load index, loads")
+        self.loads = grid.check_loads(data["loads"], where)
 
         # names
         every = self.inputs + list(self.outputs) + self.nodes

@@ -11,7 +11,7 @@ from pathlib import Path
 
 from . import grid, liberty
 from .cells import SUPPLIES, Cell, slowest
-from .spice import HINT_MAX_AMPS, HINT_OHMS, CharError, models_path, read_subckt, run
+from .spice import HINT_MAX_AMPS, HINT_OHMS, CharError, model_section, read_subckt, run
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -29,11 +29,19 @@ START      = 0.1
 SETUP_RAMP = 0.1
 SETUP_SLOT = 4.0
 
+# window of the measured edge after its input ramp, ns: a second ramp and the
+# slowest spacer return of the C-element at ss (3.0 ns at the largest load)
+SETTLE = 4.0
+
 # an output counts as settled within this share of vdd from its rail
 SETTLED = 0.1
 
-# largest solver step of a transient, ns
-MAX_STEP = 0.01
+# Largest solver step of a transient, ns. A transient whose fastest output edge
+# spans fewer than EDGE_STEPS of them runs again with FINE_STEPS across that edge.
+MAX_STEP   = 0.02
+EDGE_STEPS = 5
+FINE_STEPS = 10
+FINEST     = 0.001
 
 
 # ----------------------------------------------------------------------------
@@ -42,41 +50,71 @@ MAX_STEP = 0.01
 
 def timing(slew):
     ramp = slew * grid.RAMP_PER_SLEW
-    settle = 3 * ramp + 4.0
+    settle = ramp + SETTLE
     step = min(ramp / 25, 0.002)
     return ramp, settle, step
-
-
-def change_time(k):
-    return START + k * SETUP_SLOT
 
 
 def supply_name(supply):
     return supply.split("#")[0]
 
 
-def waves(cell, steps, moving, edge_time, ramp, stop, vdd):
-    """pwl points of every input: set-up vectors one slot apart, then the measured edge of the moving pins."""
+def runs_of(cell):
+    """Measured edges, each the arc's input and its partners moving from one listed state.
+
+    Arcs whose inputs switch together share a run when they start from the same
+    state and drive the same output, and each measures from its own input."""
+    runs = {}
+    for a, arc in enumerate(cell.arcs):
+        for t, transition in enumerate(cell.transitions(arc)):
+            moving = frozenset((arc["from"], *transition["with"]))
+            key = (tuple(transition["before"].items()), moving, arc["to"])
+            runs.setdefault(key, []).append((a, t, arc["from"], transition))
+    return [{"before": members[0][3]["before"], "after": members[0][3]["after"], "moving": moving,
+             "sink": sink, "members": members} for (_, moving, sink), members in runs.items()]
+
+
+def transients(cell):
+    """Each run with its own set-up from a vector that forces every node.
+
+    A walk from one run straight on to the next would save most set-up edges,
+    but charge left on inner nodes by the runs before moved the carry gate's
+    delays by up to 5 %, so every run starts afresh."""
+    return [(cell.path(run["before"]), run) for run in runs_of(cell)]
+
+
+def schedule(steps, run, ramp, settle):
+    """Input events of one transient, as (time, vector, ramp), then the measured edge and the end of its window."""
+    events = []
+    time = START
+    for vector in steps[1:]:
+        events.append((time, vector, SETUP_RAMP))
+        time += SETUP_SLOT
+    vector = {pin: 1 - level if pin in run["moving"] else level for pin, level in steps[-1].items()}
+    events.append((time, vector, ramp))
+    return events, time, time + ramp + settle
+
+
+def waves(cell, start, events, stop, vdd):
+    """pwl points of every input from its starting level through every event."""
     points = {}
     for pin in cell.inputs:
-        level = steps[0][pin]
+        level = start[pin]
         wave = [(0.0, level)]
-        for k, vector in enumerate(steps[1:]):
+        for moment, vector, ramp in events:
             if vector[pin] != level:
-                change = change_time(k)
-                wave += [(change, level), (change + SETUP_RAMP, vector[pin])]
+                wave += [(moment, level), (moment + ramp, vector[pin])]
                 level = vector[pin]
-        if pin in moving:
-            wave += [(edge_time, level), (edge_time + ramp, 1 - level)]
-            level = 1 - level
         wave.append((stop, level))
         points[pin] = " ".join(f"{moment:.6g}n {vdd * value:g}" for moment, value in wave)
     return points
 
 
-def deck(cell, corner, netlist, points=None):
+def deck(cell, corner, netlist, points=None, finer=None):
+    """The transients and leakage states of a cell, or with finer only the
+    transients that it names by (transient, i, j), each at its own maximum step."""
     vdd = corner["vdd"]
-    points = grid.points() if points is None else points
+    points = grid.points(cell.loads) if points is None else points
     ports = read_subckt(netlist, cell.name)
     for pin in list(cell.inputs) + list(cell.outputs):
         if pin not in ports:
@@ -84,7 +122,7 @@ def deck(cell, corner, netlist, points=None):
 
     lines = [
         f"* {cell.name} at {corner['name']}",
-        f'.lib "{models_path()}" {corner["process"]}',
+        model_section(corner["process"]),
         f".temp {corner['temp']}",
         ".option gmin=1e-15",
         f'.include "{Path(netlist).resolve()}"',
@@ -95,7 +133,7 @@ def deck(cell, corner, netlist, points=None):
     for pin in cell.inputs:
         lines.append(f"vin_{pin} {pin} 0 dc 0 pwl(0 0 1n 0)")
     for pin in cell.outputs:
-        lines.append(f"cload_{pin} {pin} 0 {grid.LOADS[0]}p")
+        lines.append(f"cload_{pin} {pin} 0 {cell.loads[0]}p")
     lines.append(f"xdut {' '.join(ports)} {cell.name}")
     lines.append(".control")
 
@@ -110,45 +148,38 @@ def deck(cell, corner, netlist, points=None):
         lines.append(f'echo "@{name} = $&{name}"')
         names.append(name)
 
-    # transients, each from a vector that forces every node
-    # Arcs whose inputs switch together share one transient when they start from
-    # the same state and drive the same output, and each measures from its own input.
-    runs = {}
-    for a, arc in enumerate(cell.arcs):
-        for t, transition in enumerate(cell.transitions(arc)):
-            moving = frozenset((arc["from"], *transition["with"]))
-            key = (tuple(transition["before"].items()), moving, arc["to"])
-            runs.setdefault(key, []).append((a, t, arc["from"], transition))
-
-    for (_, moving, sink), members in runs.items():
-        transition = members[0][3]
-        steps = cell.path(transition["before"])
-        edge_time = change_time(len(steps) - 1)
+    # transients, each one run from its own set-up
+    for w, (path, run) in enumerate(transients(cell)):
+        sink = run["sink"]
         for i, j, (slew, load) in points:
+            if finer is not None and (w, i, j) not in finer:
+                continue
+            largest = MAX_STEP if finer is None else finer[(w, i, j)]
             ramp, settle, step = timing(slew)
-            stop = edge_time + ramp + settle
-            for pin, wave in waves(cell, steps, moving, edge_time, ramp, stop, vdd).items():
+            events, edge_time, stop = schedule(path, run, ramp, settle)
+            for pin, wave in waves(cell, path[0], events, stop, vdd).items():
                 lines.append(f"alter @vin_{pin}[pwl] = [ {wave} ]")
             for pin in cell.outputs:
-                lines.append(f"alter cload_{pin} c={load if pin == sink else grid.LOADS[0]}p")
+                lines.append(f"alter cload_{pin} c={load if pin == sink else cell.loads[0]}p")
             # A FIND at the very last time point can fail, so the run goes a few steps
             # past it. Points are written at the fine step, but the solver may take up
-            # to MAX_STEP through the long set-up, where nothing moves.
-            lines.append(f"tran {step}n {stop + 5 * step:.6g}n 0 {MAX_STEP}n")
+            # to the largest step through the set-up, where nothing moves.
+            lines.append(f"tran {step}n {stop + 5 * step:.6g}n 0 {largest:.6g}n")
 
-            for a, t, source, transition in members:
+            after = f"TD={edge_time:.6g}n"
+            half, low, high = vdd / 2, 0.2 * vdd, 0.8 * vdd
+            for a, t, source, transition in run["members"]:
                 tag = f"a{a}_t{t}_{i}_{j}"
-                half, low, high = vdd / 2, 0.2 * vdd, 0.8 * vdd
                 trigger = "RISE" if transition["input_rises"] else "FALL"
                 direction = transition["edge"].upper()
-                after = f"TD={edge_time:.6g}n"
                 measure(f"d_{tag}", f"TRIG v({source}) VAL={half} {after} {trigger}=1 "
                                     f"TARG v({sink}) VAL={half} {after} {direction}=1")
                 first, second = (low, high) if direction == "RISE" else (high, low)
                 measure(f"t_{tag}", f"TRIG v({sink}) VAL={first} {after} {direction}=1 "
                                     f"TARG v({sink}) VAL={second} {after} {direction}=1")
                 for supply in supplies:
-                    measure(f"e_{supply_name(supply)}_{tag}", f"INTEG i({supply_name(supply)}) FROM={edge_time:.6g}n TO={stop:.6g}n")
+                    measure(f"e_{supply_name(supply)}_{tag}",
+                            f"INTEG i({supply_name(supply)}) FROM={edge_time:.6g}n TO={stop:.6g}n")
                 if (i, j) == MIDDLE:
                     measure(f"q_{tag}", f"INTEG i(vin_{source}) FROM={edge_time:.6g}n TO={stop:.6g}n")
                 for pin in cell.outputs:
@@ -156,7 +187,7 @@ def deck(cell, corner, netlist, points=None):
                     measure(f"l1_{pin}_{tag}", f"FIND v({pin}) AT={stop:.6g}n")
 
     # leakage of the states that the inputs force
-    for k, state in enumerate(cell.states()):
+    for k, state in enumerate(cell.states() if finer is None else []):
         if cell.forced(cell.vector(state)) is None:
             continue
         for pin in cell.inputs:
@@ -175,6 +206,19 @@ def deck(cell, corner, netlist, points=None):
     return "\n".join(lines), names, supplies
 
 
+def finer_steps(cell, values, points):
+    """Transients whose fastest measured output edge spans fewer than EDGE_STEPS
+    maximum steps, each with a step of that edge over FINE_STEPS."""
+    found = {}
+    for w, (_, run) in enumerate(transients(cell)):
+        for i, j, _ in points:
+            tags = [f"t_a{a}_t{t}_{i}_{j}" for a, t, _, _ in run["members"]]
+            measured = [values[tag] * 1e9 for tag in tags if tag in values]
+            if measured and min(measured) < EDGE_STEPS * MAX_STEP:
+                found[(w, i, j)] = max(min(measured) / FINE_STEPS, FINEST)
+    return found
+
+
 def held_deck(cell, corner, netlist):
     """Held states, one instance each, in a circuit of their own.
 
@@ -188,7 +232,7 @@ def held_deck(cell, corner, netlist):
         return None, []
     lines = [
         f"* held states of {cell.name} at {corner['name']}",
-        f'.lib "{models_path()}" {corner["process"]}',
+        model_section(corner["process"]),
         f".temp {corner['temp']}",
         ".option gmin=1e-15",
         f'.include "{Path(netlist).resolve()}"',
@@ -247,10 +291,14 @@ def characterise(cell_name, corner_name, netlist, folder, root=ROOT, points=None
     cell = Cell(root, cell_name)
     corner = corners()[corner_name]
     vdd = corner["vdd"]
-    points = grid.points() if points is None else points
+    points = grid.points(cell.loads) if points is None else points
     text, names, supplies = deck(cell, corner, netlist, points)
     held_text, held_names = held_deck(cell, corner, netlist)
     values = run(text, folder, f"{cell_name}.{corner_name}")
+    finer = finer_steps(cell, values, points)
+    if finer:
+        fine_text, _, _ = deck(cell, corner, netlist, points, finer)
+        values.update(run(fine_text, folder, f"{cell_name}.{corner_name}.fine"))
     if held_text:
         values.update(run(held_text, folder, f"{cell_name}.{corner_name}.held"))
         names += held_names
@@ -327,6 +375,21 @@ def lef_area(path):
     raise CharError(f"{path} gives no SIZE")
 
 
+def workers():
+    """One ngspice process for each CPU that this process may run on."""
+    return len(os.sched_getaffinity(0))
+
+
+def cost(cell):
+    """Simulated time of a cell's transients at one corner, in ns, to start the longest first."""
+    total = 0.0
+    for path, run in transients(cell):
+        for slew in grid.SLEWS:
+            ramp, settle, _ = timing(slew)
+            total += len(cell.loads) * schedule(path, run, ramp, settle)[2]
+    return total
+
+
 def job(arguments):
     cell_name, corner_name, netlist, folder = arguments
     began = time.monotonic()
@@ -334,22 +397,28 @@ def job(arguments):
     return cell_name, corner_name, result, time.monotonic() - began
 
 
-def main(argv=None):
+def arguments():
     parser = argparse.ArgumentParser(prog="python3 -m char.characterise")
     parser.add_argument("--cells", nargs="+", required=True)
     parser.add_argument("--extracted", default="build/extracted")
     parser.add_argument("--lef", default="lef")
     parser.add_argument("--runs", default="build/char")
     parser.add_argument("--out", default="build/lib")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count())
-    options = parser.parse_args(argv)
+    parser.add_argument("--jobs", type=int, default=workers())
+    return parser
+
+
+def main(argv=None):
+    options = arguments().parse_args(argv)
 
     try:
         described = {name: Cell(ROOT, name) for name in options.cells}
         areas = {name: lef_area(f"{options.lef}/{name}.lef") for name in described}
         ports = {name: read_subckt(f"{options.extracted}/{name}.spice", name) for name in described}
+        logic = sorted((name for name, cell in described.items() if not cell.physical),
+                       key=lambda name: -cost(described[name]))
         jobs = [(name, corner, f"{options.extracted}/{name}.spice", f"{options.runs}/{name}.{corner}")
-                for corner in corners() for name, cell in described.items() if not cell.physical]
+                for name in logic for corner in corners()]
         results = {}
         with ProcessPoolExecutor(max_workers=options.jobs) as pool:
             for name, corner, result, seconds in pool.map(job, jobs):

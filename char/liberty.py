@@ -20,14 +20,15 @@ def index(values):
     return '"' + ", ".join(number(value) for value in values) + '"'
 
 
-def table(name, template, rows, indent, signed=False):
+def table(name, template, rows, indent, signed=False, loads=grid.LOADS):
     pad = " " * indent
     for row in rows:
         for value in row:
             if value == 0 or (not signed and value < 0):
                 raise CharError(f"{name} holds {value}; no zero or negative entry is written")
     body = (",\n" + pad + "       ").join('"' + ", ".join(number(v) for v in row) + '"' for row in rows)
-    return f"{pad}{name} ({template}) {{\n{pad}  values ({body});\n{pad}}}\n"
+    own = "" if tuple(loads) == grid.LOADS else f"{pad}  index_2 ({index(loads)});\n"
+    return f"{pad}{name} ({template}) {{\n{own}{pad}  values ({body});\n{pad}}}\n"
 
 
 def header(corner):
@@ -85,12 +86,12 @@ def header(corner):
     return "\n".join(text) + "\n"
 
 
-def rows(name, entries):
+def rows(name, entries, loads=grid.LOADS):
     """A table kept by grid point as rows of slews by loads."""
-    missing = [(i, j) for i, j, _ in grid.points() if (i, j) not in entries]
+    missing = [(i, j) for i, j, _ in grid.points(loads) if (i, j) not in entries]
     if missing:
         raise CharError(f"{name} has no value at grid points {missing[:3]}")
-    return [[entries[(i, j)] for j, _ in enumerate(grid.LOADS)] for i, _ in enumerate(grid.SLEWS)]
+    return [[entries[(i, j)] for j, _ in enumerate(loads)] for i, _ in enumerate(grid.SLEWS)]
 
 
 def cell_text(result, area, ports):
@@ -119,7 +120,7 @@ def cell_text(result, area, ports):
 
     for pin, function in cell.outputs.items():
         out += [f"    pin ({pin}) {{", "      direction : output;", f'      function : "{function}";',
-                f"      max_capacitance : {number(grid.LOADS[-1])};",
+                f"      max_capacitance : {number(cell.loads[-1])};",
                 "      related_power_pin : VPWR;", "      related_ground_pin : VGND;"]
         for arc in (arc for arc in result["arcs"] if arc["to"] == pin):
             condition = []
@@ -129,12 +130,14 @@ def cell_text(result, area, ports):
             out += ["      timing () {", f'        related_pin : "{arc["from"]}";',
                     f"        timing_sense : {arc['sense']};", "        timing_type : combinational;", *condition]
             for edge, tables in arc["edges"].items():
-                out.append(table(f"cell_{edge}", "vudra_delay", rows(f"cell_{edge}", tables["delay"]), 8, signed=True).rstrip("\n"))
-                out.append(table(f"{edge}_transition", "vudra_delay", rows(f"{edge}_transition", tables["transition"]), 8).rstrip("\n"))
+                for kind, key, signed in ((f"cell_{edge}", "delay", True), (f"{edge}_transition", "transition", False)):
+                    values = rows(kind, tables[key], cell.loads)
+                    out.append(table(kind, "vudra_delay", values, 8, signed, cell.loads).rstrip("\n"))
             out.append("      }")
             out += ["      internal_power () {", f'        related_pin : "{arc["from"]}";', *condition[:1]]
             for edge, tables in arc["edges"].items():
-                out.append(table(f"{edge}_power", "vudra_energy", rows(f"{edge}_power", tables["energy"]), 8, signed=True).rstrip("\n"))
+                values = rows(f"{edge}_power", tables["energy"], cell.loads)
+                out.append(table(f"{edge}_power", "vudra_energy", values, 8, True, cell.loads).rstrip("\n"))
             out.append("      }")
         out.append("    }")
 

@@ -31,6 +31,32 @@ def models_path():
     return path
 
 
+def model_section(process):
+    """The lines of one section of the combined library, with absolute include paths.
+
+    A .lib line makes ngspice read every section of the combined library, about
+    6 s a process, against 0.3 s for the includes of the one section."""
+    path = models_path()
+    lines, inside = [], False
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".lib" and words[1:] == [process]:
+            inside = True
+        elif keyword == ".endl" and inside:
+            return "\n".join(lines)
+        elif inside and keyword == ".param":
+            lines.append(line.strip())
+        elif inside and keyword == ".include" and len(words) == 2:
+            included = path.parent / words[1].strip("'\"")
+            lines.append(f".include {included.resolve()}")
+        elif inside:
+            raise CharError(f"{path.name} section {process}: cannot copy '{line.strip()}'")
+    raise CharError(f"{path.name} has no complete section {process}")
+
+
 def read_subckt(netlist, cell):
     path = Path(netlist)
     if not path.is_file():

@@ -25,7 +25,7 @@ def result(root, name, corner_name="tt_025C_1v80"):
     for a, arc in enumerate(cell.arcs):
         edges = {}
         for edge in [arc["edge"]] if arc["edge"] else ["rise", "fall"]:
-            edges[edge] = {kind: {(i, j): figure(a, edge, kind, i, j) for i, j, _ in grid.points()}
+            edges[edge] = {kind: {(i, j): figure(a, edge, kind, i, j) for i, j, _ in grid.points(cell.loads)}
                            for kind in ("delay", "transition", "energy")}
         arcs.append({"from": arc["from"], "to": arc["to"], "sense": arc["sense"], "when": arc["when"],
                      "edges": edges})

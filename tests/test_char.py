@@ -7,6 +7,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -15,6 +16,7 @@ import pytest
 
 import synthetic
 from char import characterise, grid, liberty
+from char import verilog as char_verilog
 from char.cells import Cell, evaluate, slowest, verilog, when
 from char.spice import CharError
 
@@ -1109,3 +1111,182 @@ def test_moves_same_way_only():
     assert carry.moves(early, "P_T") == []
     assert carry.moves(early, "A_F") == [(("P_F",), carry_state("-", "-", "-", "-"))]
 
+
+
+# ----------------------------------------------------------------------------
+# pool and load index
+# ----------------------------------------------------------------------------
+
+def test_pool_follows_affinity(monkeypatch):
+    for allowed in ({3, 5}, set(range(8))):
+        monkeypatch.setattr(characterise.os, "sched_getaffinity", lambda pid, allowed=allowed: allowed)
+        assert characterise.arguments().parse_args(["--cells", "vudra_inv_1"]).jobs == len(allowed)
+    assert characterise.arguments().parse_args(["--cells", "vudra_inv_1", "--jobs", "1"]).jobs == 1
+
+
+def test_pool_under_taskset():
+    # a process pinned to one CPU runs one ngspice at a time
+    assert shutil.which("taskset"), "taskset is not on PATH"
+    done = subprocess.run(["taskset", "-c", str(min(os.sched_getaffinity(0))), sys.executable, "-c",
+                           "from char.characterise import workers; print(workers())"],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.strip() == "1"
+
+
+INV_LOADS = "loads = [0.0005, 0.002, 0.006, 0.016, 0.04]"
+
+
+@pytest.mark.parametrize("change, message", [
+    ((INV_LOADS + "\n", ""), r"a logic cell needs its load index, loads"),
+    ((INV_LOADS, "loads = [0.0005, 0.002, 0.006, 0.016]"), r"loads must list 5 loads in pF"),
+    ((INV_LOADS, "loads = [0.0005, 0.002, 0.006, 0.04, 0.016]"), r"do not increase"),
+    ((INV_LOADS, "loads = [0.0005, 0.002, 0.002, 0.016, 0.04]"), r"do not increase"),
+    ((INV_LOADS, "loads = [0, 0.002, 0.006, 0.016, 0.04]"), r"load 0 is not a positive number"),
+    ((INV_LOADS, 'loads = ["0.0005", 0.002, 0.006, 0.016, 0.04]'), r"load '0.0005' is not a positive number"),
+    ((INV_LOADS, "loads = 0.04"), r"loads must list 5 loads in pF"),
+], ids=["missing", "four", "decreasing", "repeated", "zero", "text", "single"])
+def test_load_index_refused(change, message, tmp_path):
+    with pytest.raises(CharError, match=message):
+        described(tmp_path, change, "vudra_inv_1")
+
+
+def test_physical_cell_has_no_load_index(tmp_path):
+    text = (ROOT / "cells" / "vudra_tapvpwrvgnd_1" / "vudra_tapvpwrvgnd_1.char.toml").read_text()
+    folder = tmp_path / "cells" / "vudra_tapvpwrvgnd_1"
+    folder.mkdir(parents=True)
+    (folder / "vudra_tapvpwrvgnd_1.char.toml").write_text(INV_LOADS + "\n" + text)
+    with pytest.raises(CharError, match=r"a physical cell has no pins, statetables, arcs, loads"):
+        Cell(tmp_path, "vudra_tapvpwrvgnd_1")
+
+
+def test_own_load_index(tmp_path):
+    # a cell tabled to larger loads than the template writes its own index into
+    # every table, is simulated at those loads and is limited to the last
+    loads = (0.001, 0.01, 0.05, 0.2, 0.6)
+    cell = described(tmp_path, (INV_LOADS, f"loads = {list(loads)}"), "vudra_inv_1")
+    assert cell.loads == loads
+
+    text, _, _ = characterise.deck(cell, characterise.corners()["tt_025C_1v80"], NETLIST)
+    loaded = set(re.findall(r"alter cload_Y c=(\S+)p", text))
+    assert loaded == {f"{load}" for load in loads}
+
+    body = liberty.cell_text(synthetic.result(tmp_path, "vudra_inv_1"), 10.0, synthetic.PORTS["vudra_inv_1"])
+    tables = re.findall(r"\b(cell_rise|cell_fall|rise_transition|fall_transition|rise_power|fall_power) \("
+                        r"\w+\) \{\n\s*index_2 \(\"([^\"]*)\"\);", body)
+    assert len(tables) == 6
+    assert {index for _, index in tables} == {", ".join(f"{load:g}" for load in loads)}
+    assert "max_capacitance : 0.6;" in body
+
+    library = tmp_path / "own.lib"
+    library.write_text(liberty.header(characterise.corners()["tt_025C_1v80"]) + body + "}\n")
+    group, templates = char_verilog.read_library(library)
+    timing = group.children("cell", "vudra_inv_1")[0].children("pin", "Y")[0].children("timing")[0]
+    assert char_verilog.delay_table(timing, "cell_rise", templates, "own")[2] == loads[char_verilog.TABLE_POINT[1]]
+
+
+def test_template_index_not_repeated():
+    # cells on the template's own index write no index into their tables
+    assert "index_2" not in re.sub(r"lu_table_template.*?\}|power_lut_template.*?\}", "", LIBERTY.read_text(),
+                                   flags=re.DOTALL)
+
+
+# ----------------------------------------------------------------------------
+# time steps and set-up
+# ----------------------------------------------------------------------------
+
+def test_schedule_of_one_run():
+    cell = Cell(ROOT, "vudra_drcarry_1")
+    path, run = max(characterise.transients(cell), key=lambda item: len(item[0]))
+    assert len(path) > 2
+    ramp, settle, _ = characterise.timing(grid.SLEWS[3])
+    events, edge, stop = characterise.schedule(path, run, ramp, settle)
+    times = [moment for moment, _, _ in events]
+    assert times == [characterise.START + k * characterise.SETUP_SLOT for k in range(len(path))]
+    assert [vector for _, vector, _ in events[:-1]] == path[1:]
+    assert [width for _, _, width in events] == [characterise.SETUP_RAMP] * (len(path) - 1) + [ramp]
+    assert events[-1][1] == cell.vector(run["after"])
+    assert (edge, stop) == (times[-1], times[-1] + ramp + settle)
+
+
+def test_every_run_starts_afresh():
+    # each measured edge follows its own shortest set-up from a forcing vector
+    for name in ("vudra_c2r_1", "vudra_drprop_1", "vudra_drcarry_1"):
+        cell = Cell(ROOT, name)
+        found = characterise.transients(cell)
+        assert len(found) == len(characterise.runs_of(cell))
+        for path, run in found:
+            assert cell.forced(path[0]) is not None
+            assert path == cell.path(run["before"])
+
+
+def fast_values(cell, edges):
+    """Transition figures in s: the given ones by tag, 1 ns elsewhere."""
+    values = {}
+    for _, run in characterise.transients(cell):
+        for a, t, _, _ in run["members"]:
+            for i, j, _ in grid.points(cell.loads):
+                values[f"t_a{a}_t{t}_{i}_{j}"] = 1e-9
+    values.update({tag: seconds * 1e-12 for tag, seconds in edges.items()})
+    return values
+
+
+def test_finer_steps_follow_the_fastest_edge():
+    cell = Cell(ROOT, "vudra_inv_1")
+    points = grid.points(cell.loads)
+    limit = characterise.EDGE_STEPS * characterise.MAX_STEP * 1e3
+    assert characterise.finer_steps(cell, fast_values(cell, {}), points) == {}
+
+    # just under the limit runs again, just over does not
+    found = characterise.finer_steps(cell, fast_values(cell, {"t_a0_t0_1_2": limit - 1}), points)
+    assert found == {(0, 1, 2): pytest.approx((limit - 1) * 1e-3 / characterise.FINE_STEPS)}
+    assert characterise.finer_steps(cell, fast_values(cell, {"t_a0_t0_1_2": limit + 1}), points) == {}
+
+    # the step goes no finer than FINEST
+    w = next(w for w, (_, run) in enumerate(characterise.transients(cell)) if run["members"][0][:2] == (0, 1))
+    found = characterise.finer_steps(cell, fast_values(cell, {"t_a0_t1_0_0": 0.5}), points)
+    assert found == {(w, 0, 0): characterise.FINEST}
+
+
+@pytest.mark.parametrize("order", [(30.0, 60.0), (60.0, 30.0)], ids=["first", "second"])
+def test_finer_steps_take_the_faster_member(order):
+    # two arcs measured in one transient: the faster edge sets the step
+    cell = Cell(ROOT, "vudra_drcarry_1")
+    w, run = next((w, run) for w, (_, run) in enumerate(characterise.transients(cell)) if len(run["members"]) > 1)
+    edges = {f"t_a{a}_t{t}_2_3": value for (a, t, _, _), value in zip(run["members"], order)}
+    found = characterise.finer_steps(cell, fast_values(cell, edges), grid.points(cell.loads))
+    assert found == {(w, 2, 3): pytest.approx(0.03 / characterise.FINE_STEPS)}
+
+
+def test_finer_deck_holds_only_named_transients():
+    cell = Cell(ROOT, "vudra_inv_1")
+    corner = characterise.corners()["tt_025C_1v80"]
+    text, names, _ = characterise.deck(cell, corner, NETLIST, finer={(1, 0, 4): 0.0031})
+    assert re.findall(r"^tran .*$", text, flags=re.MULTILINE) == [
+        line for line in re.findall(r"^tran .*$", text, flags=re.MULTILINE) if line.endswith(" 0 0.0031n")]
+    assert len(re.findall(r"^tran ", text, flags=re.MULTILINE)) == 1
+    assert "\nop\n" not in text
+    _, run = characterise.transients(cell)[1]
+    tags = {f"a{a}_t{t}_0_4" for a, t, _, _ in run["members"]}
+    assert names and {re.search(r"a\d+_t\d+_\d_\d$", name).group(0) for name in names} == tags
+
+
+def test_fast_edges_run_again(monkeypatch, tmp_path):
+    # the inverter's fastest edges come back from a second deck at a finer step
+    cell = Cell(ROOT, "vudra_inv_1")
+    vdd = characterise.corners()["tt_025C_1v80"]["vdd"]
+    decks = []
+    figures = stand_in(cell, vdd, (1.0,), -1)
+
+    def run(text, folder, name):
+        decks.append(name)
+        values = figures(text, folder, name)
+        fast = 2e-11 if name.endswith(".fine") else 3e-11
+        values.update({tag: fast for tag in values if tag.startswith(("d_", "t_"))})
+        return values
+
+    monkeypatch.setattr(characterise, "run", run)
+    point = [(0, 0, (grid.SLEWS[0], cell.loads[0]))]
+    result = characterise.characterise("vudra_inv_1", "tt_025C_1v80", NETLIST, tmp_path, points=point)
+    assert decks == ["vudra_inv_1.tt_025C_1v80", "vudra_inv_1.tt_025C_1v80.fine"]
+    assert result["arcs"][0]["edges"]["rise"]["delay"][(0, 0)] == pytest.approx(0.02)

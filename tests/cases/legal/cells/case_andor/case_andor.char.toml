@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # case_andor.char.toml    and-or test cell whose B and C are never both high
 # ----------------------------------------------------------------------------
+loads = [0.0005, 0.002, 0.006, 0.016, 0.04]
 legal = "!(B & C)"
 
 [[input]]

@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # case_triple.char.toml    and test cell whose three inputs switch together
 # ----------------------------------------------------------------------------
+loads = [0.0005, 0.002, 0.006, 0.016, 0.04]
 legal = "!(A ^ B) & !(B ^ C)"
 
 [[input]]

@@ -13,6 +13,15 @@ STEPS   := floorplan tapcell pdn place route final
 KIT_XOR := sky130_fd_sc_hd__xor2_1
 KIT_MAJ := sky130_fd_sc_hd__maj3_1
 KIT_FA  := sky130_fd_sc_hd__fa_1
+STAGES  := $(BUILD)/stage_times
+
+# Each stage writes its time into $(STAGES), which .ci/run prints.
+define started
+@mkdir -p $(BUILD) && date +%s > $(BUILD)/.started_$@
+endef
+define finished
+@echo "$@ $$(( $$(date +%s) - $$(cat $(BUILD)/.started_$@) ))" >> $(STAGES)
+endef
 
 DRPROP_NETLIST  ?= $(BUILD)/extracted/vudra_drprop_1.spice
 DRPROP_LEF      ?=
@@ -29,27 +38,36 @@ all: verilog benches block
 
 # a build tree configured for another checkout is set up again
 generators:
-	mkdir -p $(BUILD)
+	$(started)
 	grep -qx 'CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)' $(CMAKE)/CMakeCache.txt 2>/dev/null || rm -rf $(CMAKE)
 	cmake -S . -B $(CMAKE) -DCMAKE_BUILD_TYPE=Release > $(BUILD)/cmake.log 2>&1 || { cat $(BUILD)/cmake.log; exit 1; }
 	cmake --build $(CMAKE) -j $(JOBS)
+	$(finished)
 
 cells: generators
+	$(started)
 	@for cell in $(CELLS); do echo "write $$cell"; $(CMAKE)/$$cell --out $(BUILD) || exit 1; done
 	$(CMAKE)/template/vudra_site --out $(BUILD)
+	$(finished)
 
 extract: cells
+	$(started)
 	signoff extract $(CONFIG) $(CELLS) $(KIT_FA)
+	$(finished)
 
 # ----------------------------------------------------------------------------
 # Characterisation and models
 # ----------------------------------------------------------------------------
 
 lib: extract
+	$(started)
 	python3 -m char.characterise --cells $(CELLS) --out $(BUILD)/lib --runs $(BUILD)/char
+	$(finished)
 
 verilog: lib
+	$(started)
 	python3 -m char.verilog --lib $(BUILD)/lib/vudra__tt_025C_1v80.lib --cells $(CELLS) --out $(BUILD)/verilog
+	$(finished)
 
 device-leakage:
 	python3 tools/device_leakage.py --runs $(BUILD)/device_leakage --out doc/device_leakage.rst
@@ -59,9 +77,11 @@ device-leakage:
 # ----------------------------------------------------------------------------
 
 benches:
+	$(started)
 	mkdir -p $(BUILD)/benches
 	python3 benches/write_leakage.py $(CONFIG) --out $(BUILD)/benches/leakage_$(notdir $(basename $(CONFIG))).sp
 	python3 benches/write_chain8.py --out $(BUILD)/benches/chain8.sp
+	$(finished)
 
 # committed views are refreshed only on request
 views: verilog benches
@@ -88,6 +108,7 @@ compare: $(if $(filter $(BUILD)/extracted/%,$(DRPROP_NETLIST) $(DRCARRY_NETLIST)
 # ----------------------------------------------------------------------------
 
 block: cells
+	$(started)
 	mkdir -p $(BUILD)/$(BLOCK)
 	@for step in $(STEPS); do \
 	    echo "$$step $(BLOCK)"; \
@@ -99,6 +120,7 @@ block: cells
 	    --gds-dir $(BUILD)/gds --out $(BUILD)/$(BLOCK)/$(BLOCK).gds
 	python3 tools/block_cdl.py blocks/$(BLOCK)/$(BLOCK).v --out $(BUILD)/$(BLOCK)/$(BLOCK).cdl
 	signoff extract $(CONFIG) $(BLOCK)
+	$(finished)
 
 # ----------------------------------------------------------------------------
 # Tests
@@ -112,10 +134,16 @@ $(PYTHON): requirements.txt
 test: pytest signoff
 
 pytest: $(PYTHON)
+	$(started)
 	$(PYTHON) -m pytest -q tests
+	$(finished)
 
+# The configurations run in the order that the library is built, each only
+# when the one before did not fail.
 signoff:
+	$(started)
 	signoff run $(CONFIG)
+	$(finished)
 
 clean:
 	rm -rf $(BUILD)

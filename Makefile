@@ -28,9 +28,9 @@ DRPROP_LEF      ?=
 DRCARRY_NETLIST ?= $(BUILD)/extracted/vudra_drcarry_1.spice
 DRCARRY_LEF     ?=
 
-.PHONY: all generators cells extract lib verilog benches device-leakage compare block test pytest signoff views clean
+.PHONY: all generators cells extract lib verilog benches device-leakage documents compare block test pytest signoff views clean
 
-all: verilog benches block
+all: verilog benches documents block
 
 # ----------------------------------------------------------------------------
 # Layout
@@ -52,7 +52,7 @@ cells: generators
 
 extract: cells
 	$(started)
-	signoff extract $(CONFIG) $(CELLS) $(KIT_FA)
+	signoff extract $(CONFIG) $(CELLS) $(KIT_FA) $(KIT_XOR) $(KIT_MAJ)
 	$(finished)
 
 # ----------------------------------------------------------------------------
@@ -71,6 +71,13 @@ verilog: lib
 
 device-leakage:
 	python3 tools/device_leakage.py --runs $(BUILD)/device_leakage --out $(BUILD)/doc/device_leakage.rst
+
+# The device table is rebuilt for signoff to compare. The kit comparison takes
+# minutes, so the tests only check the digests that doc/comparison.rst records.
+documents:
+	$(started)
+	python3 tools/device_leakage.py --runs $(BUILD)/device_leakage --out $(BUILD)/doc/device_leakage.rst
+	$(finished)
 
 # ----------------------------------------------------------------------------
 # Bench decks

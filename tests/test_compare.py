@@ -752,3 +752,8 @@ def test_missing_table_fails(written, tmp_path, capsys):
     _, _, options = written
     assert compare.main(options + ["--check", str(tmp_path / "absent.rst")]) == 1
     assert "cannot read" in capsys.readouterr().err
+
+
+def test_committed_table_is_current(capsys):
+    # the kit table takes minutes to simulate, so CI holds it to the inputs it was written from
+    assert compare.main(["--check", str(ROOT / "doc" / "comparison.rst")]) == 0, capsys.readouterr().out

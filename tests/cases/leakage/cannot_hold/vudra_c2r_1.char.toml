@@ -2,6 +2,8 @@
 # vudra_c2r_1.char.toml    a C-element said to hold Y low with A and B high
 # ----------------------------------------------------------------------------
 
+loads = [0.0005, 0.002, 0.006, 0.016, 0.04]
+
 # A and B high hold the node here, and a low RESET_B sets it, so the state
 # A & B & RESET_B & !IQ is a held state that the schematic drives high.
 stable = [

@@ -3,6 +3,8 @@
 # ----------------------------------------------------------------------------
 
 # The description is legal, so only the leakage deck's level check stops it.
+loads = [0.0005, 0.002, 0.006, 0.016, 0.04]
+
 [[input]]
 name = "A"
 

@@ -146,8 +146,6 @@ pytest: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 	$(finished)
 
-# The configurations run in the order that the library is built, each only
-# when the one before did not fail.
 signoff:
 	$(started)
 	signoff run $(CONFIG)

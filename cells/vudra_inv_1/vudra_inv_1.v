@@ -16,7 +16,7 @@ module vudra_inv_1 (
 
     // cell_rise and cell_fall at input slew 0.04 ns, load 0.002 pF
     specify
-        (A => Y) = (0.0463, 0.0328);
+        (A => Y) = (0.0464, 0.0329);
     endspecify
 endmodule
 `endcelldefine

@@ -9,11 +9,16 @@ cells are given in [doc/specification.rst](doc/specification.rst).
 
 ```
 make          # builds the geometry core and generators, writes every cell into build/, extracts,
-              # characterises and places and routes the blocks
+              # characterises, writes the bench decks and the device table, and places and
+              # routes the blocks
 make test     # runs pytest and then signoff run on signoff/vudra_central.toml
 make compare  # simulates vudra_drprop_1 and vudra_drcarry_1 beside sky130_fd_sc_hd__xor2_1 and
               # sky130_fd_sc_hd__maj3_1 into build/doc/comparison.rst
 ```
+
+Each stage of `make` and `make test` writes its time in seconds into build/stage_times. The
+characteriser runs one ngspice process for each CPU that it may use, so `taskset -c 0,1 make`
+runs it on two.
 
 `make block` places and routes the block vudra_chain8 (an eight-bit dual-rail carry chain with
 its input latches) with the OpenROAD scripts in flow/ and writes its database, DEF, netlist,
@@ -24,16 +29,19 @@ Verilog netlist with tools/block_cdl.py and extracts the routed layout with `sig
 of the cell descriptions (cells/*/*.char.toml) and the operand deck of vudra_chain8
 (benches/write_chain8.py). `make device-leakage` simulates every device of
 template/sky130.devices off at both corners and writes the body and channel leakage table
-build/doc/device_leakage.rst. `make views` copies the rebuilt LEF, Liberty, Verilog, decks and
-both tables over the committed ones after a change to a cell. The central configuration
-compares doc/device_leakage.rst with the one in build/doc. The comparison takes about two
-minutes, so doc/comparison.rst records the SHA-256 digest of tools/compare.py, of every netlist
-and LEF file and of every deck it was written from, and `python3 tools/compare.py --check
-doc/comparison.rst` compares these with the current files without running ngspice.
+build/doc/device_leakage.rst, which `make` also does. `make views` copies the rebuilt LEF,
+Liberty, Verilog, decks and both tables over the committed ones after a change to a cell.
 
-`.ci/run` does the same from a clean clone, and installs cmake, g++, libboost-dev and pytest
-first if they are missing. The pytest tests need the built cells and their extracted netlists,
-so they run after `make`.
+The central configuration compares doc/device_leakage.rst with the one in build/doc. The kit
+comparison takes about two minutes, so doc/comparison.rst records the SHA-256 digest of
+tools/compare.py, of every netlist and LEF file and of every deck it was written from, and a
+test (`python3 tools/compare.py --check doc/comparison.rst`) compares these with the current
+files without running ngspice.
+
+`.ci/run` runs `make clean`, `make` and `make test` from a clean clone, prints signoff/pending,
+the time of each stage and the figures of the chain benches, and installs cmake, g++ and
+libboost-dev first if they are missing. The pytest tests need the built cells and their
+extracted netlists, so they run after `make`.
 
 ## 2 Tools
 

@@ -6,6 +6,7 @@ import re
 import shutil
 import subprocess
 import sys
+from decimal import ROUND_HALF_UP, Decimal
 from pathlib import Path
 
 import pytest
@@ -355,10 +356,25 @@ def test_c2r_udp_in_icarus(tmp_path):
         key = (moved[0], verilog(arcs[0]["when"], cell.inputs))
         delays = paths[key]
         delay = delays[("rise", "fall").index(edge)] if len(delays) == 2 else delays[0]
-        assert float(time) - 5 * k == pytest.approx(delay, abs=0.0005), (moved, level, time)
+        assert elapsed_ps(time, k) == icarus_ps(delay), (moved, level, time)
         used.add((key, edge))
     assert used == {((arc["from"], verilog(arc["when"], cell.inputs)), edge) for arc in cell.arcs
                     for edge in ([arc["edge"]] if arc["edge"] else ["rise", "fall"])}
+
+
+def icarus_ps(delay):
+    """A model delay in ns as Icarus schedules it, rounded to the 1 ps precision of the models."""
+    return int(Decimal(f"{delay:.4f}").scaleb(3).quantize(Decimal(1), rounding=ROUND_HALF_UP))
+
+
+def elapsed_ps(time, step):
+    """Time of an edge after the start of its 5 ns bench step, in whole ps."""
+    return round((Decimal(time) - 5 * step) * 1000)
+
+
+def test_icarus_rounding():
+    assert [icarus_ps(value) for value in (0.3905, 0.3904, 1.5783, 0.4394)] == [391, 390, 1578, 439]
+    assert elapsed_ps("80.391", 16) == 391
 
 
 def test_c2r_reset_takes_liberty_delays_in_icarus(tmp_path):
@@ -384,7 +400,7 @@ def test_c2r_reset_takes_liberty_delays_in_icarus(tmp_path):
                   and (arc["when"] is None or evaluate(arc["when"], {pin: before[pin] for pin in inputs}))]
         assert len(chosen) == 1, (moved, edge, before)
         expected = round(chosen[0]["delays"][edge], 4)
-        assert float(time) - 5 * k == pytest.approx(expected, abs=0.0005), (moved, edge, before, time)
+        assert elapsed_ps(time, k) == icarus_ps(expected), (moved, edge, before, time)
         taken.setdefault((moved[0], edge, before["A"], before["B"]), set()).add(chosen[0]["when"])
 
     # reset from both inputs high and from each held high state, on their own tables

@@ -634,18 +634,50 @@ Each cell is characterised by char/ on the netlist that ``signoff extract``
 writes (build/extracted/CELL.spice), with the device models of
 libs.tech/combined at both corners of section 4 and gmin = 1e-15 S. One ngspice
 process runs every point of one cell at one corner, and the input edges and
-loads are changed with alter between the transients.
+loads are changed with alter between the transients. Each process reads only
+the includes of its corner's section of the combined library, which takes
+0.3 s against 6 s for a .lib line. As many processes run at once as there are
+CPUs that the characteriser may run on, so ``taskset -c 0,1`` gives two, and
+the cells with the longest transients start first.
 
 Delays are measured at 50 % of vdd and slews from 20 % to 80 %, with a
-straight input ramp whose full swing takes the slew divided by 0.6. Each
-transient writes its points at the ramp time divided by 25, and never above
-2 ps, and lets the solver step by 10 ps at most. The steps at the input edge are
-set by the solver's own error control, and the long set-up of a state-holding
-cell, where nothing moves, no longer runs at the point step. A delay of an arc with side inputs is that of the slowest side
-state that its when condition allows.
+straight input ramp whose full swing takes the slew divided by 0.6. A delay of
+an arc with side inputs is that of the slowest side state that its when
+condition allows. The timing of one transient is given below.
 
-Every delay, slew and energy table is indexed by the grid below, which suits
-the drive of vudra_inv_1. A point outside the grid is refused.
+=========================  ==================================================
+Item                       Value
+=========================  ==================================================
+Set-up edges               0.1 ns ramps, 4 ns apart, from 0.1 ns
+Measured window            the input ramp, then a second ramp and 4 ns
+Largest solver step        20 ps
+Finer run                  10 steps across the fastest output edge of the
+                           transient, at least 1 ps, where that edge spans
+                           fewer than 5 steps of 20 ps
+Written points             the ramp time divided by 25, at most 2 ps
+=========================  ==================================================
+
+Every measured edge has a transient of its own, which starts from the operating
+point of a vector that forces every node and reaches the state before the edge
+one input (or one tied pair) at a time by the shortest way. A walk from one
+measured edge straight on to the next saved about a third of the simulated
+time in a trial characterisation, but the charge that earlier edges left on
+the inner nodes moved delays of vudra_drcarry_1 by up to 5 % (P_T to CO_T
+rising at tt, 0.329 ns against 0.317 ns), so no edge inherits another's
+history. In trial characterisations of every cell at both corners, compared
+table by table, the 20 ps step kept the delays and slews of the dual-rail cells
+and vudra_c2r_1 within 1 % of a run at 10 ps. The finer run is for
+vudra_inv_1, whose fastest edges last 10 to 50 ps. It brought that cell within
+1.6 % of a run at about 1 ps, where the 10 ps step had read its slews up to
+13 % off.
+
+Every delay, slew and energy table is indexed by the five input slews below and
+by the five output loads that the cell's description gives (loads in
+cells/CELL/CELL.char.toml), because a driver must be tabled to far larger loads
+than a gate that drives its neighbour. A point outside the index is refused.
+The library's table template holds the loads below, which every built cell
+uses. A cell with another load index writes it into each of its tables, and
+its max_capacitance is its largest load.
 
 =========================  ============================================
 Index                      Values
@@ -674,9 +706,7 @@ internal node, and each arc is a timing group of its own, with a when condition
 and a matching sdf_cond. An arc names one output edge, or none where its side
 states move the output both ways, and then holds tables for both. Every delay
 and slew entry is the largest over the side states that the when condition
-allows. Each transient starts from a state that the inputs force, reached one
-input (or one tied pair) at a time, and the outputs are checked at their rails
-before and after each edge.
+allows. The outputs are checked at their rails before and after each edge.
 Leakage is written for every stable state. A held state is bistable, so it is
 simulated in a deck of its own, with a 1 kohm hint from each output to the rail
 it is held at (section 9).

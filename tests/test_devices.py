@@ -46,7 +46,7 @@ def polarity(model):
 def device_deck(corner, devices):
     vdd   = corner["vdd"]
     lines = [f"* device operating points at {corner['name']}",
-             f".lib {ngspice.model_library()} {corner['process']}",
+             ngspice.model_section(corner["process"]),
              ".option gmin=1e-15",
              f".temp {corner['temp']}"]
     probes = []

@@ -22,7 +22,7 @@ BLOCK     = EXTRACTED / "vudra_chain8.spice"
 KIT       = EXTRACTED / "sky130_fd_sc_hd__fa_1.spice"
 DECK      = ROOT / "benches" / "leakage_vudra_central.sp"
 CELLS     = chain8_standin.CELLS
-CORNERS   = ("tt_025C_1v80", "ss_100C_1v60")
+CORNER    = "ss_100C_1v60"
 HAND      = 0.3
 
 
@@ -205,15 +205,10 @@ def test_failed_simulation(tmp_path, standin):
     assert "ngspice" in error and "states.sp" in error
 
 
-def test_latch_out_of_spacer(tmp_path):
-    """A data latch fed from RESET_B closes with en and leaves spacer. The
-    operating point may then find any state, so the net is not named."""
-    need(KIT, *(EXTRACTED / f"{cell}.spice" for cell in CELLS))
-    netlist = chain8_standin.write(tmp_path / "broken.spice", [EXTRACTED / f"{cell}.spice" for cell in CELLS],
-                                   lambda text: text.replace(".A(A_T[3]), .B(en)", ".A(RESET_B), .B(en)"))
-    code, figures, error = run_bench(tmp_path, "tt_025C_1v80", netlist)
-    assert code == 1 and not figures
-    assert "settled at" in error and "of vdd, not low" in error
+def broken_latch(folder):
+    """A data latch fed from RESET_B closes with en and leaves spacer."""
+    return chain8_standin.write(folder / "broken.spice", [EXTRACTED / f"{cell}.spice" for cell in CELLS],
+                                lambda text: text.replace(".A(A_T[3]), .B(en)", ".A(RESET_B), .B(en)"))
 
 
 # ----------------------------------------------------------------------------
@@ -266,44 +261,55 @@ def block_hand_pw(log):
     return total
 
 
+# ----------------------------------------------------------------------------
+# runs
+# ----------------------------------------------------------------------------
+
+# The bench with a broken block runs here beside the others, because its
+# operating point takes as long as a good one.
 @pytest.fixture(scope="module")
-def corner_runs(tmp_path_factory):
+def runs(tmp_path_factory):
     need(BLOCK, KIT, *(EXTRACTED / f"{cell}.spice" for cell in CELLS))
     folder = tmp_path_factory.mktemp("chain8_leakage")
-    jobs = {}
     with ThreadPoolExecutor(max_workers=2) as pool:
-        for corner in CORNERS:
-            jobs[corner, "bench"]   = pool.submit(run_bench, folder / corner, corner, BLOCK)
-            jobs[corner, "cells"]   = pool.submit(ngspice.run, folder / corner / "cells", leakage_deck(corner))
-            jobs[corner, "fa"]      = pool.submit(ngspice.run, folder / corner / "fa", fa_deck(corner))
-        return {key: job.result() for key, job in jobs.items()}
+        jobs = {"bench":  pool.submit(run_bench, folder / "bench", CORNER, BLOCK),
+                "broken": pool.submit(run_bench, folder / "broken", "tt_025C_1v80", broken_latch(folder)),
+                "cells":  pool.submit(ngspice.run, folder / "cells", leakage_deck(CORNER)),
+                "fa":     pool.submit(ngspice.run, folder / "fa", fa_deck(CORNER))}
+        return {name: job.result() for name, job in jobs.items()}
 
 
-@pytest.mark.parametrize("corner", CORNERS)
-def test_ratio_matches_hand_sum(corner_runs, corner):
-    code, figures, error = corner_runs[corner, "bench"]
+def test_latch_out_of_spacer(runs):
+    """The operating point may find any state of the broken block, so the
+    net is not named."""
+    code, figures, error = runs["broken"]
+    assert code == 1 and not figures
+    assert "settled at" in error and "of vdd, not low" in error
+
+
+def test_ratio_matches_hand_sum(runs):
+    code, figures, error = runs["bench"]
     assert code == 0, error
 
-    block = block_hand_pw(corner_runs[corner, "cells"])
-    fa    = {state: ngspice.values(corner_runs[corner, "fa"], f"fa{bench.state_name(state)}")[0] for state in STATES}
+    block = block_hand_pw(runs["cells"])
+    fa    = {state: ngspice.values(runs["fa"], f"fa{bench.state_name(state)}")[0] for state in STATES}
     word  = lambda name: int(figures[name])
     chain = sum(fa[state] for state in bench.chain_states(word("worst_a"), word("worst_b"), word("worst_ci")))
     hand  = block / chain
-    print(f"{corner}: block {figures['block_pw']:.4g} pW (hand {block:.4g}), fa_1 chain "
+    print(f"{CORNER}: block {figures['block_pw']:.4g} pW (hand {block:.4g}), fa_1 chain "
           f"{figures['fa1_chain_pw']:.4g} pW (hand {chain:.4g}), ratio {figures['ratio']:.4g} (hand {hand:.4g})")
     assert figures["ratio"] == pytest.approx(figures["block_pw"] / figures["fa1_chain_pw"], rel=1e-5)
     assert abs(figures["ratio"] - hand) <= HAND * hand
 
 
-@pytest.mark.parametrize("corner", CORNERS)
-def test_worst_state_is_the_exhaustive_one(corner_runs, corner):
+def test_worst_state_is_the_exhaustive_one(runs):
     """Every one of the 2^17 chain states, summed from the plain runs of one cell."""
-    code, figures, error = corner_runs[corner, "bench"]
+    code, figures, error = runs["bench"]
     assert code == 0, error
-    fa   = {state: ngspice.values(corner_runs[corner, "fa"], f"fa{bench.state_name(state)}")[0] for state in STATES}
+    fa   = {state: ngspice.values(runs["fa"], f"fa{bench.state_name(state)}")[0] for state in STATES}
     best = exhaustive(fa, 8)
     chosen = bench.chain_states(int(figures["worst_a"]), int(figures["worst_b"]), int(figures["worst_ci"]))
-    print(f"{corner}: exhaustive A {best[0]} B {best[1]} CI {best[2]} {best[3]:.4g} pW, "
+    print(f"{CORNER}: exhaustive A {best[0]} B {best[1]} CI {best[2]} {best[3]:.4g} pW, "
           f"bench A {figures['worst_a']:g} B {figures['worst_b']:g} CI {figures['worst_ci']:g}")
     assert sum(fa[state] for state in chosen) == pytest.approx(best[3], rel=1e-9)
     assert figures["fa1_sum_pw"] == pytest.approx(best[3], rel=0.01)

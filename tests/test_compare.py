@@ -195,9 +195,7 @@ def integral(times, values, start=None, end=None):
 
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory, netlists):
-    folder  = tmp_path_factory.mktemp("compare")
-    results = compare.compare(netlists, [CORNER], folder / "product")[CORNER]
-
+    folder = tmp_path_factory.mktemp("compare")
     single = ngspice.wrap(SINGLE, CORNER, ["vudra_drprop_1"]).replace(
         "\n.control", f"\n.include {netlists[compare.KIT]}\n.control", 1)
     carry  = ngspice.wrap(SINGLE_CARRY, CORNER, ["vudra_drcarry_1"]).replace(
@@ -205,8 +203,13 @@ def runs(tmp_path_factory, netlists):
     decks  = {"single": single, "carry": carry,
               "valid": ngspice.wrap(VALID, CORNER, ["vudra_drprop_1"]),
               "held": ngspice.wrap(HELD, CORNER, ["vudra_drcarry_1"])}
+
+    # The table keeps two ngspice runs busy, so the single runs go one at a
+    # time beside it.
     with ThreadPoolExecutor(max_workers=2) as pool:
-        logs = dict(zip(decks, pool.map(lambda item: ngspice.run(folder / item[0], item[1]), decks.items())))
+        table = pool.submit(compare.compare, netlists, [CORNER], folder / "product")
+        alone = pool.submit(lambda: {name: ngspice.run(folder / name, deck) for name, deck in decks.items()})
+        results, logs = table.result()[CORNER], alone.result()
     return {"results": results, "logs": logs,
             "waves": read_waves(folder / "single" / "waves.txt"),
             "carry": read_waves(folder / "carry" / "waves.txt", CARRY_COLUMNS)}

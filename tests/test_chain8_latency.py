@@ -261,7 +261,7 @@ def test_wiring_refuses_a_garbled_value(tmp_path):
 # one operand, measured in the bench run and in a fine run
 # ----------------------------------------------------------------------------
 
-HALF = ".csparam half = {vdd / 2}\n"
+HALF    = ".csparam half = {vdd / 2}\n"
 FORWARD = """meas tran ci_up when v(ci_t)=half rise=1
 meas tran first when v(co_t_0)=half rise=1
 meas tran last when v(co_t_7)=half rise=1
@@ -270,7 +270,7 @@ let step = (last - first) * 1e9 / 7
 echo "meas_forward_ns = $&forward"
 echo "meas_per_bit_ns = $&step"
 """
-SPACER = """meas tran home when v(co_t_7)=half fall=1
+SPACER  = """meas tran home when v(co_t_7)=half fall=1
 let back = home * 1e9
 echo "meas_co7_spacer_ns = $&back"
 """

@@ -205,6 +205,7 @@ class Cell:
             raise CharError(f"{path}: {error}")
         self.name = name
         self.source = path
+        self.parents = None
         try:
             self.read(data)
         except (KeyError, TypeError, AttributeError) as error:
@@ -484,32 +485,41 @@ class Cell:
             raise CharError(f"{label}: {sink} only {edges.pop()}s, so the arc must name that edge")
         return found
 
+    def key(self, state):
+        return tuple((name, state[name]) for name in self.inputs + self.nodes)
+
+    def tree(self):
+        """Every state reached from the vectors that force every node, one input moving at a
+        time, with the state it is first reached from."""
+        if self.parents is None:
+            parents = {}
+            queue = deque()
+            for values in itertools.product((0, 1), repeat=len(self.inputs)):
+                vector = dict(zip(self.inputs, values))
+                nodes = self.forced(vector)
+                if nodes is not None:
+                    state = dict(vector, **nodes)
+                    if self.key(state) not in parents:
+                        parents[self.key(state)] = None
+                        queue.append(state)
+            while queue:
+                state = queue.popleft()
+                for pin in self.inputs:
+                    for _, reached in self.moves(state, pin):
+                        if self.key(reached) not in parents:
+                            parents[self.key(reached)] = self.key(state)
+                            queue.append(reached)
+            self.parents = parents
+        return self.parents
+
     def path(self, target):
         """Input vectors from a vector that forces every node to the target state, one input moving at a time."""
-        parents = {}
-        queue = deque()
-        for values in itertools.product((0, 1), repeat=len(self.inputs)):
-            vector = dict(zip(self.inputs, values))
-            nodes = self.forced(vector)
-            if nodes is not None:
-                state = dict(vector, **nodes)
-                key = tuple(state.items())
-                if key not in parents:
-                    parents[key] = None
-                    queue.append(state)
-        while queue:
-            state = queue.popleft()
-            if state == target:
-                steps = []
-                key = tuple(state.items())
-                while key is not None:
-                    steps.append(self.vector(dict(key)))
-                    key = parents[key]
-                return steps[::-1]
-            for pin in self.inputs:
-                for _, reached in self.moves(state, pin):
-                    key = tuple(reached.items())
-                    if key not in parents:
-                        parents[key] = tuple(state.items())
-                        queue.append(reached)
-        raise CharError(f"{self.name}: state {when(target)} cannot be reached from any forcing input vector")
+        parents = self.tree()
+        key = self.key(target)
+        if key not in parents:
+            raise CharError(f"{self.name}: state {when(target)} cannot be reached from any forcing input vector")
+        steps = []
+        while key is not None:
+            steps.append(self.vector(dict(key)))
+            key = parents[key]
+        return steps[::-1]

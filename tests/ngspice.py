@@ -9,6 +9,8 @@ import subprocess
 import tomllib
 from pathlib import Path
 
+from char import spice as char_spice
+
 ROOT     = Path(__file__).resolve().parents[1]
 FIGURE   = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 PROBLEMS = ("error", "fatal", "could not find", "failed", "no such vector",
@@ -35,37 +37,18 @@ class SpiceError(RuntimeError):
 
 
 def model_library():
-    kit  = os.environ.get("PDK", "sky130A")
-    path = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / kit / "libs.tech/combined/sky130.lib.spice"
-    if not path.is_file():
-        raise SpiceError(f"no SPICE models for PDK {kit} at {path}")
-    return path
+    try:
+        return char_spice.models_path()
+    except char_spice.CharError as error:
+        raise SpiceError(str(error))
 
 
 def model_section(process):
-    """The lines of one .lib section with absolute include paths.
-
-    ngspice reads every section of the combined library for a .lib line,
-    which takes about 8 s against 0.3 s for the one section's includes."""
-    path  = model_library()
-    lines, inside = [], False
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        keyword = words[0].lower()
-        if keyword == ".lib" and words[1:] == [process]:
-            inside = True
-        elif keyword == ".endl" and inside:
-            return "\n".join(lines)
-        elif inside and keyword == ".param":
-            lines.append(line.strip())
-        elif inside and keyword == ".include" and len(words) == 2:
-            included = path.parent / words[1].strip("'\"")
-            lines.append(f".include {included.resolve()}")
-        elif inside:
-            raise SpiceError(f"{path.name} section {process}: cannot copy '{line.strip()}'")
-    raise SpiceError(f"{path.name} has no complete section {process}")
+    """The characteriser's copy of one section of the combined library."""
+    try:
+        return char_spice.model_section(process)
+    except char_spice.CharError as error:
+        raise SpiceError(str(error))
 
 
 def schematic(cell):

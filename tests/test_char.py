@@ -19,7 +19,7 @@ import synthetic
 from char import characterise, grid, liberty
 from char import verilog as char_verilog
 from char.cells import Cell, evaluate, slowest, verilog, when
-from char.spice import CharError
+from char.spice import CharError, model_section
 
 ROOT    = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build" / "extracted" / "vudra_inv_1.spice"
@@ -60,7 +60,7 @@ def liberty_table(cell, name):
 
 def simulate(folder, title, lines):
     ports = find(NETLIST.read_text(), r"^\.subckt vudra_inv_1 (.*?)$").split()
-    deck = [f"* {title}", f'.lib "{MODELS}" {TT["process"]}', f".temp {TT['temp']}", ".option gmin=1e-15",
+    deck = [f"* {title}", model_section(TT["process"]), f".temp {TT['temp']}", ".option gmin=1e-15",
             f'.include "{NETLIST}"', f"vpwr vpwr 0 {TT['vdd']}", f"vpb vpb 0 {TT['vdd']}",
             f"xdut {' '.join(NETS[port] for port in ports)} vudra_inv_1", *lines, ".end", ""]
     (folder / ".spiceinit").write_text("set num_threads=1\n")
@@ -518,7 +518,7 @@ def c2r_tt(tmp_path_factory):
 def c2r_deck(folder, title, lines):
     ports = find(C2R_NETLIST.read_text(), r"^\.(?i:subckt) vudra_c2r_1 (.*?)$").split()
     nets = {"VGND": "0", "VNB": "0", "VPWR": "vpwr", "VPB": "vpb"}
-    deck = [f"* {title}", f'.lib "{MODELS}" {TT["process"]}', f".temp {TT['temp']}", ".option gmin=1e-15",
+    deck = [f"* {title}", model_section(TT["process"]), f".temp {TT['temp']}", ".option gmin=1e-15",
             f'.include "{C2R_NETLIST}"', f"vpwr vpwr 0 {TT['vdd']}", f"vpb vpb 0 {TT['vdd']}",
             f"xdut {' '.join(nets.get(port, port.lower()) for port in ports)} vudra_c2r_1", *lines, ".end", ""]
     folder.mkdir(parents=True, exist_ok=True)

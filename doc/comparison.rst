@@ -1,6 +1,6 @@
 .. written by tools/compare.py from build/extracted/vudra_drprop_1.spice, build/extracted/sky130_fd_sc_hd__xor2_1.spice, build/extracted/vudra_drcarry_1.spice and build/extracted/sky130_fd_sc_hd__maj3_1.spice, corners tt_025C_1v80, ss_100C_1v60, do not edit
 .. inputs (sha256)
-   tools/compare.py                                                   73028d0df2f2ffbc81aa386f19a3ae5c1218aefbd976beb6f77146532fc50e3a
+   tools/compare.py                                                   3c85199b275f670c081752c6c55afc67ab94b4228d5890a94a0c1baa930e52d0
    build/extracted/vudra_drprop_1.spice                               0f3858347c2d76d55666b25e989ef6684a5d4f32e24bf568744b1cf79fb865d4
    build/extracted/sky130_fd_sc_hd__xor2_1.spice                      c95077a8f3733414f5b71a8fa4659fe4349f56f36e35978aebd5c0cda7ca4e0d
    build/extracted/vudra_drcarry_1.spice                              34532bf4dd3f6193568065c7da10c81a6733fd381d845e86e1088e4373199554
@@ -8,9 +8,9 @@
    build/lef/vudra_drprop_1.lef                                       305b32284f39564caa20bf9a92ac2cf099b9e350222a2ffe8e28fe5e0456e07f
    build/lef/vudra_drcarry_1.lef                                      0f5ad093640df406bb39e3c4ab47b32817853bd37174074960cb95be0259d5a1
    /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef  3a3ea4e9d0973402702764d897659e52fe3d413eb48c306cd811de40a75264fa
-   deck tt_025C_1v80.transient                                        f2fea8d2b3f7517531a4e40563ea3dba3ab5482d9815f7ba66c0665e3e52ca89
+   deck tt_025C_1v80.transient                                        b0e99d0f3d468d4af12cec548e0ddc9c9a95ede2948bdc0a26ae03282c7b6c6f
    deck tt_025C_1v80.leakage                                          366e9d1239cd06f0d295fd7b077a707b49fd72bedb2a7e4b5163531def2c3e34
-   deck ss_100C_1v60.transient                                        dc10ec4c04667fa227116c51b3638876528cad928c477b09a9e0cef30db8b972
+   deck ss_100C_1v60.transient                                        20d00a4c6976ea494064534a303bc0da506cb5a3060947fc8f703cece162865e
    deck ss_100C_1v60.leakage                                          1d2bf93720450e35be9b0c1ec7c6adb80d9ce32a92e53df4b55698eba51c5496
 
 ====================================
@@ -26,7 +26,7 @@ operating-point run per corner, each cell with its own VPWR and VPB sources and 
 and VNB at 0 V. Every input is an ideal source with a straight ramp of 0.2 ns from rail to
 rail (0.12 ns from 20 to 80 %, the middle slew of the characteriser), and every output
 carries 0.006 pF. The supply is 1.8 V at tt_025C_1v80 and 1.6 V at ss_100C_1v60. The
-maximum time step is 2 ps and gmin is 1e-15 S in every run.
+maximum time step is 10 ps and gmin is 1e-15 S in every run.
 
 2 Definitions
 =============
@@ -101,7 +101,7 @@ Figure             Unit  Corner        vudra_drprop_1  sky130_fd_sc_hd__xor2_1  
 Area               um2   all           38.36           8.76                     4.38
 Delay, slowest     ns    tt_025C_1v80  0.404           0.228                    1.78
 Energy, mean       fJ    tt_025C_1v80  87.6            41.0                     2.14
-Energy, greatest   fJ    tt_025C_1v80  91.8            48.0                     1.91
+Energy, greatest   fJ    tt_025C_1v80  91.8            48.1                     1.91
 Leakage, greatest  pW    tt_025C_1v80  6.80            3.13                     2.17
 Delay, slowest     ns    ss_100C_1v60  0.642           0.318                    2.02
 Energy, mean       fJ    ss_100C_1v60  69.3            33.2                     2.09
@@ -135,7 +135,7 @@ Area                  um2   all           43.16            10.01                
 Carry delay, slowest  ns    tt_025C_1v80  0.443            0.422                    1.05
 Early delay, slowest  ns    tt_025C_1v80  0.398            0.385                    1.03
 Energy, mean          fJ    tt_025C_1v80  96.6             46.4                     2.08
-Energy, greatest      fJ    tt_025C_1v80  101.7            47.4                     2.15
+Energy, greatest      fJ    tt_025C_1v80  101.7            47.4                     2.14
 Leakage, greatest     pW    tt_025C_1v80  6.95             12.37                    0.56
 Carry delay, slowest  ns    ss_100C_1v60  0.706            0.706                    1.00
 Early delay, slowest  ns    ss_100C_1v60  0.627            0.644                    0.97

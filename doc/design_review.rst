@@ -296,3 +296,72 @@ exchanged. It is listed below.
        whose patch also changes the drawn implant.
      - tests/test_drprop_svt.py runs both netlists in one operating point at tt and holds
        the held state above the ceiling and the spacer within 1 %.
+
+6 Findings of the review for step 6, step 7, retention and the budgets
+======================================================================
+
+Findings 20 to 24 come from a review of the plan for the step-6 and step-7
+cells, the retention configuration and the CI budgets, in which the planned
+networks were enumerated at switch level and the built cells were run at the
+five retention corners. Findings 18 and 19 are the project's own, so these
+continue at 20. A part marked not built yet will carry its test when it is
+built. The findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - If the S and CO networks of vudra_drha_1 shared their foot nfets, then at A = 1 and
+       CI = 0 node NS_F would discharge through four on nfets (CI_F, CI_F, CI_F, A_T) and
+       NCO_F, so S_F would rise beside S_T. One shared foot alone already fails at A = 0,
+       CI = 0 or at A = 1, CI = 0.
+     - serious
+     - The two gates of vudra_drha_1 have separate networks, each with its own feet. No
+       input code, valid or mixed, may make a conducting path between two internal nodes
+       that must differ.
+     - Not built yet. The switch-level test over every input code of each dual-rail
+       schematic, with the shared-foot network as its own failing case, and signoff's
+       logic check on vudra_drha_1 come with that cell.
+   * - 21
+     - Entering the held-valid state of vudra_drcarry_1, P and A return to spacer together
+       and couple 0.4 fF into CO_F, which dips to 0.888 to 0.896 vdd for a few picoseconds
+       at all five retention corners while NCO_F moves by 2 mV. A retention window that
+       opens at the input edge fails a cell that holds.
+     - serious
+     - Each retention window opens 1 ns after the last input edge, so the retention rows
+       judge the keepers against leakage. Coupling at the edges stays with c2r_hold and the
+       logic check.
+     - Not built yet. The rows retention_gates_high and retention_gates_low of
+       signoff/vudra_retention.toml, listed in signoff/pending until that configuration
+       is written.
+   * - 22
+     - FIGURES_22
+     - serious
+     - FIX_22
+     - COVERED_22
+   * - 23
+     - The retention configuration is of kind analog and has no Liberty checks, so the arcs
+       of vudra_drsum_1, vudra_cd2_1 and vudra_drha_1 would first be judged in the full
+       run, beside the step-7 cells.
+     - moderate
+     - None to the order. The central run holds the three sequential central cells with
+       their arcs and statetables, and a cells configuration needs a routed block that uses
+       its row cells, which only vudra_rca8 does for the step-6 cells.
+     - ``make test`` runs the central configuration. The retention and full configurations
+       follow it in that order as they are written, and both are listed in
+       signoff/pending until then.
+   * - 24
+     - With vudra_buf_4 on its enable and vudra_fill_1 as its filler, a well error in
+       vudra_fill_1 would fail the routed DRC of vudra_chain8 and stop CI before the run
+       that judges vudra_fill_1.
+     - moderate
+     - vudra_chain8 keeps vudra_inv_1 on its enable and vudra_tapvpwrvgnd_1 as its filler.
+       vudra_buf_4 and vudra_fill_1 are used in vudra_rca8 only.
+     - signoff/vudra_central.toml lists no step-7 cell, and its routed check passes on
+       vudra_chain8 in ``signoff run signoff/vudra_central.toml``.

@@ -275,15 +275,16 @@ let back = home * 1e9
 echo "meas_co7_spacer_ns = $&back"
 """
 
-# The fine run stops at 16 ns, about 2 ns after CO_T[7] rises at tt, because
-# a 10 ps step to the bench's stop at 55 ns took 185 s. A later CO_T[7]
-# leaves the measure without a crossing, and ngspice then reports an error.
-FINE = "tran 10p 16n 0 10p"
+# The fine run steps by 20 ps, a tenth of the bench's step, and stops at
+# 16 ns, about 2 ns after CO_T[7] rises at tt, because a fine run to the
+# bench's stop at 55 ns took 185 s. A later CO_T[7] leaves the measure
+# without a crossing, and ngspice then reports an error.
+FINE = "tran 20p 16n 0 20p"
 
 
 def decks(folder):
     """The bench's deck of the latency operand with measures added to its
-    own run, and a run at 10 ps with the same measures."""
+    own run, and a run at 20 ps with the same measures."""
     text = writer.write(operands=[(0xFF, 0x00, 1)], latency=0)
     title, _, body = text.partition("\n")
     includes = "".join(f".include {path}\n" for path in netlist(folder))
@@ -316,7 +317,7 @@ def runs(tmp_path_factory):
     print(f"\n{CORNER} on {figures['netlist'][-1].name}, CI to CO[7] and per bit in ns:"
           f"\n  counter       {figures['ci_to_co7_ns']:.4f}  {figures['per_bit_ns']:.4f}"
           f"\n  meas          {figures['bench_forward_ns']:.4f}  {figures['bench_per_bit_ns']:.4f}"
-          f"\n  meas, 10 ps   {figures['fine_forward_ns']:.4f}  {figures['fine_per_bit_ns']:.4f}"
+          f"\n  meas, 20 ps   {figures['fine_forward_ns']:.4f}  {figures['fine_per_bit_ns']:.4f}"
           f"\n  Liberty       {forward:.4f}  {step:.4f}")
     return figures
 

@@ -44,11 +44,13 @@ NETLISTS      = ((DRPROP,  DRPROP_PORTS,  "run make extract"),
                  (DRCARRY, DRCARRY_PORTS, "run make extract or give its schematic"),
                  (KIT_MAJ, MAJ_PORTS,     f"{EXTRACT} {KIT_MAJ}"))
 
-# stimulus, times in ns and load in pF
+# Stimulus, times in ns and load in pF. A 10 ps step moved no figure of the
+# table by more than one unit of its last printed digit against a 2 ps step,
+# and took a third of the time.
 SLEW        = SLEWS[2]
 RAMP        = SLEW * RAMP_PER_SLEW
 LOAD        = LOADS[2]
-STEP        = 0.002
+STEP        = 0.01
 LEAD        = 0.5
 HOLD        = 1.5
 SETTLE      = 2.5

@@ -781,13 +781,17 @@ disagreeing. The bench benches/c2r_hold.sp runs four windows, each opened by
 the input edge that leaves A and B apart: B falling and A falling with Y high,
 A rising and B rising with Y low. The edges take 10 ps from 20 % to 80 % and Y
 carries 0.5 fF, where the input edge couples most into Y, and the time step
-grows to 1 us while the inputs are static.
+grows to 1 us while the inputs are static. Each window runs from the last
+simulated time point before its opening edge leaves the rail to the last one
+before the next edge does (A rising closes the fourth), each level is read over
+exactly those points, and the bench prints the shortest window as window_ms.
 
 ======================  ==============  ===========  ============  =========
 Row                     Y held          Limit        Corners       Samples
 ======================  ==============  ===========  ============  =========
 c2r_hold_high           high            >= 0.9 vdd   both          nominal
 c2r_hold_low            low             <= 0.1 vdd   both          nominal
+c2r_hold_window         high and low    >= 10 ms     both          nominal
 c2r_hold_high_weakest   high            >= 0.9 vdd   ss_100C_1v60  30
 c2r_hold_low_weakest    low             <= 0.1 vdd   ss_100C_1v60  30
 ======================  ==============  ===========  ============  =========

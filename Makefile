@@ -141,9 +141,10 @@ $(PYTHON): requirements.txt
 
 test: pytest signoff
 
+# Test files go to one worker each, so that a module's simulations run once.
 pytest: $(PYTHON)
 	$(started)
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n $(JOBS) --dist loadfile tests
 	$(finished)
 
 signoff:

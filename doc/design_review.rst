@@ -341,10 +341,22 @@ built. The findings are listed below.
        signoff/vudra_retention.toml, listed in signoff/pending until that configuration
        is written.
    * - 22
-     - FIGURES_22
+     - The central run took 1263 s on 2 cores, of which 854 s were faults, because each
+       logic fault reran the whole logic check with vudra_chain8 (about 275 s each). The
+       characteriser took 400 s for five cells and pytest 340 s, against budgets of 240 s
+       and 180 s, and at the same rate nine cells would need about 13.5 minutes.
      - serious
-     - FIX_22
-     - COVERED_22
+     - Every fault names the item that it must fail. The characteriser loads one model
+       section per process, steps by 20 ps with a finer run for fast edges, closes each
+       window 4 ns after a second ramp and sizes its pool by the CPUs it may use. The kit
+       comparison steps by 10 ps and is held to its inputs by digests, and the slowest
+       tests share or shorten their runs and go to two pytest workers.
+     - Stage times that ``make`` and ``make test`` write into build/stage_times, printed by
+       .ci/run. Pinned to 2 cores, the characteriser took 217 s and pytest 174 s in runs of
+       ``python3 -m char.characterise`` and ``make pytest`` on the merged tree. The fault run
+       of the logic faults took 10 s and 32 s against about 400 s each before, in
+       ``signoff run signoff/vudra_central.toml --only faults``. signoff reruns every lvs
+       item whatever item a fault names, which costs about 9 s.
    * - 23
      - The retention configuration is of kind analog and has no Liberty checks, so the arcs
        of vudra_drsum_1, vudra_cd2_1 and vudra_drha_1 would first be judged in the full

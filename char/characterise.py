@@ -24,21 +24,20 @@ def corners(limits=ROOT / "signoff" / "vudra_central.limits.toml"):
         return {corner["name"]: corner for corner in tomllib.load(file)["corner"]}
 
 
-# set-up edges before the measured one, in ns
+# Set-up edges before the measured one, in ns, each given a slot to settle in.
+# The measured edge's window is its input ramp, a second ramp and the same
+# time again. The slowest edge of a built cell, the reset of vudra_c2r_1 at the
+# largest load, takes 3.0 ns at ss and 1.9 ns at tt.
 START      = 0.1
 SETUP_RAMP = 0.1
-SETUP_SLOT = 4.0
-
-# window of the measured edge after its input ramp, ns: a second ramp and the
-# slowest spacer return of the C-element at ss (3.0 ns at the largest load)
-SETTLE = 4.0
+SETTLE     = {"tt_025C_1v80": 3.0, "ss_100C_1v60": 4.0}
 
 # an output counts as settled within this share of vdd from its rail
 SETTLED = 0.1
 
 # Largest solver step of a transient, ns. A transient whose fastest output edge
 # spans fewer than EDGE_STEPS of them runs again with FINE_STEPS across that edge.
-MAX_STEP   = 0.02
+MAX_STEP   = 0.025
 EDGE_STEPS = 5
 FINE_STEPS = 10
 FINEST     = 0.001
@@ -48,9 +47,11 @@ FINEST     = 0.001
 # Deck
 # ----------------------------------------------------------------------------
 
-def timing(slew):
+def timing(slew, corner):
+    if corner["name"] not in SETTLE:
+        raise CharError(f"no settling time for corner {corner['name']}")
     ramp = slew * grid.RAMP_PER_SLEW
-    settle = ramp + SETTLE
+    settle = ramp + SETTLE[corner["name"]]
     step = min(ramp / 25, 0.002)
     return ramp, settle, step
 
@@ -83,13 +84,13 @@ def transients(cell):
     return [(cell.path(run["before"]), run) for run in runs_of(cell)]
 
 
-def schedule(steps, run, ramp, settle):
+def schedule(steps, run, ramp, settle, slot):
     """Input events of one transient, as (time, vector, ramp), then the measured edge and the end of its window."""
     events = []
     time = START
     for vector in steps[1:]:
         events.append((time, vector, SETUP_RAMP))
-        time += SETUP_SLOT
+        time += slot
     vector = {pin: 1 - level if pin in run["moving"] else level for pin, level in steps[-1].items()}
     events.append((time, vector, ramp))
     return events, time, time + ramp + settle
@@ -155,8 +156,8 @@ def deck(cell, corner, netlist, points=None, finer=None):
             if finer is not None and (w, i, j) not in finer:
                 continue
             largest = MAX_STEP if finer is None else finer[(w, i, j)]
-            ramp, settle, step = timing(slew)
-            events, edge_time, stop = schedule(path, run, ramp, settle)
+            ramp, settle, step = timing(slew, corner)
+            events, edge_time, stop = schedule(path, run, ramp, settle, SETTLE[corner["name"]])
             for pin, wave in waves(cell, path[0], events, stop, vdd).items():
                 lines.append(f"alter @vin_{pin}[pwl] = [ {wave} ]")
             for pin in cell.outputs:
@@ -338,7 +339,7 @@ def characterise(cell_name, corner_name, netlist, folder, root=ROOT, points=None
                         check_level(values[f"l0_{pin}_{tag}"], level, vdd, f"{pin} of {label} before the edge at {tag}")
                     for pin, level in cell.levels(transition["after"]).items():
                         check_level(values[f"l1_{pin}_{tag}"], level, vdd, f"{pin} of {label} after the edge at {tag}")
-                    ramp, settle, _ = timing(slew)
+                    ramp, settle, _ = timing(slew, corner)
                     window = (ramp + settle) * 1e-9
                     supplied = -vdd * sum(values[f"e_{supply_name(supply)}_{tag}"] for supply in supplies)
                     stored = load * 1e-12 * vdd * vdd if edge == "rise" else 0.0
@@ -380,13 +381,13 @@ def workers():
     return len(os.sched_getaffinity(0))
 
 
-def cost(cell):
+def cost(cell, corner):
     """Simulated time of a cell's transients at one corner, in ns, to start the longest first."""
     total = 0.0
     for path, run in transients(cell):
         for slew in grid.SLEWS:
-            ramp, settle, _ = timing(slew)
-            total += len(cell.loads) * schedule(path, run, ramp, settle)[2]
+            ramp, settle, _ = timing(slew, corner)
+            total += len(cell.loads) * schedule(path, run, ramp, settle, SETTLE[corner["name"]])[2]
     return total
 
 
@@ -415,10 +416,11 @@ def main(argv=None):
         described = {name: Cell(ROOT, name) for name in options.cells}
         areas = {name: lef_area(f"{options.lef}/{name}.lef") for name in described}
         ports = {name: read_subckt(f"{options.extracted}/{name}.spice", name) for name in described}
-        logic = sorted((name for name, cell in described.items() if not cell.physical),
-                       key=lambda name: -cost(described[name]))
+        every = corners()
+        longest = sorted(((name, corner) for name, cell in described.items() if not cell.physical for corner in every),
+                         key=lambda job: -cost(described[job[0]], every[job[1]]))
         jobs = [(name, corner, f"{options.extracted}/{name}.spice", f"{options.runs}/{name}.{corner}")
-                for name in logic for corner in corners()]
+                for name, corner in longest]
         results = {}
         with ProcessPoolExecutor(max_workers=options.jobs) as pool:
             for name, corner, result, seconds in pool.map(job, jobs):

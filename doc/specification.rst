@@ -643,17 +643,20 @@ the cells with the longest transients start first.
 Delays are measured at 50 % of vdd and slews from 20 % to 80 %, with a
 straight input ramp whose full swing takes the slew divided by 0.6. A delay of
 an arc with side inputs is that of the slowest side state that its when
-condition allows. The timing of one transient is given below.
+condition allows. The timing of one transient is given below. The settling
+time covers the slowest edge of a built cell, the reset of vudra_c2r_1 at the
+largest load, which takes 3.0 ns at ss_100C_1v60 and 1.9 ns at tt_025C_1v80.
 
 =========================  ==================================================
 Item                       Value
 =========================  ==================================================
-Set-up edges               0.1 ns ramps, 4 ns apart, from 0.1 ns
-Measured window            the input ramp, then a second ramp and 4 ns
-Largest solver step        20 ps
+Settling time              4 ns at ss_100C_1v60, 3 ns at tt_025C_1v80
+Set-up edges               0.1 ns ramps, one settling time apart, from 0.1 ns
+Measured window            the input ramp, a second ramp and the settling time
+Largest solver step        25 ps
 Finer run                  10 steps across the fastest output edge of the
                            transient, at least 1 ps, where that edge spans
-                           fewer than 5 steps of 20 ps
+                           fewer than 5 steps of 25 ps
 Written points             the ramp time divided by 25, at most 2 ps
 =========================  ==================================================
 
@@ -664,9 +667,12 @@ measured edge straight on to the next saved about a third of the simulated
 time in a trial characterisation, but the charge that earlier edges left on
 the inner nodes moved delays of vudra_drcarry_1 by up to 5 % (P_T to CO_T
 rising at tt, 0.329 ns against 0.317 ns), so no edge inherits another's
-history. In trial characterisations of every cell at both corners, compared
-table by table, the 20 ps step kept the delays and slews of the dual-rail cells
-and vudra_c2r_1 within 1 % of a run at 10 ps. The finer run is for
+history. Nearly every time point is set by the largest step, so the cost of a
+cell is its simulated time over 25 ps. In trial characterisations of every cell
+at both corners, compared table by table, the 25 ps step and the shorter
+settling time at tt kept delays and slews within 0.6 %, pin capacitances
+within 1.3 % and energies within 3.2 % of a run at 20 ps with 4 ns at both
+corners, which in turn was within 1 % of a run at 10 ps. The finer run is for
 vudra_inv_1, whose fastest edges last 10 to 50 ps. It brought that cell within
 1.6 % of a run at about 1 ps, where the 10 ps step had read its slews up to
 13 % off.

@@ -1235,14 +1235,26 @@ def test_schedule_of_one_run():
     cell = Cell(ROOT, "vudra_drcarry_1")
     path, run = max(characterise.transients(cell), key=lambda item: len(item[0]))
     assert len(path) > 2
-    ramp, settle, _ = characterise.timing(grid.SLEWS[3])
-    events, edge, stop = characterise.schedule(path, run, ramp, settle)
+    corner = characterise.corners()["ss_100C_1v60"]
+    slot = characterise.SETTLE[corner["name"]]
+    ramp, settle, _ = characterise.timing(grid.SLEWS[3], corner)
+    assert settle == pytest.approx(ramp + slot)
+    events, edge, stop = characterise.schedule(path, run, ramp, settle, slot)
     times = [moment for moment, _, _ in events]
-    assert times == [characterise.START + k * characterise.SETUP_SLOT for k in range(len(path))]
+    assert times == [characterise.START + k * slot for k in range(len(path))]
     assert [vector for _, vector, _ in events[:-1]] == path[1:]
     assert [width for _, _, width in events] == [characterise.SETUP_RAMP] * (len(path) - 1) + [ramp]
     assert events[-1][1] == cell.vector(run["after"])
     assert (edge, stop) == (times[-1], times[-1] + ramp + settle)
+
+
+def test_settling_time_of_each_corner():
+    # the faster corner settles sooner, and a corner without a settling time is refused
+    corners = characterise.corners()
+    assert set(characterise.SETTLE) == set(corners)
+    assert characterise.SETTLE["tt_025C_1v80"] < characterise.SETTLE["ss_100C_1v60"]
+    with pytest.raises(CharError, match="no settling time for corner ff_100C_1v95"):
+        characterise.timing(grid.SLEWS[0], dict(corners["ss_100C_1v60"], name="ff_100C_1v95"))
 
 
 def test_every_run_starts_afresh():

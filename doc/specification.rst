@@ -672,10 +672,10 @@ cell is its simulated time over 25 ps. In trial characterisations of every cell
 at both corners, compared table by table, the 25 ps step and the shorter
 settling time at tt kept delays and slews within 0.6 %, pin capacitances
 within 1.3 % and energies within 3.2 % of a run at 20 ps with 4 ns at both
-corners, which in turn was within 1 % of a run at 10 ps. The finer run is for
-vudra_inv_1, whose fastest edges last 10 to 50 ps. It brought that cell within
-1.6 % of a run at about 1 ps, where the 10 ps step had read its slews up to
-13 % off.
+corners, whose delays and slews were in turn within 1 % of a run at 10 ps. The
+finer run is for vudra_inv_1, whose fastest edges last 10 to 50 ps. It brought
+that cell within 1.6 % of a run at about 1 ps, where the 10 ps step had read
+its slews up to 13 % off.
 
 Every delay, slew and energy table is indexed by the five input slews below and
 by the five output loads that the cell's description gives (loads in

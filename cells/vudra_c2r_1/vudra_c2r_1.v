@@ -36,12 +36,12 @@ module vudra_c2r_1 (
 
     // cell_rise and cell_fall at input slew 0.04 ns, load 0.002 pF
     specify
-        if (B & RESET_B) (A => Y) = 0.3905;
-        if (~B & RESET_B) (A => Y) = 0.5323;
-        if (A & RESET_B) (B => Y) = 0.4059;
-        if (~A & RESET_B) (B => Y) = 0.4998;
-        if (A & B) (RESET_B => Y) = (0.4389, 1.5765);
-        if (A ^ B) (RESET_B => Y) = 1.4751;
+        if (B & RESET_B) (A => Y) = 0.3901;
+        if (~B & RESET_B) (A => Y) = 0.5330;
+        if (A & RESET_B) (B => Y) = 0.4051;
+        if (~A & RESET_B) (B => Y) = 0.5002;
+        if (A & B) (RESET_B => Y) = (0.4383, 1.5761);
+        if (A ^ B) (RESET_B => Y) = 1.4744;
     endspecify
 endmodule
 `endcelldefine

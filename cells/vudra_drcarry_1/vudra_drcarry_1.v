@@ -107,30 +107,30 @@ module vudra_drcarry_1 (
 
     // cell_rise and cell_fall at input slew 0.04 ns, load 0.002 pF
     specify
-        if (P_T) (CI_T => CO_T) = 0.3457;
-        if (CI_T) (P_T => CO_T) = 0.3536;
-        if ((~P_T & ~CI_T) & ~CI_F) (posedge A_T => (CO_T +: A_T)) = 0.3251;
-        if (CI_T | CI_F) (A_T => CO_T) = 0.3536;
-        if (CI_T) (A_F => CO_T) = 0.3495;
-        if (~A_F) (posedge P_F => (CO_T +: P_F)) = 0.3407;
-        if (~P_T & ~P_F) (CI_T => CO_T) = 0.7182;
-        if (~P_T & ~P_F) (CI_F => CO_T) = 0.7377;
-        if (~CI_T & ~CI_F) (P_T => CO_T) = 0.7342;
-        if (~CI_T & ~CI_F) (negedge P_F => (CO_T +: P_F)) = 0.6804;
-        if (~CI_T & ~CI_F) (negedge A_T => (CO_T +: A_T)) = 0.7342;
-        if (~CI_T & ~CI_F) (A_F => CO_T) = 0.6983;
-        if (P_T) (CI_F => CO_F) = 0.3528;
-        if (CI_F) (P_T => CO_F) = 0.3681;
-        if ((~P_T & ~CI_T) & ~CI_F) (posedge A_F => (CO_F +: A_F)) = 0.3216;
-        if (CI_T | CI_F) (A_F => CO_F) = 0.3681;
-        if (CI_F) (A_T => CO_F) = 0.3521;
-        if (~A_T) (posedge P_F => (CO_F +: P_F)) = 0.3386;
-        if (~P_T & ~P_F) (CI_T => CO_F) = 0.6518;
-        if (~P_T & ~P_F) (CI_F => CO_F) = 0.7120;
-        if (~CI_T & ~CI_F) (P_T => CO_F) = 0.7639;
-        if (~CI_T & ~CI_F) (negedge P_F => (CO_F +: P_F)) = 0.6826;
-        if (~CI_T & ~CI_F) (A_T => CO_F) = 0.7155;
-        if (~CI_T & ~CI_F) (negedge A_F => (CO_F +: A_F)) = 0.7639;
+        if (P_T) (CI_T => CO_T) = 0.3451;
+        if (CI_T) (P_T => CO_T) = 0.3526;
+        if ((~P_T & ~CI_T) & ~CI_F) (posedge A_T => (CO_T +: A_T)) = 0.3248;
+        if (CI_T | CI_F) (A_T => CO_T) = 0.3526;
+        if (CI_T) (A_F => CO_T) = 0.3485;
+        if (~A_F) (posedge P_F => (CO_T +: P_F)) = 0.3404;
+        if (~P_T & ~P_F) (CI_T => CO_T) = 0.7181;
+        if (~P_T & ~P_F) (CI_F => CO_T) = 0.7359;
+        if (~CI_T & ~CI_F) (P_T => CO_T) = 0.7339;
+        if (~CI_T & ~CI_F) (negedge P_F => (CO_T +: P_F)) = 0.6805;
+        if (~CI_T & ~CI_F) (negedge A_T => (CO_T +: A_T)) = 0.7339;
+        if (~CI_T & ~CI_F) (A_F => CO_T) = 0.6980;
+        if (P_T) (CI_F => CO_F) = 0.3522;
+        if (CI_F) (P_T => CO_F) = 0.3670;
+        if ((~P_T & ~CI_T) & ~CI_F) (posedge A_F => (CO_F +: A_F)) = 0.3213;
+        if (CI_T | CI_F) (A_F => CO_F) = 0.3670;
+        if (CI_F) (A_T => CO_F) = 0.3510;
+        if (~A_T) (posedge P_F => (CO_F +: P_F)) = 0.3381;
+        if (~P_T & ~P_F) (CI_T => CO_F) = 0.6523;
+        if (~P_T & ~P_F) (CI_F => CO_F) = 0.7116;
+        if (~CI_T & ~CI_F) (P_T => CO_F) = 0.7645;
+        if (~CI_T & ~CI_F) (negedge P_F => (CO_F +: P_F)) = 0.6842;
+        if (~CI_T & ~CI_F) (A_T => CO_F) = 0.7161;
+        if (~CI_T & ~CI_F) (negedge A_F => (CO_F +: A_F)) = 0.7645;
     endspecify
 endmodule
 `endcelldefine

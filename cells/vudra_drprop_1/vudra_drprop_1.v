@@ -67,22 +67,22 @@ module vudra_drprop_1 (
 
     // cell_rise and cell_fall at input slew 0.04 ns, load 0.002 pF
     specify
-        if (B_F) (A_T => P_T) = 0.3201;
-        if (B_T) (A_F => P_T) = 0.3000;
-        if (A_F) (B_T => P_T) = 0.2934;
-        if (A_T) (B_F => P_T) = 0.3109;
-        if (~B_T & ~B_F) (A_T => P_T) = 1.0749;
-        if (~B_T & ~B_F) (A_F => P_T) = 1.0644;
-        if (~A_T & ~A_F) (B_T => P_T) = 1.0668;
-        if (~A_T & ~A_F) (B_F => P_T) = 1.1735;
-        if (B_T) (A_T => P_F) = 0.2984;
-        if (B_F) (A_F => P_F) = 0.3139;
-        if (A_T) (B_T => P_F) = 0.2868;
-        if (A_F) (B_F => P_F) = 0.2999;
-        if (~B_T & ~B_F) (A_T => P_F) = 0.9738;
-        if (~B_T & ~B_F) (A_F => P_F) = 1.1223;
-        if (~A_T & ~A_F) (B_T => P_F) = 1.1329;
-        if (~A_T & ~A_F) (B_F => P_F) = 1.1052;
+        if (B_F) (A_T => P_T) = 0.3189;
+        if (B_T) (A_F => P_T) = 0.2984;
+        if (A_F) (B_T => P_T) = 0.2929;
+        if (A_T) (B_F => P_T) = 0.3105;
+        if (~B_T & ~B_F) (A_T => P_T) = 1.0744;
+        if (~B_T & ~B_F) (A_F => P_T) = 1.0643;
+        if (~A_T & ~A_F) (B_T => P_T) = 1.0673;
+        if (~A_T & ~A_F) (B_F => P_T) = 1.1725;
+        if (B_T) (A_T => P_F) = 0.2970;
+        if (B_F) (A_F => P_F) = 0.3124;
+        if (A_T) (B_T => P_F) = 0.2863;
+        if (A_F) (B_F => P_F) = 0.2996;
+        if (~B_T & ~B_F) (A_T => P_F) = 0.9740;
+        if (~B_T & ~B_F) (A_F => P_F) = 1.1205;
+        if (~A_T & ~A_F) (B_T => P_F) = 1.1328;
+        if (~A_T & ~A_F) (B_F => P_F) = 1.1055;
     endspecify
 endmodule
 `endcelldefine

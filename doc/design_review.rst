@@ -347,16 +347,17 @@ built. The findings are listed below.
        and 180 s, and at the same rate nine cells would need about 13.5 minutes.
      - serious
      - Every fault names the item that it must fail. The characteriser loads one model
-       section per process, steps by 20 ps with a finer run for fast edges, closes each
-       window 4 ns after a second ramp and sizes its pool by the CPUs it may use. The kit
-       comparison steps by 10 ps and is held to its inputs by digests, and the slowest
-       tests share or shorten their runs and go to two pytest workers.
+       section per process, steps by 25 ps with a finer run for fast edges, closes each
+       window one settling time after a second ramp, settles for 3 ns at tt against 4 ns
+       at ss, and sizes its pool by the CPUs it may use. The kit comparison steps by
+       10 ps and is held to its inputs by digests, and the slowest tests shorten their
+       runs and go to two pytest workers.
      - Stage times that ``make`` and ``make test`` write into build/stage_times, printed by
-       .ci/run. Pinned to 2 cores, the characteriser took 217 s and pytest 174 s in runs of
-       ``python3 -m char.characterise`` and ``make pytest`` on the merged tree. The fault run
-       of the logic faults took 10 s and 32 s against about 400 s each before, in
-       ``signoff run signoff/vudra_central.toml --only faults``. signoff reruns every lvs
-       item whatever item a fault names, which costs about 9 s.
+       .ci/run on every landing. In a run of .ci/run on a clean clone pinned to 2 cores
+       (taskset -c 0,1), the two logic faults took 4 s and 16 s after their builds, where
+       each had taken about 275 s, and the fault run's logs show each narrowed to its own
+       cell. signoff reruns all 12 lvs items whichever item a fault names, which costs
+       about 7 s a fault.
    * - 23
      - The retention configuration is of kind analog and has no Liberty checks, so the arcs
        of vudra_drsum_1, vudra_cd2_1 and vudra_drha_1 would first be judged in the full

@@ -700,8 +700,11 @@ def test_legal_slowest_of_two(order, monkeypatch, tmp_path):
     assert edges["fall"]["transition"][(2, 2)] == pytest.approx(0.4)
     assert result["arcs"][1]["edges"]["rise"]["delay"][(2, 2)] == pytest.approx(0.1)
 
-    assert len(decks) == 1
-    vectors = driven_vectors(decks[0], vdd)
+    # where the stand-in's 0.1 ns edges span fewer than EDGE_STEPS steps, a finer
+    # deck of transients alone follows the first
+    finer = 0.1 < characterise.EDGE_STEPS * characterise.MAX_STEP
+    assert len(decks) == 1 + finer and "\nop\n" in decks[0] and "\nop\n" not in "".join(decks[1:])
+    vectors = [vector for text in decks for vector in driven_vectors(text, vdd)]
     assert len(vectors) > 6 and all(set(vector) == {"A", "B", "C"} for vector in vectors)
     assert not [vector for vector in vectors if vector["B"] and vector["C"]]
     assert sorted(map(when, (state for state, _ in result["leakage"]))) == sorted(map(when, cell.states()))

@@ -91,17 +91,16 @@ def check_pins(cell, directions):
 
 
 def entries(cell):
-    """Each stable state as its pin levels, and whether an output is held."""
+    """Each stable state as its pin levels, and whether a keeper holds it."""
     found = []
     for number, state in enumerate(cell.states(), 1):
         levels = dict(cell.vector(state), **cell.levels(state))
         if any(levels == earlier for earlier, _ in found):
             raise LeakageError(f"{cell.name}: stable state {number} has the pin levels of an earlier one")
         try:
-            held = any(cell.held(pin, state) for pin in cell.outputs)
+            found.append((levels, cell.held(state)))
         except CharError as error:
             raise LeakageError(f"{cell.name}: {error}")
-        found.append((levels, held))
     return found
 
 

@@ -155,34 +155,19 @@ class Statetable:
         for values in itertools.product((0, 1), repeat=len(self.inputs) + len(self.nodes)):
             self.next(dict(zip(self.inputs + self.nodes, values)), where)
 
-    def matching(self, state):
-        levels = [state[name] for name in self.inputs] + [state[name] for name in self.nodes]
-        return [following for inputs, current, following in self.rows
-                if all(CURRENT[letter] in (None, level) for letter, level in zip(inputs + current, levels))]
-
     def next(self, state, where="statetable"):
         found = None
-        for following in self.matching(state):
-            result = tuple(state[node] if NEXT[letter] is None else NEXT[letter]
-                           for node, letter in zip(self.nodes, following))
-            if found is not None and found != result:
-                raise CharError(f"{where}: rows disagree in state {when(state)}")
-            found = result
+        for inputs, current, following in self.rows:
+            levels = [state[name] for name in self.inputs] + [state[name] for name in self.nodes]
+            if all(CURRENT[letter] in (None, level) for letter, level in zip(inputs + current, levels)):
+                result = tuple(state[node] if NEXT[letter] is None else NEXT[letter]
+                               for node, letter in zip(self.nodes, following))
+                if found is not None and found != result:
+                    raise CharError(f"{where}: rows disagree in state {when(state)}")
+                found = result
         if found is None:
             raise CharError(f"{where}: no row covers state {when(state)}")
         return dict(zip(self.nodes, found))
-
-    def kept(self, state, where="statetable"):
-        """Nodes that the row of the state leaves as they are (N), so no input drives them."""
-        found = None
-        for following in self.matching(state):
-            result = tuple(letter == "N" for letter in following)
-            if found is not None and found != result:
-                raise CharError(f"{where}: rows disagree on which nodes state {when(state)} leaves as they are")
-            found = result
-        if found is None:
-            raise CharError(f"{where}: no row covers state {when(state)}")
-        return [node for node, unchanged in zip(self.nodes, found) if unchanged]
 
     def text(self):
         """Rows in the Liberty form, comma separated."""
@@ -381,10 +366,9 @@ class Cell:
     def states(self):
         return list(self.stable)
 
-    def held(self, pin, state):
-        """The output reads a node that the statetable leaves as it is in the state."""
-        kept = {node for table in self.tables for node in table.kept(state, f"{self.source}: statetable")}
-        return bool(named(self.outputs[pin]) & kept)
+    def held(self, state):
+        """The inputs of the state do not force every node, so a keeper holds it."""
+        return self.forced(self.vector(state)) is None
 
     def label(self, state):
         """when text of a state: inputs, then outputs where a node holds state."""

@@ -189,7 +189,7 @@ def deck(cell, corner, netlist, points=None, finer=None):
 
     # leakage of the states that the inputs force
     for k, state in enumerate(cell.states() if finer is None else []):
-        if cell.forced(cell.vector(state)) is None:
+        if cell.held(state):
             continue
         for pin in cell.inputs:
             level = vdd * state[pin]
@@ -228,7 +228,7 @@ def held_deck(cell, corner, netlist):
     """
     vdd = corner["vdd"]
     ports = read_subckt(netlist, cell.name)
-    held = [(k, state) for k, state in enumerate(cell.states()) if cell.forced(cell.vector(state)) is None]
+    held = [(k, state) for k, state in enumerate(cell.states()) if cell.held(state)]
     if not held:
         return None, []
     lines = [

@@ -875,7 +875,8 @@ benches/leakage_vudra_central.sp is written by benches/write_leakage.py from
 the stable states of the cell descriptions (cells/CELL/CELL.char.toml), which
 are also the characteriser's leakage states, and the deck of the full
 configuration will be written from the same descriptions. A state is held
-where the statetable leaves the node of an output as it is (N). A physical
+where its inputs do not force every node, which is also the rule by which the
+characteriser simulates it in a deck of its own. A physical
 cell has no stable states and no place in the deck. Leakage is vdd times the
 current drawn from VPWR and VPB. A plain operating point of a deck with
 several bistable states was seen to settle a held-high vudra_c2r_1 low at

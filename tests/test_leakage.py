@@ -12,8 +12,7 @@ import pytest
 import drcarry
 import ngspice
 import scripts
-from char.cells import Cell, Statetable
-from char.spice import CharError
+from char.cells import Cell
 from leakage_liberty import label_levels
 
 ROOT      = ngspice.ROOT
@@ -69,7 +68,7 @@ def test_deck_holds_only_configuration_cells():
 
 
 def test_deck_states_are_the_descriptions():
-    """Each cell's deck states are its stable states, held exactly where the characteriser holds them."""
+    """Each cell's deck states are its stable states, held exactly where the inputs force no node."""
     cells, _ = writer.read_config(CONFIG)
     listed   = deck_states(DECK.read_text())
     for name in cells:
@@ -92,16 +91,9 @@ def test_deck_states_are_the_descriptions():
     ("vudra_drprop_1", {"A_T": 1, "A_F": 0, "B_T": 0, "B_F": 1, "IP_T": 1, "IP_F": 0},         True),
     ("vudra_drprop_1", {"A_T": 0, "A_F": 0, "B_T": 0, "B_F": 0, "IP_T": 0, "IP_F": 0},         False),
 ])
-def test_held_where_a_node_is_left_as_it_is(cell, state, held):
+def test_held_where_the_inputs_force_no_node(cell, state, held):
     description = Cell(ROOT, cell)
-    assert any(description.held(pin, state) for pin in description.outputs) == held
-
-
-def test_held_rows_that_disagree():
-    table = Statetable(["A"], ["Q"], ["L : - : L", "H : - : N", "H : H : H"], "made-up")
-    assert table.kept({"A": 1, "Q": 0}) == ["Q"]
-    with pytest.raises(CharError, match="rows disagree on which nodes state A & Q leaves as they are"):
-        table.kept({"A": 1, "Q": 1})
+    assert description.held(state) == held
 
 
 C2R_FIRST = "{ A = 0, B = 0, RESET_B = 1, IQ = 0 },"
@@ -166,29 +158,6 @@ def test_schematic_port_of_no_direction(tmp_path):
         writer.write(CONFIG, root)
 
 
-def test_held_rows_that_disagree_stop_the_writer():
-    class Disagreeing:
-        name    = "vudra_odd_1"
-        inputs  = ["A"]
-        outputs = {"Y": "Q"}
-        table   = Statetable(["A"], ["Q"], ["L : - : L", "H : - : N", "H : H : H"], "made-up")
-
-        def states(self):
-            return [{"A": 1, "Q": 1}]
-
-        def vector(self, state):
-            return {"A": state["A"]}
-
-        def levels(self, state):
-            return {"Y": state["Q"]}
-
-        def held(self, pin, state):
-            return bool(self.table.kept(state, "made-up"))
-
-    with pytest.raises(writer.LeakageError, match="^vudra_odd_1: made-up: rows disagree"):
-        writer.entries(Disagreeing())
-
-
 def test_unknown_cell():
     with pytest.raises(writer.LeakageError, match="^vudra_nand9_1: no description"):
         writer.write(CASES / "unknown_cell.toml")
@@ -219,7 +188,7 @@ def test_states_with_equal_pins():
         def levels(self, state):
             return {"Y": state["IQ"]}
 
-        def held(self, pin, state):
+        def held(self, state):
             return True
 
     with pytest.raises(writer.LeakageError, match="vudra_twin_1: stable state 2 has the pin levels of an earlier one"):

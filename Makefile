@@ -28,9 +28,9 @@ DRPROP_LEF      ?=
 DRCARRY_NETLIST ?= $(BUILD)/extracted/vudra_drcarry_1.spice
 DRCARRY_LEF     ?=
 
-.PHONY: all generators cells extract lib verilog benches device-leakage documents compare block test pytest signoff views clean
+.PHONY: all generators cells extract lib verilog benches device-leakage compare block test pytest signoff views clean
 
-all: verilog benches documents block
+all: verilog benches device-leakage block
 
 # ----------------------------------------------------------------------------
 # Layout
@@ -69,12 +69,9 @@ verilog: lib
 	python3 -m char.verilog --lib $(BUILD)/lib/vudra__tt_025C_1v80.lib --cells $(CELLS) --out $(BUILD)/verilog
 	$(finished)
 
-device-leakage:
-	python3 tools/device_leakage.py --runs $(BUILD)/device_leakage --out $(BUILD)/doc/device_leakage.rst
-
 # The device table is rebuilt for signoff to compare. The kit comparison takes
 # minutes, so the tests only check the digests that doc/comparison.rst records.
-documents:
+device-leakage:
 	$(started)
 	python3 tools/device_leakage.py --runs $(BUILD)/device_leakage --out $(BUILD)/doc/device_leakage.rst
 	$(finished)

@@ -719,14 +719,13 @@ it is held at (section 9).
 
 A dual-rail cell also gives a legal condition on its inputs and nodes. Its
 statetable holds in a state that lasts only an instant while paired rails move
-one at a time (both rails of a pair high, and A valid with P spacer in
-vudra_drcarry_1), because a Verilog simulator takes such moves one by one. An
-illegal state is never simulated, used as a side state or given a leakage
-figure, and a move into an illegal state is not an arc. Where the condition
-ties two inputs, as it ties A to P in vudra_drcarry_1, a lone move of one is
-illegal, and the partner rail moves with it at the same instant. The statetable gives
-an unknown next state (X) for an illegal input pair, and the Verilog model
-gives x.
+one at a time (A valid with P spacer in vudra_drcarry_1), because a Verilog
+simulator takes such moves one by one. An illegal state is never simulated,
+used as a side state or given a leakage figure, and a move into an illegal
+state is not an arc. Where the condition ties two inputs, as it ties A to P in
+vudra_drcarry_1, a lone move of one is illegal, and the partner rail moves with
+it at the same instant. The statetable gives an unknown next state (X) for an
+illegal input pair, and the Verilog model gives x.
 
 The specify delays of the Verilog models are taken by char/verilog.py from the
 tt_025C_1v80 Liberty file at input slew 0.04 ns and load 0.002 pF. A

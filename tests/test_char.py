@@ -919,26 +919,27 @@ def carry_states():
         yield dict(zip(CARRY_RAILS + CARRY_NODES, values)), values
 
 
-# Both rails of a pair high, or A valid with P and CI spacer, lasts only an
-# instant while rails move together, so the table holds there; a Verilog
-# simulator that takes the moves one by one then keeps the state.
+# A valid with P and CI spacer lasts only an instant while A and P move
+# together, so the table holds there; a Verilog simulator that takes the moves
+# one by one then keeps the state. Both rails of a pair high gives X.
 def test_carry_statetable_follows_the_rails():
     cell = Cell(ROOT, CARRY_NAME)
     assert cell.nodes == list(CARRY_NODES) and cell.outputs == {"CO_T": "ICO_T", "CO_F": "ICO_F"}
     table = cell.tables[0]
-    checked = held = 0
+    checked = held = unknown = 0
     for state, values in carry_states():
         a_t, a_f, ci_t, ci_f, p_t, p_f, co_t, co_f = values
-        passing = any(values[k] and values[k + 1] for k in (0, 2, 4))
-        passing = passing or ((a_t or a_f) and not (ci_t or ci_f or p_t or p_f))
         following = table.next(state)
-        if passing:
+        if any(values[k] and values[k + 1] for k in (0, 2, 4)):
+            assert following == {"ICO_T": "X", "ICO_F": "X"}, when(state)
+            unknown += 1
+        elif (a_t or a_f) and not (ci_t or ci_f or p_t or p_f):
             assert following == {"ICO_T": co_t, "ICO_F": co_f}, when(state)
             held += 1
         else:
             assert (following["ICO_T"], following["ICO_F"]) == carry_next(*values), when(state)
             checked += 1
-    assert checked == 27 * 4 - 2 * 4 and held == 256 - checked
+    assert checked == 27 * 4 - 2 * 4 and held == 2 * 4 and unknown == 256 - 27 * 4
 
 
 def test_carry_stable_states():

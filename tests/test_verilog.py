@@ -640,40 +640,27 @@ def test_carry_specify_entries(tmp_path):
     assert len({value for _, value in paths.values()}) == 24
 
 
-def both_high(vector):
-    return any(vector[rail] and vector[partner] for rail, partner in (("A_T", "A_F"), ("CI_T", "CI_F"), ("P_T", "P_F")))
-
-
 def test_carry_udp_in_icarus(tmp_path):
     result, model, _ = carry_model(tmp_path)
     assert result.returncode == 0, result.stderr
     steps, edges, printed = icarus(tmp_path, CARRY_BENCH, model)
     assert len(steps) == 49, printed
 
-    # Both rails against the statetable. A vector with both rails of a pair
-    # high reaches the primitives one rail at a time, so what it leaves depends
-    # on the simulator's order; it is not judged, and the next spacer must
-    # clear it.
+    # both rails against the statetable, x for an illegal pair
     cell = Cell(ROOT, CARRY)
     table = cell.tables[0]
     state = None
     vectors = []
-    unjudged = 0
     for *levels, co_t, co_f in steps:
         vector = dict(zip(CARRY_RAILS, map(int, levels)))
         state = dict(vector, ICO_T="X", ICO_F="X") if state is None else dict(state, **vector)
-        if both_high(vector):
-            state.update(ICO_T=int(co_t), ICO_F=int(co_f))
-            unjudged += 1
-        else:
-            for _ in range(3):
-                state.update(table.next(state))
-            expected = [str(state[node]).lower() for node in ("ICO_T", "ICO_F")]
-            assert [co_t, co_f] == expected, f"{vector}: CO_T {co_t}, CO_F {co_f}"
+        for _ in range(3):
+            state.update(table.next(state))
+        expected = [str(state[node]).lower() for node in ("ICO_T", "ICO_F")]
+        assert [co_t, co_f] == expected, f"{vector}: CO_T {co_t}, CO_F {co_f}"
         vectors.append(dict(vector, CO_T=co_t, CO_F=co_f))
     assert ["1", "1"] in [[vector["CO_T"], vector["CO_F"]] for vector in vectors]
-    assert unjudged == 3
-    assert not any("x" in (vector["CO_T"], vector["CO_F"]) for vector in vectors)
+    assert [vector["CO_T"] == vector["CO_F"] == "x" for vector in vectors].count(True) == 3
 
     # Every edge between known levels comes one path delay after its inputs. A
     # and P move in one step, so the simulator takes the smaller of their paths.
@@ -681,7 +668,7 @@ def test_carry_udp_in_icarus(tmp_path):
     used = set()
     for rail, level, time in edges:
         k = int(float(time) // 5)
-        if k == 0 or level == "x" or vectors[k - 1][rail] == "x" or both_high(vectors[k]) or both_high(vectors[k - 1]):
+        if k == 0 or level == "x" or vectors[k - 1][rail] == "x":
             continue
         before, after = vectors[k - 1], vectors[k]
         moved = [pin for pin in CARRY_RAILS if before[pin] != after[pin]]

@@ -35,9 +35,9 @@ primitive vudra_drcarry_1_ICO_T (ICO_T, A_T, A_F, CI_T, CI_F, P_T, P_F);
         0    0    0     1     0    0    :  ?      :  - ;
         1    0    0     1     0    0    :  ?      :  - ;
         0    1    0     1     0    0    :  ?      :  - ;
-        1    1    ?     ?     ?    ?    :  ?      :  - ;
-        ?    ?    1     1     ?    ?    :  ?      :  - ;
-        ?    ?    ?     ?     1    1    :  ?      :  - ;
+        1    1    ?     ?     ?    ?    :  ?      :  x ;
+        ?    ?    1     1     ?    ?    :  ?      :  x ;
+        ?    ?    ?     ?     1    1    :  ?      :  x ;
     endtable
 endprimitive
 
@@ -75,9 +75,9 @@ primitive vudra_drcarry_1_ICO_F (ICO_F, A_T, A_F, CI_T, CI_F, P_T, P_F);
         0    0    0     1     0    0    :  ?      :  - ;
         1    0    0     1     0    0    :  ?      :  - ;
         0    1    0     1     0    0    :  ?      :  - ;
-        1    1    ?     ?     ?    ?    :  ?      :  - ;
-        ?    ?    1     1     ?    ?    :  ?      :  - ;
-        ?    ?    ?     ?     1    1    :  ?      :  - ;
+        1    1    ?     ?     ?    ?    :  ?      :  x ;
+        ?    ?    1     1     ?    ?    :  ?      :  x ;
+        ?    ?    ?     ?     1    1    :  ?      :  x ;
     endtable
 endprimitive
 

@@ -71,8 +71,7 @@ def ports(netlist):
     if not match:
         raise WalkError(f"{netlist} has no .subckt line of {CELL}")
     names = match.group(1).split()
-    unknown = [name for name in names if name not in RAILS + ("CO_T", "CO_F") and name not in SUPPLIES]
-    if unknown or len(names) != len(RAILS) + 2 + len(SUPPLIES):
+    if sorted(names) != sorted(RAILS + ("CO_T", "CO_F") + tuple(SUPPLIES)):
         raise WalkError(f"ports {names} of {netlist} are not the carry gate's")
     return names
 
@@ -243,9 +242,13 @@ def test_missing_netlist_refused(tmp_path):
         deck(WALK, "tt_025C_1v80", tmp_path / "absent.spice")
 
 
-def test_foreign_ports_refused(tmp_path):
+@pytest.mark.parametrize("line", [
+    "A B Y VGND VNB VPB VPWR",
+    "A_F A_T CI_F CI_T P_F P_T VGND VNB VPB VPWR CO_F A_T",
+], ids=["foreign", "co_t_missing"])
+def test_foreign_ports_refused(line, tmp_path):
     netlist = tmp_path / "other.spice"
-    netlist.write_text(f".subckt {CELL} A B Y VGND VNB VPB VPWR\n.ends\n")
+    netlist.write_text(f".subckt {CELL} {line}\n.ends\n")
     with pytest.raises(WalkError, match="are not the carry gate's"):
         deck(WALK, "tt_025C_1v80", netlist)
 

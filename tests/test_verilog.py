@@ -660,7 +660,7 @@ def test_carry_udp_in_icarus(tmp_path):
         assert [co_t, co_f] == expected, f"{vector}: CO_T {co_t}, CO_F {co_f}"
         vectors.append(dict(vector, CO_T=co_t, CO_F=co_f))
     assert ["1", "1"] in [[vector["CO_T"], vector["CO_F"]] for vector in vectors]
-    assert [vector["CO_T"] == vector["CO_F"] == "x" for vector in vectors].count(True) == 3
+    assert sum(vector["CO_T"] == vector["CO_F"] == "x" for vector in vectors) == 3
 
     # Every edge between known levels comes one path delay after its inputs. A
     # and P move in one step, so the simulator takes the smaller of their paths.
